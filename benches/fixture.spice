@@ -1,0 +1,69 @@
+* ==============================================================================
+* fixture.spice      chain testbench around lo_doubler
+* ==============================================================================
+* trim, ten, en_start, en_on and iref_on are set by the deck before it includes this file
+.include spice/lumped.spice
+.include spice/supply.spice
+.include spice/upconverter_lo.spice
+.include spice/lo_doubler.spice
+
+.param trim2={floor(trim/4)} trim1={floor(trim/2)-2*floor(trim/4)} trim0={trim-2*floor(trim/2)}
+.param emf=0.2515
+
+* ------------------------------------------------------------------------------
+* Supply through two bondwires
+* ------------------------------------------------------------------------------
+vsup    src   0     {vdd}
+xsup    src   vdd   supply_net
+
+* ------------------------------------------------------------------------------
+* 13 GHz sources, 50 ohm, -5 dBm per differential port
+* ------------------------------------------------------------------------------
+* Q lags I by 90 deg. The EMF is twice the matched swing.
+vip     s_ip  0     sin(0 {emf} 13g 0 0 90)
+vin     s_in  0     sin(0 {emf} 13g 0 0 -90)
+vqp     s_qp  0     sin(0 {emf} 13g 0 0 0)
+vqn     s_qn  0     sin(0 {emf} 13g 0 0 180)
+rip     s_ip  b_ip  50
+rin     s_in  b_in  50
+rqp     s_qp  b_qp  50
+rqn     s_qn  b_qn  50
+xbwip   b_ip  in_ip bondwire
+xbwin   b_in  in_in bondwire
+xbwqp   b_qp  in_qp bondwire
+xbwqn   b_qn  in_qn bondwire
+xpadip  in_ip 0     pad
+xpadin  in_in 0     pad
+xpadqp  in_qp 0     pad
+xpadqn  in_qn 0     pad
+
+* ------------------------------------------------------------------------------
+* Enable, trim and reference
+* ------------------------------------------------------------------------------
+* The logic rail is the bench's own, so its buffers' current stays out of IDD.
+vlog    vlog  0     {vdd}
+ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p 1 2)
+vt2     t2_s  0     {vdd*trim2}
+vt1     t1_s  0     {vdd*trim1}
+vt0     t0_s  0     {vdd*trim0}
+xdrven  en    en_s  vlog 0  sg13g2_buf_1
+xdrvt2  trim2 t2_s  vlog 0  sg13g2_buf_1
+xdrvt1  trim1 t1_s  vlog 0  sg13g2_buf_1
+xdrvt0  trim0 t0_s  vlog 0  sg13g2_buf_1
+vrail   rail  0     {vdd}
+iref    rail  iref  {20u*iref_on}
+rref    iref  0     1meg
+
+* ------------------------------------------------------------------------------
+* Upconverter LO gates
+* ------------------------------------------------------------------------------
+vsd     sd    0     0.3
+xucip   lo_ip sd 0  upconverter_lo
+xucin   lo_in sd 0  upconverter_lo
+xucqp   lo_qp sd 0  upconverter_lo
+xucqn   lo_qn sd 0  upconverter_lo
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut    vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref lo_doubler

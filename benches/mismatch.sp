@@ -1,0 +1,17 @@
+* mismatch.sp      I/Q phase error at code 4 under device mismatch
+
+.param trim=4 ten=0 en_start=1 en_on=1 iref_on=1
+.include benches/fixture.spice
+.option method=gear reltol=1e-4
+
+.tran 0.5p 6n
+.save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata mismatch.txt v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+.endc
+.end

@@ -1,0 +1,10 @@
+* powerdown.sp      supply current with enable low and the reference off
+
+.param trim=4 ten=1 en_start=0 en_on=0 iref_on=0
+.include benches/fixture.spice
+.option method=gear reltol=1e-4
+
+.tran 2p 20n
+.meas tran idd_a avg i(vsup) from=10n to=20n
+.meas tran idd_ua param='-idd_a*1e6'
+.end

@@ -1,0 +1,201 @@
+# ==============================================================================
+# chain.py      trim search and final run of the whole chain
+# ==============================================================================
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import F13, F26, MeasureError
+from .netlist import device_terminals, is_ground, read_subcircuits
+from .waves import column, read_table
+
+TARGET_MV = 300.0
+SEARCH_NS = 4.0
+FINAL_NS = 20.0
+ENABLE_NS = 2.0
+SETTLE_PERIODS = 26
+OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
+PORTS = ("ip", "in", "qp", "qn")
+TOP_NODES = "vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref".split()
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes):
+    en_start, ten = (1, "0") if enable_ns is None else (0, f"{enable_ns}n")
+    lines = [
+        f"* {name}: chain at code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        f".param trim={code} ten={ten} en_start={en_start} en_on=1 iref_on=1",
+        f".include {root}/benches/fixture.spice",
+        ".option method=gear reltol=1e-4",
+        f".tran 0.5p {stop_ns}n 0 0.5p",
+        ".save " + " ".join(f"v({node})" for node in probes) + " i(vsup)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "linearize",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in probes) + " i(vsup)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return read_table(folder / f"{name}.txt")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def phasors(table, freq, start):
+    time = column(table, "time")
+    return {out: measure.tone(time, column(table, f"v({out})"), freq, start, SETTLE_PERIODS) for out in OUTPUTS}
+
+
+def amplitudes_mv(table):
+    time = column(table, "time")
+    start = time[-1] - SETTLE_PERIODS / F13
+    return {out: 1000 * abs(p) for out, p in phasors(table, F26, start).items()}
+
+
+def search(folder, root, header, netlist, probes):
+    """Three runs of a binary search for the code nearest the target amplitude."""
+    tested, low, high = {}, 0, 7
+    code = 4
+    for _ in range(3):
+        table = simulate(folder, f"search{code}", deck(f"search{code}", root, header, netlist, code, SEARCH_NS, None, probes))
+        tested[code] = float(np.mean(list(amplitudes_mv(table).values())))
+        print(f"# search code {code}: mean amplitude {tested[code]:.1f} mV", file=sys.stderr)
+        if tested[code] < TARGET_MV:
+            low = code + 1
+        else:
+            high = code - 1
+        if low > high:
+            break
+        code = (low + high + 1) // 2
+    return min(tested, key=lambda c: abs(math.log(tested[c] / TARGET_MV)))
+
+
+def differential(table):
+    lo_i = column(table, "v(lo_ip)") - column(table, "v(lo_in)")
+    lo_q = column(table, "v(lo_qp)") - column(table, "v(lo_qn)")
+    return lo_i, lo_q
+
+
+def quadrature_figures(table):
+    """Amplitudes, gain and phase error and image over the last periods."""
+    time = column(table, "time")
+    start = time[-1] - SETTLE_PERIODS / F13
+    ones = phasors(table, F26, start)
+    lo_i, lo_q = differential(table)
+    phasor_i = measure.tone(time, lo_i, F26, start, SETTLE_PERIODS)
+    phasor_q = measure.tone(time, lo_q, F26, start, SETTLE_PERIODS)
+    gain, theta = measure.quadrature(phasor_i, phasor_q)
+    return {
+        "amplitude_mv": [1000 * abs(ones[out]) for out in ("lo_ip", "lo_in", "lo_qp", "lo_qn")],
+        "image_db": [measure.image_ratio_db(gain, theta)],
+        "gain_error_pct": [100 * (gain - 1)],
+        "phase_error_deg": [theta],
+        "sequence_error_deg": [measure.sequence_error([ones[out] for out in OUTPUTS])],
+    }
+
+
+def final_figures(table, transistors, vdd):
+    time = column(table, "time")
+    end = time[-1]
+    start = end - SETTLE_PERIODS / F13
+    values = quadrature_figures(table)
+    ones = phasors(table, F26, start)
+    lo_i, lo_q = differential(table)
+
+    feed = phasors(table, F13, start)
+    values["feedthrough_dbc"] = [20 * math.log10(abs(feed[out]) / abs(ones[out])) for out in OUTPUTS]
+    values["lo_dc_v"] = [measure.mean(time, column(table, f"v({out})"), start, end) for out in OUTPUTS]
+
+    vce = [column(table, f"v({c})") - (0 if is_ground(e) else column(table, f"v({e})")) for c, e in transistors]
+    settled = time >= start
+    values["vce_max_v"] = [measure.worst_high([np.max(v) for v in vce])]
+    values["vce_min_v"] = [measure.worst_low([np.min(v[settled]) for v in vce])]
+
+    for path in ("i", "q"):
+        v_plus = measure.tone(time, column(table, f"v(b_{path}p)"), F13, start, SETTLE_PERIODS)
+        v_minus = measure.tone(time, column(table, f"v(b_{path}n)"), F13, start, SETTLE_PERIODS)
+        s_plus = measure.tone(time, column(table, f"v(s_{path}p)"), F13, start, SETTLE_PERIODS)
+        s_minus = measure.tone(time, column(table, f"v(s_{path}n)"), F13, start, SETTLE_PERIODS)
+        values.setdefault("s11_db", []).append(measure.s11_db(v_plus, v_minus, (s_plus - v_plus) / 50, (s_minus - v_minus) / 50))
+
+    enable = column(table, "v(en)")
+    rising = np.nonzero((enable[:-1] < vdd / 2) & (enable[1:] >= vdd / 2))[0]
+    if rising.size != 1:
+        raise MeasureError(f"enable crosses half the supply {rising.size} times, not once")
+    t_enable = float(np.interp(vdd / 2, enable[rising[0]:rising[0] + 2], time[rising[0]:rising[0] + 2]))
+    values["wake_ns"] = [1e9 * measure.wake_time(time, lo_i, lo_q, t_enable)]
+
+    supply = column(table, "i(vsup)")
+    values["power_mw"] = [-1000 * vdd * measure.mean(time, supply, start, end)]
+    reference = column(table, "v(iref)")
+    values["iref_min_v"] = [float(np.min(reference))]
+    values["iref_max_v"] = [float(np.max(reference))]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+
+    cells = read_subcircuits([netlist, root / "spice/lo_doubler.spice"])
+    terminals = device_terminals(cells, "lo_doubler", TOP_NODES, "npn13g2")
+    if not terminals:
+        raise MeasureError("the chain holds no npn13G2")
+    transistors = sorted({(nodes[0], nodes[2]) for _, nodes in terminals})
+    probes = sorted({*OUTPUTS, "en", "iref", *(f"{s}_{p}" for s in "sb" for p in PORTS),
+                     *(node for pair in transistors for node in pair if not is_ground(node))})
+
+    code = search(folder, root, header, netlist, probes)
+    table = simulate(folder, "final", deck("final", root, header, netlist, code, FINAL_NS, ENABLE_NS, probes))
+    values = final_figures(table, transistors, vdd)
+
+    print(f"trim_code = {code}")
+    for name, numbers in values.items():
+        for number in numbers:
+            print(f"{name} = {number:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# chain cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, SimulationError, KeyError) as error:
+        print(f"chain failed: {error}", file=sys.stderr)
+        sys.exit(1)
