@@ -18,7 +18,7 @@ def outputs(stop, gain=1.0, theta=0.0, amplitude=0.3, feed=0.0, feed_phase=0.0):
     t = np.arange(0, stop, STEP)
     w = 2 * math.pi * F26
     lo_i = amplitude * np.cos(w * t) + feed * np.cos(w / 2 * t + feed_phase)
-    lo_q = gain * amplitude * np.sin(w * t - np.radians(theta) * 0 + np.radians(theta)) + feed * np.sin(w / 2 * t + feed_phase)
+    lo_q = gain * amplitude * np.sin(w * t + np.radians(theta)) + feed * np.sin(w / 2 * t + feed_phase)
     return t, lo_i, lo_q
 
 

@@ -1,161 +1,198 @@
 buffer13 block testbench
 * ==============================================================================
-* buffer13_tb.sp      13 GHz buffer match, levels and linearity
+* buffer13_tb.sp      13 GHz buffers with the real core load
 * ==============================================================================
 .include spice/lumped.spice
+.include spice/upconverter_lo.spice
 
-.param lind = 1.38n
-.param vemf = 0.252
-.param fin  = 13e9
-.csparam lind_h = {lind}
-.csparam fin_h  = {fin}
-
-* ------------------------------------------------------------------------------
-* Supply and vb13
-* ------------------------------------------------------------------------------
-Vdd       VDD     0        {vdd}
-Vss       VSS     0        0
-
-* Replica of the bias block: Nx=1 at a quarter of the current, 64 ohm.
-Ireplica  VDD     vrep     0.625m
-XQrep     vrep    vrep     erep     VSS     npn13G2 Nx=1
-XRrep     erep    VSS      sub!     rppd w=5u l=0.96u m=1 b=0
-Ebuffer   vb13src 0        vrep     0       1
-Rvb13     vb13src VB13     5
-
-.global sub!
-Vsub      sub!    0        0
+.param code  = 4
+.param emf   = 0.2515
+.param l13   = 1.38n
+.param ltank = 0.62n
+.param l26   = 0.42n
+.csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
-* 50 ohm sources, bondwires and pads
+* Supply, reference and logic pins
 * ------------------------------------------------------------------------------
-Vemfp     emfp    0        sin(0 {vemf} {fin} 0 0 0)
-Vemfn     emfn    0        sin(0 {vemf} {fin} 0 0 180)
-Rsrcp     emfp    srcp     50
-Rsrcn     emfn    srcn     50
-Xbondp    srcp    INP      bondwire
-Xbondn    srcn    INN      bondwire
-Xpadp     INP     VSS      pad
-Xpadn     INN     VSS      pad
+Vdd       VDD      0        {vdd}
+Vsd       SD       0        0.3
+
+Vrefrail  refrail  0        {vdd}
+Iref      refrail  IREF     20u
+Rleak     IREF     0        1meg
+
+Ven       EN       0        {vdd}
+Vtrim2    TRIM2    0        {vdd*floor(code/4)}
+Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* Device under test and collector inductors
+* 13 GHz sources, 50 ohm, bondwire and pad
 * ------------------------------------------------------------------------------
-xdut      VDD VSS INP INN OUTP OUTN LDP LDN VB13 buffer13
-
-Vsensep   LDP     ldp_i    0
-Vsensen   LDN     ldn_i    0
-Xl13p     ldp_i   OUTP     ind l={lind} q=12 f=13e9
-Xl13n     ldn_i   OUTN     ind l={lind} q=12 f=13e9
+* Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
+Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
+Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
+Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
+Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
+Rip       s_ip     b_ip     50
+Rin       s_in     b_in     50
+Rqp       s_qp     b_qp     50
+Rqn       s_qn     b_qn     50
+Xbwip     b_ip     IN_IP    bondwire
+Xbwin     b_in     IN_IN    bondwire
+Xbwqp     b_qp     IN_QP    bondwire
+Xbwqn     b_qn     IN_QN    bondwire
+Xpadip    IN_IP    0        pad
+Xpadin    IN_IN    0        pad
+Xpadqp    IN_QP    0        pad
+Xpadqn    IN_QN    0        pad
 
 * ------------------------------------------------------------------------------
-* Stand-in for the doubler core input
+* Bias
 * ------------------------------------------------------------------------------
-* The 2 kohm is AC-coupled because the core takes no DC from the collector.
-Ccorep    OUTP    VSS      100f
-Ccoren    OUTN    VSS      100f
-Rcorep    OUTP    rcp      2k
-Rcoren    OUTN    rcn      2k
-Cblockp   rcp     VSS      10p
-Cblockn   rcn     VSS      10p
-Xwirep    OUTP    VSS      cparasitic C=10f
-Xwiren    OUTN    VSS      cparasitic C=10f
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
 
-* Collector probe for the loaded Q, idle in the transient
-Iprobe    VSS     OUTP     dc 0 ac 1
+* ------------------------------------------------------------------------------
+* Devices under test and collector inductors
+* ------------------------------------------------------------------------------
+xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
+xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
+Vsenseip  L13IP    l13ip_i  0
+Vsensein  L13IN    l13in_i  0
+Xl13ip    l13ip_i  C13IP    ind l={l13} q=12 f=13e9
+Xl13in    l13in_i  C13IN    ind l={l13} q=12 f=13e9
+Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
+Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
+
+* Collector probe, idle in the transient
+Iprobe    0        C13IP    dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Load: doubler core, tanks, 26 GHz buffers and upconverter gates
+* ------------------------------------------------------------------------------
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
+xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+Xucip     LO_IP    SD       0        upconverter_lo
+Xucin     LO_IN    SD       0        upconverter_lo
+Xucqp     LO_QP    SD       0        upconverter_lo
+Xucqn     LO_QN    SD       0        upconverter_lo
 
 .option method=gear reltol=1e-4
 
 .control
-save v(emfp) v(emfn) v(srcp) v(srcn) v(INP) v(OUTP) v(OUTN) v(xdut.basep) v(xdut.basen)
-+ v(xdut.emitterp) v(xdut.emittern) v(VB13) i(Vsensep) i(Vsensen)
+save v(s_ip) v(s_in) v(s_qp) v(s_qn) v(b_ip) v(b_in) v(b_qp) v(b_qn) v(IN_IP) v(VB13)
++ v(xbufi.basep) v(xbufi.basen) v(xbufq.basep) v(xbufq.basen)
++ v(xbufi.emitterp) v(xbufi.emittern) v(xbufq.emitterp) v(xbufq.emittern)
++ v(C13IP) v(C13IN) v(C13QP) v(C13QN)
++ v(xcore.gate_ip) v(xcore.gate_in) v(xcore.gate_qp) v(xcore.gate_qn)
++ v(xcore.sig_ip) v(xcore.sig_in) v(xcore.sig_qp) v(xcore.sig_qn)
++ i(Vsenseip) i(Vsensein)
 
-* ------------------------------------------------------------------------------
-* Transient, last 2 ns (26 periods)
-* ------------------------------------------------------------------------------
-tran 0.25p 6n 4n 0.25p
+* ==============================================================================
+* Transient, DFT over the last 26 periods of 13 GHz
+* ==============================================================================
+tran 0.5p 5n 3n 0.5p
 linearize
-let last   = length(time) - 2
-let phase  = 2*pi*fin_h*time[0,last]
-let cos1   = cos(phase)
-let sin1   = sin(phase)
-let cos3   = cos(3*phase)
-let sin3   = sin(3*phase)
+let last = length(time) - 2
+let t    = time[0,last]
+let w13  = 2*pi*13e9
+define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
+define hd3pct(x) 100*mag(phasor(x, 3*w13))/mag(phasor(x, w13))
 
-* 13 GHz amplitudes
-let x = v(xdut.basep)[0,last]
-let base_p_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
-let x = v(xdut.basen)[0,last]
-let base_n_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
-let x = v(INP)[0,last]
-let pad_p_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
-let x = v(emfp)[0,last]
-let emf_p_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
+* levels, I buffer
+let pad_mv  = 1000*mag(phasor(v(IN_IP)[0,last], w13))
+let base_p  = mag(phasor(v(xbufi.basep)[0,last], w13))
+let base_n  = mag(phasor(v(xbufi.basen)[0,last], w13))
+let base_mv = 1000*max(base_p, base_n)
+let coll_p  = mag(phasor(v(C13IP)[0,last], w13))
+let coll_n  = mag(phasor(v(C13IN)[0,last], w13))
+let coll_mv = 1000*max(coll_p, coll_n)
+let coll_q_mv = 1000*mag(phasor(v(C13QP)[0,last], w13))
+echo "pad_mv = $&pad_mv"
+echo "base_mv = $&base_mv"
+echo "coll_mv = $&coll_mv"
+echo "coll_q_mv = $&coll_q_mv"
 
-* collector fundamental and third harmonic
-let x = v(OUTP)[0,last]
-let coll_p_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
-let hd3_p_pct = 100*2*sqrt(mean(x*cos3)^2 + mean(x*sin3)^2)/(coll_p_mv/1000)
-let x = v(OUTN)[0,last]
-let coll_n_mv = 1000*2*sqrt(mean(x*cos1)^2 + mean(x*sin1)^2)
-let hd3_n_pct = 100*2*sqrt(mean(x*cos3)^2 + mean(x*sin3)^2)/(coll_n_mv/1000)
+* 39/13 GHz ratio, worst of the four phases
+let h_ip = hd3pct(v(C13IP)[0,last])
+let h_in = hd3pct(v(C13IN)[0,last])
+let h_qp = hd3pct(v(C13QP)[0,last])
+let h_qn = hd3pct(v(C13QN)[0,last])
+let coll_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
+let h_ip = hd3pct(v(xcore.gate_ip)[0,last])
+let h_in = hd3pct(v(xcore.gate_in)[0,last])
+let h_qp = hd3pct(v(xcore.gate_qp)[0,last])
+let h_qn = hd3pct(v(xcore.gate_qn)[0,last])
+let gate_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
+let h_ip = hd3pct(v(xcore.sig_ip)[0,last])
+let h_in = hd3pct(v(xcore.sig_in)[0,last])
+let h_qp = hd3pct(v(xcore.sig_qp)[0,last])
+let h_qn = hd3pct(v(xcore.sig_qn)[0,last])
+let signal_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
+echo "coll_hd3_pct = $&coll_hd3_pct"
+echo "gate_hd3_pct = $&gate_hd3_pct"
+echo "signal_hd3_pct = $&signal_hd3_pct"
 
-* headroom
-let vcep = v(OUTP)[0,last] - v(xdut.emitterp)[0,last]
-let vcen = v(OUTN)[0,last] - v(xdut.emittern)[0,last]
-let vce_min_v  = min(vecmin(vcep), vecmin(vcen))
-let vce_max_v  = max(vecmax(vcep), vecmax(vcen))
-let vc_peak_v  = max(vecmax(v(OUTP)[0,last]), vecmax(v(OUTN)[0,last]))
-
-* collector DC current and base bias
-let ic_p_ma = 1000*mean(i(Vsensep)[0,last])
-let ic_n_ma = 1000*mean(i(Vsensen)[0,last])
-let vb13_v  = mean(v(VB13)[0,last])
-
-* S11 of the differential port, 100 ohm reference, at the source side of the bondwires
-let vport = v(srcp)[0,last] - v(srcn)[0,last]
-let iport = ((v(emfp)[0,last] - v(srcp)[0,last]) - (v(emfn)[0,last] - v(srcn)[0,last]))/100
-let vre = mean(vport*cos1)
-let vim = mean(vport*sin1)
-let ire = 100*mean(iport*cos1)
-let iim = 100*mean(iport*sin1)
-let s11_db = 10*log10(((vre-ire)^2 + (vim-iim)^2)/((vre+ire)^2 + (vim+iim)^2))
-
-echo "emf_p_mv = $&emf_p_mv"
-echo "pad_p_mv = $&pad_p_mv"
-echo "base_p_mv = $&base_p_mv"
-echo "base_n_mv = $&base_n_mv"
-echo "coll_p_mv = $&coll_p_mv"
-echo "coll_n_mv = $&coll_n_mv"
-echo "hd3_p_pct = $&hd3_p_pct"
-echo "hd3_n_pct = $&hd3_n_pct"
+* headroom, all four transistors
+let vce_ip = v(C13IP)[0,last] - v(xbufi.emitterp)[0,last]
+let vce_in = v(C13IN)[0,last] - v(xbufi.emittern)[0,last]
+let vce_qp = v(C13QP)[0,last] - v(xbufq.emitterp)[0,last]
+let vce_qn = v(C13QN)[0,last] - v(xbufq.emittern)[0,last]
+let vce_min_v = min(min(vecmin(vce_ip), vecmin(vce_in)), min(vecmin(vce_qp), vecmin(vce_qn)))
+let vce_max_v = max(max(vecmax(vce_ip), vecmax(vce_in)), max(vecmax(vce_qp), vecmax(vce_qn)))
+let vc_peak_v = max(max(vecmax(v(C13IP)), vecmax(v(C13IN))), max(vecmax(v(C13QP)), vecmax(v(C13QN))))
 echo "vce_min_v = $&vce_min_v"
 echo "vce_max_v = $&vce_max_v"
 echo "vc_peak_v = $&vc_peak_v"
+
+* bias
+let ic_p_ma = 1000*mean(i(Vsenseip)[0,last])
+let ic_n_ma = 1000*mean(i(Vsensein)[0,last])
+let x13_v   = vdd_h - mean(v(C13IP)[0,last])
+let vb13_v  = mean(v(VB13)[0,last])
 echo "ic_p_ma = $&ic_p_ma"
 echo "ic_n_ma = $&ic_n_ma"
+echo "x13_v = $&x13_v"
 echo "vb13_v = $&vb13_v"
-echo "s11_db = $&s11_db"
 
-* ------------------------------------------------------------------------------
-* Collector impedance, P side
-* ------------------------------------------------------------------------------
-ac lin 201 11e9 15e9
-let zphase = cph(v(OUTP))
-meas ac f_res when zphase=0
-meas ac z13 find vm(OUTP) at=13e9
-let f_lo = f_res - 0.1e9
-let f_hi = f_res + 0.1e9
+* S11 of each differential port, 100 ohm, at the source side of the bondwires
+let v_ip = phasor(v(b_ip)[0,last], w13)
+let v_in = phasor(v(b_in)[0,last], w13)
+let i_ip = phasor(v(s_ip)[0,last] - v(b_ip)[0,last], w13)/50
+let i_in = phasor(v(s_in)[0,last] - v(b_in)[0,last], w13)/50
+let z_port = 2*(v_ip - v_in)/(i_ip - i_in)
+let s11_i_db = 20*log10(mag((z_port - 100)/(z_port + 100)))
+let v_qp = phasor(v(b_qp)[0,last], w13)
+let v_qn = phasor(v(b_qn)[0,last], w13)
+let i_qp = phasor(v(s_qp)[0,last] - v(b_qp)[0,last], w13)/50
+let i_qn = phasor(v(s_qn)[0,last] - v(b_qn)[0,last], w13)/50
+let z_port = 2*(v_qp - v_qn)/(i_qp - i_qn)
+let s11_q_db = 20*log10(mag((z_port - 100)/(z_port + 100)))
+echo "s11_i_db = $&s11_i_db"
+echo "s11_q_db = $&s11_q_db"
+
+* ==============================================================================
+* Collector impedance at the operating point, P side of I
+* ==============================================================================
+ac lin 201 9e9 17e9
+let zphase = cph(v(C13IP))
+meas ac coll_f0 when zphase=0
+meas ac coll_z13 find vm(C13IP) at=13e9
+let f_lo = coll_f0 - 0.1e9
+let f_hi = coll_f0 + 0.1e9
 meas ac phase_lo find zphase at=$&f_lo
 meas ac phase_hi find zphase at=$&f_hi
-let f_res_ghz = f_res/1e9
-let loaded_q = f_res/2*(phase_lo - phase_hi)/0.2e9
-let z13_ohm = z13
-let l13_nh = lind_h*1e9
-
-echo "f_res_ghz = $&f_res_ghz"
-echo "loaded_q = $&loaded_q"
-echo "z13_ohm = $&z13_ohm"
-echo "l13_nh = $&l13_nh"
+let coll_f0_ghz = coll_f0/1e9
+let coll_q = coll_f0/2*(phase_lo - phase_hi)/0.2e9
+echo "coll_f0_ghz = $&coll_f0_ghz"
+echo "coll_q = $&coll_q"
 .endc
 .end

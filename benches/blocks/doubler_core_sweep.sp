@@ -1,136 +1,187 @@
-* doubler_core overdrive and drive sweep
+doubler_core overdrive and drive sweep
 * ==============================================================================
-* doubler_core_sweep.sp   I/Q balance against overdrive and drive
+* doubler_core_sweep.sp      I/Q balance against overdrive and drive
 * ==============================================================================
-
 .include spice/lumped.spice
+.include spice/upconverter_lo.spice
 
-.param vgate = 0.935
-.param vdrive = 0.275
-.param ltank = 0.375n
-
-.global sub!
-Vsub    sub!   0      0
-
-* ------------------------------------------------------------------------------
-* 13 GHz drive, I leads Q by 90 deg
-* ------------------------------------------------------------------------------
-* Ideal sines through 150 ohm stand in for the buffer13 collectors.
-Vip     eip    0      SIN(1.0 {vdrive} 13e9 0 0 90)
-Vin     ein    0      SIN(1.0 {vdrive} 13e9 0 0 270)
-Vqp     eqp    0      SIN(1.0 {vdrive} 13e9 0 0 0)
-Vqn     eqn    0      SIN(1.0 {vdrive} 13e9 0 0 180)
-Rip     eip    ip     150
-Rin     ein    in     150
-Rqp     eqp    qp     150
-Rqn     eqn    qn     150
+.param code  = 4
+.param emf   = 0.2515
+.param l13   = 1.38n
+.param ltank = 0.62n
+.param l26   = 0.42n
+.csparam emf_h = {emf}
 
 * ------------------------------------------------------------------------------
-* Switch gate bias
+* Supply, reference and logic pins
 * ------------------------------------------------------------------------------
-Vvg     evg    0      {vgate}
-Rvg     evg    vg     5
+Vdd       VDD      0        {vdd}
+Vsd       SD       0        0.3
+
+Vrefrail  refrail  0        {vdd}
+Iref      refrail  IREF     20u
+Rleak     IREF     0        1meg
+
+Ven       EN       0        {vdd}
+Vtrim2    TRIM2    0        {vdd*floor(code/4)}
+Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* Device under test
+* 13 GHz sources, 50 ohm, bondwire and pad
 * ------------------------------------------------------------------------------
-xdut    0 ip in qp qn vg oip oin oqp oqn    doubler_core
+* Q lags I by 90 deg. The sweep scales the EMF of all four.
+Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
+Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
+Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
+Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
+Rip       s_ip     b_ip     50
+Rin       s_in     b_in     50
+Rqp       s_qp     b_qp     50
+Rqn       s_qn     b_qn     50
+Xbwip     b_ip     IN_IP    bondwire
+Xbwin     b_in     IN_IN    bondwire
+Xbwqp     b_qp     IN_QP    bondwire
+Xbwqn     b_qn     IN_QN    bondwire
+Xpadip    IN_IP    0        pad
+Xpadin    IN_IN    0        pad
+Xpadqp    IN_QP    0        pad
+Xpadqn    IN_QN    0        pad
 
 * ------------------------------------------------------------------------------
-* Output tanks and buffer26 input stand-in
+* Bias, with VG taken from the bench
 * ------------------------------------------------------------------------------
-* k=0 because ind_ct couples its halves with the wrong dot polarity, so with
-* k>0 the differential inductance is l(1-k)/(1+k) and not l.
-xtanki  oip oin 0    ind_ct l={ltank} q=15 f=26e9 k=0
-xtankq  oqp oqn 0    ind_ct l={ltank} q=15 f=26e9 k=0
-xcbip   oip bip      cap_cmim w=8.1u l=8.1u
-xcbin   oin bin      cap_cmim w=8.1u l=8.1u
-xcbqp   oqp bqp      cap_cmim w=8.1u l=8.1u
-xcbqn   oqn bqn      cap_cmim w=8.1u l=8.1u
-Cbip    bip    0      60f
-Cbin    bin    0      60f
-Cbqp    bqp    0      60f
-Cbqn    bqn    0      60f
-Rbip    bip    0      1g
-Rbin    bin    0      1g
-Rbqp    bqp    0      1g
-Rbqn    bqn    0      1g
+* The bias cell's own VG output is left on its replica alone.
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG_BIAS VBS VBD      bias
+Vvg       vg_src   0        0.92
+Rvg       vg_src   VG       5
 
 * ------------------------------------------------------------------------------
-* Threshold replica, switch size at 10 mV drain
+* 13 GHz buffers
 * ------------------------------------------------------------------------------
-xmvt    dvt gvt 0 0  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Vgvt    gvt    0      0.8
-Vdvt    dvt    0      0.01
+xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
+xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
+Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
+Xl13in    L13IN    C13IN    ind l={l13} q=12 f=13e9
+Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
+Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
+
+* ------------------------------------------------------------------------------
+* Device under test and output tanks
+* ------------------------------------------------------------------------------
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+
+* ------------------------------------------------------------------------------
+* 26 GHz buffers and upconverter gates
+* ------------------------------------------------------------------------------
+xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
+xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+Xucip     LO_IP    SD       0        upconverter_lo
+Xucin     LO_IN    SD       0        upconverter_lo
+Xucqp     LO_QP    SD       0        upconverter_lo
+Xucqn     LO_QN    SD       0        upconverter_lo
+
+* ------------------------------------------------------------------------------
+* Threshold replica, one switch at 10 mV drain
+* ------------------------------------------------------------------------------
+Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Vgvt      gvt      0        0.8
+Vdvt      dvt      0        0.01
 
 .option method=gear reltol=1e-4
-.save v(oip) v(oin) v(oqp) v(oqn) v(ip) v(qp)
-+ v(xdut.gate_ip) v(xdut.sig_ip)
-+ i(Vdvt) v(gvt) v(evg)
 
 .control
+save v(COIP) v(COIN) v(COQP) v(COQN) v(VG_BIAS)
++ v(xcore.gate_ip) v(xcore.gate_in) v(xcore.gate_qp) v(xcore.gate_qn)
++ v(xcore.sig_ip) v(xcore.sig_in) v(xcore.sig_qp) v(xcore.sig_qn)
++ i(Vdvt) v(gvt)
 
 * ==============================================================================
 * Threshold by linear extrapolation
 * ==============================================================================
-dc Vgvt 0.4 1.2 0.005
-let gch = -i(Vdvt)/0.01
+dc Vgvt 0.3 1.2 0.005
+let gch   = -i(Vdvt)/0.01
 let slope = deriv(gch)
-let smax = vecmax(slope)
-let kmax = 0
-let k = 0
-repeat 161
+let smax  = vecmax(slope)
+let kmax  = 0
+let k     = 0
+repeat 181
   if slope[k] = smax
     let kmax = k
   end
   let k = k + 1
 end
-let vth = v(gvt)[kmax] - gch[kmax]/smax
-print vth
-set vth_v = "$&vth"
+let vth_v = v(gvt)[kmax] - gch[kmax]/smax
+echo "vth_v = $&vth_v"
 
 * ==============================================================================
-* Sweep, 5 overdrives by 3 drive levels
+* Sweep, five overdrives by three drive levels
 * ==============================================================================
-* The gate and signal branches share one port per phase, so the drive
-* level scales the gate peak and the signal peak together.
-echo "vov_v  drive  a_mv  sig_mv  amp_oi_mv  g  dtheta_deg  image_db"
-foreach vovx 0 0.1 0.2 0.3 0.4
-  foreach scale 0.8 1.0 1.2
-    let vgx = $vth_v + $vovx
-    let ampx = 0.275*$scale
-    alter @vvg[dc] = $&vgx
-    alter @vip[sin] = [ 1.0 $&ampx 13e9 0 0 90 ]
-    alter @vin[sin] = [ 1.0 $&ampx 13e9 0 0 270 ]
-    alter @vqp[sin] = [ 1.0 $&ampx 13e9 0 0 0 ]
-    alter @vqn[sin] = [ 1.0 $&ampx 13e9 0 0 180 ]
-    tran 0.25p 4n 0 0.25p
+* Each point is named by its overdrive in mV and its EMF in percent of nominal.
+define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
+foreach vov 0 100 200 300 400
+  foreach drive 80 100 120
+    let vg_point = dc1.vth_v + $vov/1000
+    let emf_point = emf_h*$drive/100
+    alter @Vvg[dc] = $&vg_point
+    alter @Vip[sin] = [ 0 $&emf_point 13g 0 0 90 ]
+    alter @Vin[sin] = [ 0 $&emf_point 13g 0 0 -90 ]
+    alter @Vqp[sin] = [ 0 $&emf_point 13g 0 0 0 ]
+    alter @Vqn[sin] = [ 0 $&emf_point 13g 0 0 180 ]
+    set tag = "vov{$vov}_drive{$drive}"
+
+    tran 0.5p 5n 3n 0.5p
     linearize
-    let t = time[12000,15999]
-    let w1 = 2*pi*13e9
-    let w2 = 2*pi*26e9
-    let x = v(oip)[12000,15999] - v(oin)[12000,15999]
-    let z_oi = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-    let x = v(oqp)[12000,15999] - v(oqn)[12000,15999]
-    let z_oq = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-    let x = v(xdut.gate_ip)[12000,15999]
-    let a_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-    let x = v(xdut.sig_ip)[12000,15999]
-    let sig_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-    let amp_oi_mv = 500*mag(z_oi)
+    let last = length(time) - 2
+    let t    = time[0,last]
+    let w13  = 2*pi*13e9
+    let w26  = 2*pi*26e9
+
+    * balance of the core outputs
+    let z_oi = phasor(v(COIP)[0,last] - v(COIN)[0,last], w26)
+    let z_oq = phasor(v(COQP)[0,last] - v(COQN)[0,last], w26)
+    let out_mv = 500*mag(z_oi)
     let g = mag(z_oq)/mag(z_oi)
-    let dphase = ph(z_oq/z_oi)*180/pi
-    let dtheta = dphase + 90
-    if dphase > 0
-      let dtheta = dphase - 90
+    let diff = ph(z_oi/z_oq)*180/pi
+    let dtheta = diff - 90
+    if diff < 0
+      let dtheta = diff + 90
     end
     let cd = cos(dtheta*pi/180)
-    let image_db = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
-    echo "$vovx  $scale  $&a_mv  $&sig_mv  $&amp_oi_mv  $&g  $&dtheta  $&image_db"
-    destroy all
+    let image = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
+
+    * gate and signal peaks, worst phase
+    let a_ip = mag(phasor(v(xcore.gate_ip)[0,last], w13))
+    let a_in = mag(phasor(v(xcore.gate_in)[0,last], w13))
+    let a_qp = mag(phasor(v(xcore.gate_qp)[0,last], w13))
+    let a_qn = mag(phasor(v(xcore.gate_qn)[0,last], w13))
+    let s_ip = mag(phasor(v(xcore.sig_ip)[0,last], w13))
+    let s_in = mag(phasor(v(xcore.sig_in)[0,last], w13))
+    let s_qp = mag(phasor(v(xcore.sig_qp)[0,last], w13))
+    let s_qn = mag(phasor(v(xcore.sig_qn)[0,last], w13))
+    let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
+    let signal_mv = 1000*max(max(s_ip, s_in), max(s_qp, s_qn))
+    let margin = $vov - 50 - gate_mv - signal_mv/2
+
+    echo "gate_mv_$tag = $&gate_mv"
+    echo "signal_mv_$tag = $&signal_mv"
+    echo "out_mv_$tag = $&out_mv"
+    echo "g_$tag = $&g"
+    echo "dtheta_deg_$tag = $&dtheta"
+    echo "image_db_$tag = $&image"
+    echo "triode_margin_mv_$tag = $&margin"
   end
 end
 
+let vg_bias_v = mean(v(VG_BIAS))
+let vov_bias_v = vg_bias_v - dc1.vth_v
+echo "vg_bias_v = $&vg_bias_v"
+echo "vov_bias_v = $&vov_bias_v"
 .endc
-
 .end

@@ -1,185 +1,235 @@
-* doubler_core block testbench
+doubler_core block testbench
 * ==============================================================================
-* doubler_core_tb.sp      doubler core with tanks, 13 GHz drive
+* doubler_core_tb.sp      doubler core between its real neighbours
 * ==============================================================================
-
 .include spice/lumped.spice
+.include spice/upconverter_lo.spice
 
-.param vgate = 0.935
-.param vdrive = 0.275
-.param ltank = 0.375n
-
-.global sub!
-Vsub    sub!   0      0
-
-* ------------------------------------------------------------------------------
-* 13 GHz drive, I leads Q by 90 deg
-* ------------------------------------------------------------------------------
-* Ideal sines through 150 ohm stand in for the buffer13 collectors.
-Vip     eip    0      SIN(1.0 {vdrive} 13e9 0 0 90)
-Vin     ein    0      SIN(1.0 {vdrive} 13e9 0 0 270)
-Vqp     eqp    0      SIN(1.0 {vdrive} 13e9 0 0 0)
-Vqn     eqn    0      SIN(1.0 {vdrive} 13e9 0 0 180)
-Rip     eip    ip     150
-Rin     ein    in     150
-Rqp     eqp    qp     150
-Rqn     eqn    qn     150
+.param code  = 4
+.param emf   = 0.2515
+.param l13   = 1.38n
+.param ltank = 0.62n
+.param l26   = 0.42n
+.csparam ltank_h = {ltank}
 
 * ------------------------------------------------------------------------------
-* Switch gate bias
+* Supply, reference and logic pins
 * ------------------------------------------------------------------------------
-Vvg     evg    0      {vgate}
-Rvg     evg    vg     5
+Vdd       VDD      0        {vdd}
+Vsd       SD       0        0.3
+
+Vrefrail  refrail  0        {vdd}
+Iref      refrail  IREF     20u
+Rleak     IREF     0        1meg
+
+Ven       EN       0        {vdd}
+Vtrim2    TRIM2    0        {vdd*floor(code/4)}
+Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* Device under test
+* 13 GHz sources, 50 ohm, bondwire and pad
 * ------------------------------------------------------------------------------
-xdut    0 ip in qp qn vg oip oin oqp oqn    doubler_core
+* Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
+Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
+Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
+Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
+Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
+Rip       s_ip     b_ip     50
+Rin       s_in     b_in     50
+Rqp       s_qp     b_qp     50
+Rqn       s_qn     b_qn     50
+Xbwip     b_ip     IN_IP    bondwire
+Xbwin     b_in     IN_IN    bondwire
+Xbwqp     b_qp     IN_QP    bondwire
+Xbwqn     b_qn     IN_QN    bondwire
+Xpadip    IN_IP    0        pad
+Xpadin    IN_IN    0        pad
+Xpadqp    IN_QP    0        pad
+Xpadqn    IN_QN    0        pad
 
 * ------------------------------------------------------------------------------
-* Output tanks and buffer26 input stand-in
+* Bias and 13 GHz buffers
 * ------------------------------------------------------------------------------
-* k=0 because ind_ct couples its halves with the wrong dot polarity, so with
-* k>0 the differential inductance is l(1-k)/(1+k) and not l.
-xtanki  oip oin 0    ind_ct l={ltank} q=15 f=26e9 k=0
-xtankq  oqp oqn 0    ind_ct l={ltank} q=15 f=26e9 k=0
-xcbip   oip bip      cap_cmim w=8.1u l=8.1u
-xcbin   oin bin      cap_cmim w=8.1u l=8.1u
-xcbqp   oqp bqp      cap_cmim w=8.1u l=8.1u
-xcbqn   oqn bqn      cap_cmim w=8.1u l=8.1u
-Cbip    bip    0      60f
-Cbin    bin    0      60f
-Cbqp    bqp    0      60f
-Cbqn    bqn    0      60f
-Rbip    bip    0      1g
-Rbin    bin    0      1g
-Rbqp    bqp    0      1g
-Rbqn    bqn    0      1g
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
+xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
+xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
+Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
+Xl13in    L13IN    C13IN    ind l={l13} q=12 f=13e9
+Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
+Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 
 * ------------------------------------------------------------------------------
-* Threshold replica, switch size at 10 mV drain
+* Device under test and output tanks
 * ------------------------------------------------------------------------------
-xmvt    dvt gvt 0 0  sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-Vgvt    gvt    0      0.8
-Vdvt    dvt    0      0.01
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 
-* AC probe for the tank, zero in the transient
-Iprobe  oin    oip    dc 0 ac 1
+* Differential probe of the I tank, idle in the transient
+Iprobe    COIN     COIP     dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* 26 GHz buffers and upconverter gates
+* ------------------------------------------------------------------------------
+xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
+xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+Xucip     LO_IP    SD       0        upconverter_lo
+Xucin     LO_IN    SD       0        upconverter_lo
+Xucqp     LO_QP    SD       0        upconverter_lo
+Xucqn     LO_QN    SD       0        upconverter_lo
+
+* ------------------------------------------------------------------------------
+* Threshold replica, one switch at 10 mV drain
+* ------------------------------------------------------------------------------
+Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Vgvt      gvt      0        0.8
+Vdvt      dvt      0        0.01
 
 .option method=gear reltol=1e-4
-.save v(oip) v(oin) v(oqp) v(oqn) v(ip) v(qp)
-+ v(xdut.gate_ip) v(xdut.gate_in) v(xdut.gate_qp) v(xdut.gate_qn)
-+ v(xdut.sig_ip) v(xdut.sig_in) v(xdut.sig_qp) v(xdut.sig_qn)
-+ i(Vdvt) v(gvt) v(evg)
 
 .control
+save v(COIP) v(COIN) v(COQP) v(COQN) v(C13IP) v(C13IN) v(C13QP) v(C13QN) v(VG)
++ v(xcore.gate_ip) v(xcore.gate_in) v(xcore.gate_qp) v(xcore.gate_qn)
++ v(xcore.sig_ip) v(xcore.sig_in) v(xcore.sig_qp) v(xcore.sig_qn)
++ v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN) i(Vdvt) v(gvt)
 
 * ==============================================================================
 * Threshold by linear extrapolation
 * ==============================================================================
-dc Vgvt 0.4 1.2 0.005
-let gch = -i(Vdvt)/0.01
+dc Vgvt 0.3 1.2 0.005
+let gch   = -i(Vdvt)/0.01
 let slope = deriv(gch)
-let smax = vecmax(slope)
-let kmax = 0
-let k = 0
-repeat 161
+let smax  = vecmax(slope)
+let kmax  = 0
+let k     = 0
+repeat 181
   if slope[k] = smax
     let kmax = k
   end
   let k = k + 1
 end
-let vth = v(gvt)[kmax] - gch[kmax]/smax
-let vov = v(evg)[0] - vth
-print vth vov
-set vov_v = "$&vov"
+let vth_v = v(gvt)[kmax] - gch[kmax]/smax
+echo "vth_v = $&vth_v"
 
 * ==============================================================================
-* Tank tuning and loaded Q
+* Output tank tuning and loaded Q
 * ==============================================================================
-ac lin 801 10e9 50e9
-let zd = mag(v(oip)-v(oin))
-let zmax = vecmax(zd)
-let zhalf = zmax/sqrt(2)
-meas ac flo when zd=zhalf rise=1
-meas ac fhi when zd=zhalf fall=last
-let f0 = sqrt(flo*fhi)
-let q_loaded = f0/(fhi-flo)
-let ltank = 2*@l.xtanki.l1[inductance]
-let c_node = 2/((2*pi*f0)^2*ltank)
-let pad_ratio = 37.5e-15/c_node
-print f0 q_loaded c_node pad_ratio
+ac lin 551 5e9 60e9
+let zd    = mag(v(COIP) - v(COIN))
+let zhalf = vecmax(zd)/sqrt(2)
+meas ac tank_flo when zd=zhalf rise=1
+meas ac tank_fhi when zd=zhalf fall=last
+meas ac tank_z26 find zd at=26e9
+let tank_f0_ghz = sqrt(tank_flo*tank_fhi)/1e9
+let tank_q      = sqrt(tank_flo*tank_fhi)/(tank_fhi - tank_flo)
+let node_ff     = 1e15*2/((2*pi*tank_f0_ghz*1e9)^2*ltank_h)
+echo "tank_f0_ghz = $&tank_f0_ghz"
+echo "tank_q = $&tank_q"
+echo "node_ff = $&node_ff"
 
 * ==============================================================================
-* Transient, DFT over the last 13 periods of 13 GHz
+* Transient, DFT over the last 26 periods of 13 GHz
 * ==============================================================================
-tran 0.25p 4n 0 0.25p
+tran 0.5p 5n 3n 0.5p
 linearize
-let t = time[12000,15999]
-let w1 = 2*pi*13e9
-let w2 = 2*pi*26e9
+let last = length(time) - 2
+let t    = time[0,last]
+let w13  = 2*pi*13e9
+let w26  = 2*pi*26e9
+define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
 
-let x = v(oip)[12000,15999]
-let z_oip = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-let x = v(oin)[12000,15999]
-let z_oin = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-let x = v(oqp)[12000,15999]
-let z_oqp = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-let x = v(oqn)[12000,15999]
-let z_oqn = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
+let vg_v  = mean(v(VG)[0,last])
+let vov_v = vg_v - dc1.vth_v
+echo "vg_v = $&vg_v"
+echo "vov_v = $&vov_v"
 
-let x = v(oip)[12000,15999] - v(oin)[12000,15999]
-let z_oi = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-let f_oi = 2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t)))
-let x = v(oqp)[12000,15999] - v(oqn)[12000,15999]
-let z_oq = 2*mean(x*cos(w2*t)) - 2*j(mean(x*sin(w2*t)))
-let f_oq = 2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t)))
+* core outputs
+let z_oip = phasor(v(COIP)[0,last], w26)
+let z_oin = phasor(v(COIN)[0,last], w26)
+let z_oqp = phasor(v(COQP)[0,last], w26)
+let z_oqn = phasor(v(COQN)[0,last], w26)
+let z_oi  = phasor(v(COIP)[0,last] - v(COIN)[0,last], w26)
+let z_oq  = phasor(v(COQP)[0,last] - v(COQN)[0,last], w26)
+let f_oi  = phasor(v(COIP)[0,last] - v(COIN)[0,last], w13)
+let f_oq  = phasor(v(COQP)[0,last] - v(COQN)[0,last], w13)
+let out_oip_mv = 1000*mag(z_oip)
+let out_oin_mv = 1000*mag(z_oin)
+let out_oqp_mv = 1000*mag(z_oqp)
+let out_oqn_mv = 1000*mag(z_oqn)
+echo "out_oip_mv = $&out_oip_mv"
+echo "out_oin_mv = $&out_oin_mv"
+echo "out_oqp_mv = $&out_oqp_mv"
+echo "out_oqn_mv = $&out_oqn_mv"
 
-* output figures
-let amp_oip_mv = 1000*mag(z_oip)
-let amp_oin_mv = 1000*mag(z_oin)
-let amp_oqp_mv = 1000*mag(z_oqp)
-let amp_oqn_mv = 1000*mag(z_oqn)
+* g and dtheta as the chain takes them, so exchanging I and Q flips dtheta
 let g = mag(z_oq)/mag(z_oi)
-let dphase = ph(z_oq/z_oi)*180/pi
-let dtheta = dphase + 90
-if dphase > 0
-  let dtheta = dphase - 90
+let diff = ph(z_oi/z_oq)*180/pi
+let dtheta_deg = diff - 90
+if diff < 0
+  let dtheta_deg = diff + 90
 end
-let cd = cos(dtheta*pi/180)
+let cd = cos(dtheta_deg*pi/180)
 let image_db = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
-let ft_i_dbc = 20*log10(mag(f_oi)/mag(z_oi))
-let ft_q_dbc = 20*log10(mag(f_oq)/mag(z_oq))
-print amp_oip_mv amp_oin_mv amp_oqp_mv amp_oqn_mv
-print g dphase dtheta image_db ft_i_dbc ft_q_dbc
+let gain_error_pct = 100*(g - 1)
+let feed_i_dbc = 20*log10(mag(f_oi)/mag(z_oi))
+let feed_q_dbc = 20*log10(mag(f_oq)/mag(z_oq))
+echo "gain_error_pct = $&gain_error_pct"
+echo "dtheta_deg = $&dtheta_deg"
+echo "image_db = $&image_db"
+echo "feed_i_dbc = $&feed_i_dbc"
+echo "feed_q_dbc = $&feed_q_dbc"
 
-* output sequence OIP, OQP, OIN, OQN, each step should lag 90 deg
-let s1 = ph(z_oqp/z_oip)*180/pi + 90
-let s2 = ph(z_oin/z_oqp)*180/pi + 90
-let s3 = ph(z_oqn/z_oin)*180/pi + 90
-let s4 = ph(z_oip/z_oqn)*180/pi + 90
+* sequence COIP, COQP, COIN, COQN, a 90 deg lag each
+let s1 = ph(z_oip/j(z_oqp))*180/pi
+let s2 = ph(z_oqp/j(z_oin))*180/pi
+let s3 = ph(z_oin/j(z_oqn))*180/pi
+let s4 = ph(z_oqn/j(z_oip))*180/pi
 let sequence_error_deg = max(max(abs(s1), abs(s2)), max(abs(s3), abs(s4)))
-print s1 s2 s3 s4 sequence_error_deg
+echo "sequence_error_deg = $&sequence_error_deg"
 
-* levels at the switches
-let x = v(ip)[12000,15999]
-let col_ip_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let x = v(qp)[12000,15999]
-let col_qp_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let x = v(xdut.gate_ip)[12000,15999]
-let a_ip_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let hd3_gate_ip_pct = 100*mag(2*mean(x*cos(3*w1*t)) - 2*j(mean(x*sin(3*w1*t))))/(a_ip_mv/1000)
-let x = v(xdut.gate_qp)[12000,15999]
-let a_qp_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let x = v(xdut.sig_ip)[12000,15999]
-let sig_ip_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let hd3_sig_ip_pct = 100*mag(2*mean(x*cos(3*w1*t)) - 2*j(mean(x*sin(3*w1*t))))/(sig_ip_mv/1000)
-let x = v(xdut.sig_qp)[12000,15999]
-let sig_qp_mv = 1000*mag(2*mean(x*cos(w1*t)) - 2*j(mean(x*sin(w1*t))))
-let triode_margin_mv = 1000*$vov_v - 50 - a_ip_mv - sig_ip_mv/2
-print col_ip_mv col_qp_mv a_ip_mv a_qp_mv sig_ip_mv sig_qp_mv
-print hd3_gate_ip_pct hd3_sig_ip_pct triode_margin_mv
+* the same balance at the LO pins
+let z_li = phasor(v(LO_IP)[0,last] - v(LO_IN)[0,last], w26)
+let z_lq = phasor(v(LO_QP)[0,last] - v(LO_QN)[0,last], w26)
+let g_lo = mag(z_lq)/mag(z_li)
+let diff = ph(z_li/z_lq)*180/pi
+let dtheta_lo_deg = diff - 90
+if diff < 0
+  let dtheta_lo_deg = diff + 90
+end
+let cd = cos(dtheta_lo_deg*pi/180)
+let image_lo_db = 10*log10((1 + g_lo^2 - 2*g_lo*cd)/(1 + g_lo^2 + 2*g_lo*cd))
+let lo_ip_mv = 1000*mag(phasor(v(LO_IP)[0,last], w26))
+echo "lo_ip_mv = $&lo_ip_mv"
+echo "dtheta_lo_deg = $&dtheta_lo_deg"
+echo "image_lo_db = $&image_lo_db"
 
+* levels at the core ports
+let col_ip_mv = 1000*mag(phasor(v(C13IP)[0,last], w13))
+let col_qp_mv = 1000*mag(phasor(v(C13QP)[0,last], w13))
+echo "col_ip_mv = $&col_ip_mv"
+echo "col_qp_mv = $&col_qp_mv"
+let a_ip = mag(phasor(v(xcore.gate_ip)[0,last], w13))
+let a_in = mag(phasor(v(xcore.gate_in)[0,last], w13))
+let a_qp = mag(phasor(v(xcore.gate_qp)[0,last], w13))
+let a_qn = mag(phasor(v(xcore.gate_qn)[0,last], w13))
+let s_ip = mag(phasor(v(xcore.sig_ip)[0,last], w13))
+let s_in = mag(phasor(v(xcore.sig_in)[0,last], w13))
+let s_qp = mag(phasor(v(xcore.sig_qp)[0,last], w13))
+let s_qn = mag(phasor(v(xcore.sig_qn)[0,last], w13))
+let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
+let signal_mv = 1000*max(max(s_ip, s_in), max(s_qp, s_qn))
+let gate_hd3_pct = 100*mag(phasor(v(xcore.gate_ip)[0,last], 3*w13))/a_ip
+let signal_hd3_pct = 100*mag(phasor(v(xcore.sig_ip)[0,last], 3*w13))/s_ip
+let triode_margin_mv = 1000*vov_v - 50 - gate_mv - signal_mv/2
+echo "gate_mv = $&gate_mv"
+echo "signal_mv = $&signal_mv"
+echo "gate_hd3_pct = $&gate_hd3_pct"
+echo "signal_hd3_pct = $&signal_hd3_pct"
+echo "triode_margin_mv = $&triode_margin_mv"
 .endc
-
 .end

@@ -1,0 +1,68 @@
+====================================
+LO doubler design review
+====================================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. Each finding below gives the failing case they worked through, its severity, the fix as it is now built, and the test or run that covers it. Figures come from the schematic. Where a run has not been made yet, the stage that will make it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - A third harmonic or a switch that turns off makes g = (a1 - a3)/(a1 + a3); hard switching gives g = 2, and switches biased at threshold give about -25 dB image.
+     - blocks image
+     - The switches run in triode over the whole cycle. VG comes from an sg13_lv replica (2.5 um, 0.5 mA), about 0.918 V at typical, an overdrive near 0.38 V. The gate and signal peaks are about 150 mV and 170 mV, so a + A/2 is about 235 mV against 330 mV.
+     - Chain image_db at every corner: -35.0 dB at typ, unmet at slow (-28.7 dB) and cold (-31.0 dB). The core sweep of Vov and drive is the bench core_sweep, recorded in the review runs note.
+   * - R2
+     - With 124 mV at a lightly degenerated base, 4·HD3 at the core ports makes g 3 to 5 % off.
+     - risks image
+     - The pad is stepped down by a shunt match and a capacitive divider to about 45 mV at the base, with a 16 ohm emitter resistor and a collector tuned at 13 GHz.
+     - Bench buffer13_block with the real core load, recorded in the review runs note. In the chain at typ, the 39 GHz part at the collector is 4.6 mV against 175 mV at 13 GHz (2.6 %, which includes the core's own port current).
+   * - R3
+     - A one-period DFT at 26 GHz takes in 13 GHz feedthrough, and single-ended phase passes offsetting I and Q errors.
+     - blocks wake
+     - wake_ns uses the differential outputs over one 13 GHz period stepped by one 26 GHz period, from the window centre, and compares amplitude and I/Q phase with the last 2 ns.
+     - pytest known answers: 2 deg I/Q step at 6 ns, 1.2 dB step at 4 ns, -25 dBc of 13 GHz at four phases.
+   * - R4
+     - A current trim of a degenerated stage gives 1.7 to 2.6 dB and moves the load's DC drop beyond the headroom window.
+     - risks amplitude, vce_max
+     - The bias cell steers 24 units of 31.25 uA between the signal and dump replicas, so buffer26's total current and X26 stay fixed. The range is still short of 6 dB (2.4 dB in the buffer26 block bench), because the input capacitance grows with the signal current.
+     - Bench buffer26_block over codes 0 to 7, recorded in the review runs note. Chain amplitude after the trim search at every corner: 280 to 301 mV.
+   * - R5
+     - The kit gives each npn13G2 instance a 10 % sigma area factor, which detunes the tuned nodes after the core by several degrees.
+     - blocks phase_sigma
+     - Every buffer26 signal and dump transistor is eight Nx = 1 instances. The core's output padding was removed at integration for gain, so buffer26 is most of the tank node's capacitance, against the plan.
+     - Mismatch bench: 6.2 deg sigma in 6 samples at typ, unmet. Runs with mismatch in one family at a time put it on the buffer26 HBTs (12.0 deg). Open, in the pending list.
+   * - R6
+     - The reference rail and the bias nodes must be rebuilt at each wake-up, and IREF has no path with EN low.
+     - blocks wake, risks powerdown
+     - The reference diode and the first PMOS rail are never switched. EN cuts each output with a series PMOS switch and clamps every bias node to VSS. The buffer13 input capacitors were cut to 0.6 pF so VB13 recharges fast.
+     - Chain wake_ns: 6.2 ns at typ, 8.4 ns at cold, with IREF on from t = 0 and v(IREF) between 0.40 and 0.41 V at typ. Powerdown bench: 0.107 uA at typ and 85 C.
+   * - R7
+     - HBT self-heating (5.2 ns thermal time constant) creeps the current by 7 to 11 % after wake-up.
+     - risks wake
+     - The replicas run at the buffers' current density, and the model's self-heating is kept on.
+     - Chain wake_ns at cold and slow (8.4 and 8.3 ns). The rerun with self-heating off, to separate the thermal part, has not been made; it belongs to the corner stage.
+   * - R8
+     - buffer13 saturates at the trough at cold.
+     - risks amplitude
+     - buffer13 swings about 175 mV at its collector with a 0.2 V load drop.
+     - Chain vce_min_v: 0.63 V at typ, 0.54 V at cold, 0.71 V at fast.
+   * - R9
+     - The plan's product formula had the wrong sign, which would reverse the output sequence, and its LO DC range contradicted the X26 window.
+     - minor
+     - The I·I and Q·Q outputs are crossed so that OI = II - QQ = cos 2wt, and OQ = IQ + QI lags it by 90 deg.
+     - function_typ in CI: sequence error 2.0 deg at typ. lo_dc_v: 0.94 V at typ, 0.83 V at cold, 1.03 V at fast.
+   * - R10
+     - The CI CPU budget did not add up.
+     - minor
+     - Trim search of three 4 ns runs and one 20 ns final run.
+     - Each chain run logs its CPU time in its command log. One chain corner takes about 6.5 minutes of one core at typ, against the 4 minutes planned.

@@ -1,0 +1,73 @@
+# furrow-octave: quadrature LO frequency doubler on IHP SG13G2
+
+furrow-octave turns differential I and Q at 13 GHz, from an off-chip synthesizer and hybrid, into a four-phase 26 GHz LO for the switch gates of a Gilbert upconverter in a 5G transmitter. It is built at transistor level on IHP SG13G2 and runs from one supply of 1.08 to 1.32 V over -40 to 85 C. Its core is a symmetric, double-balanced, voltage-mode passive-mixer doubler of four sg13_lv switch quads (I·I, Q·Q, I·Q, Q·I), whose symmetry keeps the output in quadrature. It is duty-cycled between transmit bursts and wakes from an enable pin.
+
+## 1 Block diagram
+
+Each input pair is matched and buffered by a 13 GHz common-emitter stage, which drives both the gate and the signal ports of the core. The I·I and Q·Q outputs are joined with crossed polarity (cos 2wt), and the I·Q and Q·I outputs in phase (sin 2wt). Two 26 GHz common-emitter stages with a current-steering trim restore the level for the upconverter.
+
+```
+ IN_IP, IN_IN ─▶ buffer13 (I) ─┐ gate and signal   ┌─────────────────┐  tank  ┌─────────────┐
+                               ├──────────────────▶│  doubler_core   │───────▶│ buffer26 (I)│──▶ LO_IP, LO_IN
+ IN_QP, IN_QN ─▶ buffer13 (Q) ─┘                   │ II QQ  IQ QI    │───────▶│ buffer26 (Q)│──▶ LO_QP, LO_QN
+                                                   └─────────────────┘  tank  └─────────────┘
+ IREF, EN, TRIM[2:0] ─▶ bias ─▶ VB13, VG, VBS, VBD                   decap across VDD
+```
+
+The leaves are xschem schematics in `xschem/` with the kit's devices only. The top level `spice/lo_doubler.spice` joins them with the lumped inductors of `spice/lumped.spice`, whose Q is stated at their frequency. Bondwires, pads, the supply network and the upconverter's LO gates are bench models in `spice/`.
+
+## 2 Results
+
+The figures below come from the schematic (leaf netlists written by xschem, with estimated wire loads and the lumped inductors), simulated by the chain, powerdown and mismatch benches of `signoff/lo_doubler.toml`. No layout has been drawn, so none comes from an extracted core. The typical column is the run `signoff sim signoff/lo_doubler.toml chain --corner typ`; the other corners are `signoff sim signoff/lo_doubler.toml chain --corner slow,fast,cold`. The limits are the specification's.
+
+| figure | typ | slow | fast | cold | limit |
+|---|---|---|---|---|---|
+| trim code chosen | 4 | 7 | 3 | 1 | |
+| LO amplitude, single-ended peak (mV) | 283.0 to 283.4 | 285.6 to 288.0 | 297.7 to 301.0 | 279.7 to 281.7 | 250 to 350 |
+| image ratio (dB) | -35.0 | -28.7 | -37.3 | -31.0 | at most -32 |
+| I/Q phase error (deg) | -2.03 | -4.20 | -1.44 | -3.21 | |
+| I/Q gain error (%) | -0.14 | 0.83 | -1.10 | -0.69 | |
+| sequence error (deg) | 2.03 | 4.20 | 1.44 | 3.21 | at most 10 |
+| highest VCE (V) | 1.31 | 1.21 | 1.40 | 1.16 | at most 1.5 |
+| S11 at 13 GHz (dB) | -24.0 | -21.5 | -25.3 | -21.3 | at most -10 |
+| wake-up (ns) | 6.2 | 8.3 | 4.5 | 8.4 | at most 10 |
+| active power (mW) | 28.0 | 19.0 | 36.4 | 19.6 | at most 40 at typ |
+| 13 GHz feedthrough (dBc) | -92.2 | -91.7 | -98.2 | -98.4 | at most -25 (stretch) |
+
+The power-down current at 85 C with the reference off is 0.107 uA at typical (`signoff sim signoff/lo_doubler.toml powerdown --corner typ`), against 2 uA. The I/Q phase sigma under mismatch is 6.2 deg in a 6-sample run at typical (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 6`), against 0.5 deg. Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+
+## 3 Use
+
+The chain at typical runs and prints its figures with:
+
+```
+make chain
+```
+
+The tests run with the command below, which CI calls. It netlists every schematic, runs the measurement tests and runs `signoff run` on the configuration in `signoff/`.
+
+```
+make check
+```
+
+## 4 Sign-off
+
+The project needs `signoff`, the machine's sign-off command, which judges every locked row of `signoff/lo_doubler.limits.toml` on the project's own benches at the four corners of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The other tools that the project needs are ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and make. `.ci/run` installs the Python packages and any missing Debian package.
+
+## 5 Files
+
+The project's folders are listed in the following table.
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: buffer13, doubler_core, buffer26, bias, decap |
+| spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load |
+| benches/ | chain fixture, power-down and mismatch decks, block testbenches |
+| src/lodoubler/ | measurement code, chain bench with its trim search |
+| tests/ | known-answer tests of the measurements |
+| signoff/ | sign-off configuration, the equal copy of the locked limits, the pending list |
+| doc/ | design review table, block notes, review runs, design failures |
+
+The IP holds no logic, because EN and TRIM act directly on the bias switches, so there is no logic bench or OpenROAD flow.
