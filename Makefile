@@ -9,7 +9,7 @@ NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIG    := signoff/lo_doubler.toml
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
-.PHONY: all netlists test signoff check chain clean
+.PHONY: all netlists test pending signoff check chain clean
 
 all: netlists
 
@@ -32,7 +32,11 @@ test:
 signoff: netlists
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test pending signoff
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 chain: netlists
 	signoff sim $(CONFIG) chain --corner typ

@@ -13,5 +13,6 @@ set wr_vecnames
 run
 linearize
 wrdata mismatch.txt v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
+rusage time
 .endc
 .end

@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The kit gives each npn13G2 instance a 10 % sigma area factor, which detunes the tuned nodes after the core by several degrees.
      - blocks phase_sigma
      - Every buffer26 signal and dump transistor is eight Nx = 1 instances. The core's output padding was removed at integration for gain, so buffer26 is most of the tank node's capacitance, against the plan.
-     - Mismatch bench: 6.2 deg sigma in 6 samples at typ, unmet. Runs with mismatch in one family at a time put it on the buffer26 HBTs (12.0 deg). Open, in the pending list.
+     - Mismatch bench: 9.2 deg sigma over 30 samples at typ, unmet. Runs with mismatch in one family at a time put it on the buffer26 HBTs (12.0 deg). Open, in the pending list.
    * - R6
      - The reference rail and the bias nodes must be rebuilt at each wake-up, and IREF has no path with EN low.
      - blocks wake, risks powerdown

@@ -5,141 +5,176 @@ bias block testbench
 .include spice/lumped.spice
 .include spice/upconverter_lo.spice
 
-.param code = 4
-.param ten  = 2n
+.param code  = 4
+.param emf   = 0.2515
+.param ten   = 2n
+.param l13   = 1.38n
+.param ltank = 0.62n
+.param l26   = 0.42n
 .csparam ten_h = {ten}
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
-* Supplies, reference and logic pins
+* Supplies and reference
 * ------------------------------------------------------------------------------
 * The bias cell has its own supply source, so that its current reads alone.
 Vddbias   VDDB     0        {vdd}
 Vdd       VDD      0        {vdd}
-Vss       VSS      0        0
 Vsd       SD       0        0.3
-
-.global sub!
-Vsub      sub!     0        0
 
 Vrefrail  refrail  0        {vdd}
 Iref      refrail  IREF     20u
-Rleak     IREF     VSS      1meg
+Rleak     IREF     0        1meg
 
-Ven       ensrc    0        pulse(0 {vdd} {ten} 50p 50p 1 2)
-Vtrim2    t2src    0        {vdd*floor(code/4)}
-Vtrim1    t1src    0        {vdd*(floor(code/2) - 2*floor(code/4))}
-Vtrim0    t0src    0        {vdd*(code - 2*floor(code/2))}
-Ren       ensrc    EN       1k
-Rtrim2    t2src    TRIM2    1k
-Rtrim1    t1src    TRIM1    1k
-Rtrim0    t0src    TRIM0    1k
+* ------------------------------------------------------------------------------
+* Enable and trim through kit buffers on the bench's own rail
+* ------------------------------------------------------------------------------
+Vlogic    vlogic   0        {vdd}
+Ven       en_src   0        pulse(0 {vdd} {ten} 30p 30p 1 2)
+Vtrim2    t2_src   0        {vdd*floor(code/4)}
+Vtrim1    t1_src   0        {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0    t0_src   0        {vdd*(code - 2*floor(code/2))}
+xdrven    EN       en_src   vlogic   0        sg13g2_buf_1
+xdrvt2    TRIM2    t2_src   vlogic   0        sg13g2_buf_1
+xdrvt1    TRIM1    t1_src   vlogic   0        sg13g2_buf_1
+xdrvt0    TRIM0    t0_src   vlogic   0        sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xbias     VDDB VSS IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD bias
+xbias     VDDB 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD          bias
 
 * ------------------------------------------------------------------------------
-* Loads: two buffer13, two buffer26, core gate branches
+* 13 GHz sources, 50 ohm, bondwire and pad
 * ------------------------------------------------------------------------------
-* Quiet inputs: 50 ohm, bondwire and pad at 13 GHz, 100 ohm at 26 GHz.
-.subckt quiet13 pin vss
-Rsrc      src      vss      50
-Xbond     src      pin      bondwire
-Xpad      pin      vss      pad
-.ends quiet13
+* The drive runs from t = 0, as in the chain.
+Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
+Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
+Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
+Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
+Rip       s_ip     b_ip     50
+Rin       s_in     b_in     50
+Rqp       s_qp     b_qp     50
+Rqn       s_qn     b_qn     50
+Xbwip     b_ip     IN_IP    bondwire
+Xbwin     b_in     IN_IN    bondwire
+Xbwqp     b_qp     IN_QP    bondwire
+Xbwqn     b_qn     IN_QN    bondwire
+Xpadip    IN_IP    0        pad
+Xpadin    IN_IN    0        pad
+Xpadqp    IN_QP    0        pad
+Xpadqn    IN_QN    0        pad
 
-xbufi     VDD VSS IN_IP IN_IN C13IP C13IN L13IP L13IN VB13 buffer13
-xbufq     VDD VSS IN_QP IN_QN C13QP C13QN L13QP L13QN VB13 buffer13
-Xqip      IN_IP    VSS      quiet13
-Xqin      IN_IN    VSS      quiet13
-Xqqp      IN_QP    VSS      quiet13
-Xqqn      IN_QN    VSS      quiet13
-Xl13ip    L13IP    C13IP    ind l=1.38n q=12 f=13e9
-Xl13in    L13IN    C13IN    ind l=1.38n q=12 f=13e9
-Xl13qp    L13QP    C13QP    ind l=1.38n q=12 f=13e9
-Xl13qn    L13QN    C13QN    ind l=1.38n q=12 f=13e9
+* ------------------------------------------------------------------------------
+* Loads: buffer13, core with tanks, buffer26 with upconverter gates
+* ------------------------------------------------------------------------------
+xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
+xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
+Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
+Xl13in    L13IN    C13IN    ind l={l13} q=12 f=13e9
+Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
+Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 
-xb26i     VDD VSS COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD buffer26
-xb26q     VDD VSS COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD buffer26
-Rcoip     COIP     VSS      100
-Rcoin     COIN     VSS      100
-Rcoqp     COQP     VSS      100
-Rcoqn     COQN     VSS      100
-Xl26ip    L26IP    LO_IP    ind l=0.42n q=15 f=26e9
-Xl26in    L26IN    LO_IN    ind l=0.42n q=15 f=26e9
-Xl26qp    L26QP    LO_QP    ind l=0.42n q=15 f=26e9
-Xl26qn    L26QN    LO_QN    ind l=0.42n q=15 f=26e9
-Xupip     LO_IP    SD       VSS      upconverter_lo
-Xupin     LO_IN    SD       VSS      upconverter_lo
-Xupqp     LO_QP    SD       VSS      upconverter_lo
-Xupqn     LO_QN    SD       VSS      upconverter_lo
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 
-* Core gate branches, eight of 2 kohm into 200 fF, stand-in until the core lands
-.subckt gatebranch vg vss
-XR1       vg       gate     sub!     rppd w=1u l=7.6u m=1 b=0
-XC1       gate     vss      cap_cmim w=11.5u l=11.5u
-.ends gatebranch
-Xg1       VG       VSS      gatebranch
-Xg2       VG       VSS      gatebranch
-Xg3       VG       VSS      gatebranch
-Xg4       VG       VSS      gatebranch
-Xg5       VG       VSS      gatebranch
-Xg6       VG       VSS      gatebranch
-Xg7       VG       VSS      gatebranch
-Xg8       VG       VSS      gatebranch
+xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
+xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+Xucip     LO_IP    SD       0        upconverter_lo
+Xucin     LO_IN    SD       0        upconverter_lo
+Xucqp     LO_QP    SD       0        upconverter_lo
+Xucqn     LO_QN    SD       0        upconverter_lo
 
 .option method=gear reltol=1e-4
 
 .control
 save v(VB13) v(VG) v(VBS) v(VBD) v(EN) v(IREF) i(Vddbias) i(Vdd)
 
-* ------------------------------------------------------------------------------
-* Wake-up at 27 C, code 4, EN rising at ten
-* ------------------------------------------------------------------------------
-tran 5p 20n 0 5p
+* ==============================================================================
+* Wake-up, code 4, EN rising at ten
+* ==============================================================================
+* The step is 1/20 of a 13 GHz period, so that a 20-point running mean of each
+* node removes the drive's ripple before the settling test.
+tran 3.846153846p 20n 0 3.846153846p
 linearize
-meas tran t_en when v(EN)=0.6 rise=1
-let last  = length(time) - 1
-let first = last - 400
-let tvec  = time[first,last]
+let half = vdd_h/2
+meas tran t_en when v(EN)=$&half rise=1
+let n     = length(time)
+let span  = 20
+let last  = n - 1
+let stop  = n - span - 1
+let first = n - 521
+let period = time[span] - time[0]
 
-let vb13_v  = mean(v(VB13)[first,last])
-let vg_v    = mean(v(VG)[first,last])
-let vbs_v   = mean(v(VBS)[first,last])
-let vbd_v   = mean(v(VBD)[first,last])
-let idd_ma  = -1000*mean(i(Vddbias)[first,last])
-let iddbuf_ma = -1000*mean(i(Vdd)[first,last])
-let iref_v  = mean(v(IREF)[first,last])
+let iref_min_v = vecmin(v(IREF))
+let iref_max_v = vecmax(v(IREF))
+let x = v(IREF)
+let iref_off_v = mean(x[0,200])
+echo "iref_min_v = $&iref_min_v"
+echo "iref_max_v = $&iref_max_v"
+echo "iref_off_v = $&iref_off_v"
 
-* last time a node is more than 1 % from its final value
-let off = abs(v(VB13)/vb13_v - 1) gt 0.01
-let wake_vb13_ns = (vecmax(off*time) - t_en)*1e9
-let off = abs(v(VG)/vg_v - 1) gt 0.01
-let wake_vg_ns = (vecmax(off*time) - t_en)*1e9
-let off = abs(v(VBS)/vbs_v - 1) gt 0.01
-let wake_vbs_ns = (vecmax(off*time) - t_en)*1e9
-let off = abs(v(VBD)/vbd_v - 1) gt 0.01
-let wake_vbd_ns = (vecmax(off*time) - t_en)*1e9
+let vb13_v = mean(v(VB13)[first,last])
+let vg_v   = mean(v(VG)[first,last])
+let vbs_v  = mean(v(VBS)[first,last])
+let vbd_v  = mean(v(VBD)[first,last])
+let idd_bias_ma = -1000*mean(i(Vddbias)[first,last])
+let idd_rest_ma = -1000*mean(i(Vdd)[first,last])
+echo "vb13_v = $&vb13_v"
+echo "vg_v = $&vg_v"
+echo "vbs_v = $&vbs_v"
+echo "vbd_v = $&vbd_v"
+echo "idd_bias_ma = $&idd_bias_ma"
+echo "idd_rest_ma = $&idd_rest_ma"
 
-echo "vb13_v = $&vb13_v vg_v = $&vg_v vbs_v = $&vbs_v vbd_v = $&vbd_v iref_v = $&iref_v"
-echo "idd_bias_ma = $&idd_ma idd_buffers_ma = $&iddbuf_ma"
-echo "wake_vb13_ns = $&wake_vb13_ns wake_vg_ns = $&wake_vg_ns"
-echo "wake_vbs_ns = $&wake_vbs_ns wake_vbd_ns = $&wake_vbd_ns"
-destroy all
+* running mean over one 13 GHz period, centred
+let tmid = time[0,stop] + period/2
+let w = integ(v(VB13))
+let m = (w[span,last] - w[0,stop])/period
+let off = abs(m/vb13_v - 1) gt 0.01
+let wake_vb13_ns = (vecmax(off*tmid) - t_en)*1e9
+let ripple_vb13_pct = 100*(vecmax(v(VB13)[first,last]) - vecmin(v(VB13)[first,last]))/vb13_v
+let w = integ(v(VG))
+let m = (w[span,last] - w[0,stop])/period
+let off = abs(m/vg_v - 1) gt 0.01
+let wake_vg_ns = (vecmax(off*tmid) - t_en)*1e9
+let ripple_vg_pct = 100*(vecmax(v(VG)[first,last]) - vecmin(v(VG)[first,last]))/vg_v
+let w = integ(v(VBS))
+let m = (w[span,last] - w[0,stop])/period
+let off = abs(m/vbs_v - 1) gt 0.01
+let wake_vbs_ns = (vecmax(off*tmid) - t_en)*1e9
+let ripple_vbs_pct = 100*(vecmax(v(VBS)[first,last]) - vecmin(v(VBS)[first,last]))/vbs_v
+let w = integ(v(VBD))
+let m = (w[span,last] - w[0,stop])/period
+let off = abs(m/vbd_v - 1) gt 0.01
+let wake_vbd_ns = (vecmax(off*tmid) - t_en)*1e9
+let ripple_vbd_pct = 100*(vecmax(v(VBD)[first,last]) - vecmin(v(VBD)[first,last]))/vbd_v
+echo "wake_vb13_ns = $&wake_vb13_ns"
+echo "wake_vg_ns = $&wake_vg_ns"
+echo "wake_vbs_ns = $&wake_vbs_ns"
+echo "wake_vbd_ns = $&wake_vbd_ns"
+echo "ripple_vb13_pct = $&ripple_vb13_pct"
+echo "ripple_vg_pct = $&ripple_vg_pct"
+echo "ripple_vbs_pct = $&ripple_vbs_pct"
+echo "ripple_vbd_pct = $&ripple_vbd_pct"
 
-* ------------------------------------------------------------------------------
+* ==============================================================================
 * Power-down at 85 C, IREF off, EN low
-* ------------------------------------------------------------------------------
+* ==============================================================================
 option temp=85
 alter Iref dc=0
-alter @Ven[pulse] = [ 0 0 1 50p 50p 1 2 ]
+alter @Ven[pulse] = [ 0 0 1 30p 30p 1 2 ]
 tran 10p 20n 0 10p
-meas tran idd_pd_bias avg i(Vddbias) from=10n to=20n
-meas tran idd_pd_buf avg i(Vdd) from=10n to=20n
-let idd_pd_bias_ua = -1e6*idd_pd_bias
-let idd_pd_total_ua = -1e6*(idd_pd_bias + idd_pd_buf)
-echo "idd_pd_bias_ua = $&idd_pd_bias_ua idd_pd_total_ua = $&idd_pd_total_ua"
+meas tran idd_pd_bias_a avg i(Vddbias) from=10n to=20n
+meas tran idd_pd_rest_a avg i(Vdd) from=10n to=20n
+let idd_pd_bias_ua = -1e6*idd_pd_bias_a
+let idd_pd_total_ua = -1e6*(idd_pd_bias_a + idd_pd_rest_a)
+echo "idd_pd_bias_ua = $&idd_pd_bias_ua"
+echo "idd_pd_total_ua = $&idd_pd_total_ua"
 .endc
 .end

@@ -65,8 +65,8 @@ Xl13in    l13in_i  C13IN    ind l={l13} q=12 f=13e9
 Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
 Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 
-* Collector probe, idle in the transient
-Iprobe    0        C13IP    dc 0 ac 1
+* Differential collector probe, idle in the transient
+Iprobe    C13IN    C13IP    dc 0 ac 1
 
 * ------------------------------------------------------------------------------
 * Load: doubler core, tanks, 26 GHz buffers and upconverter gates
@@ -103,40 +103,59 @@ tran 0.5p 5n 3n 0.5p
 linearize
 let last = length(time) - 2
 let t    = time[0,last]
-let w13  = 2*pi*13e9
-define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
-define hd3pct(x) 100*mag(phasor(x, 3*w13))/mag(phasor(x, w13))
+let c13  = cos(2*pi*13e9*t)
+let s13  = sin(2*pi*13e9*t)
+let c39  = cos(2*pi*39e9*t)
+let s39  = sin(2*pi*39e9*t)
 
 * levels, I buffer
-let pad_mv  = 1000*mag(phasor(v(IN_IP)[0,last], w13))
-let base_p  = mag(phasor(v(xbufi.basep)[0,last], w13))
-let base_n  = mag(phasor(v(xbufi.basen)[0,last], w13))
+let x = v(IN_IP)[0,last]
+let pad_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xbufi.basep)[0,last]
+let base_p = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xbufi.basen)[0,last]
+let base_n = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
 let base_mv = 1000*max(base_p, base_n)
-let coll_p  = mag(phasor(v(C13IP)[0,last], w13))
-let coll_n  = mag(phasor(v(C13IN)[0,last], w13))
+let x = v(C13IP)[0,last]
+let coll_p = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(C13IN)[0,last]
+let coll_n = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
 let coll_mv = 1000*max(coll_p, coll_n)
-let coll_q_mv = 1000*mag(phasor(v(C13QP)[0,last], w13))
+let x = v(C13QP)[0,last]
+let coll_q_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
 echo "pad_mv = $&pad_mv"
 echo "base_mv = $&base_mv"
 echo "coll_mv = $&coll_mv"
 echo "coll_q_mv = $&coll_q_mv"
 
 * 39/13 GHz ratio, worst of the four phases
-let h_ip = hd3pct(v(C13IP)[0,last])
-let h_in = hd3pct(v(C13IN)[0,last])
-let h_qp = hd3pct(v(C13QP)[0,last])
-let h_qn = hd3pct(v(C13QN)[0,last])
-let coll_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
-let h_ip = hd3pct(v(xcore.gate_ip)[0,last])
-let h_in = hd3pct(v(xcore.gate_in)[0,last])
-let h_qp = hd3pct(v(xcore.gate_qp)[0,last])
-let h_qn = hd3pct(v(xcore.gate_qn)[0,last])
-let gate_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
-let h_ip = hd3pct(v(xcore.sig_ip)[0,last])
-let h_in = hd3pct(v(xcore.sig_in)[0,last])
-let h_qp = hd3pct(v(xcore.sig_qp)[0,last])
-let h_qn = hd3pct(v(xcore.sig_qn)[0,last])
-let signal_hd3_pct = max(max(h_ip, h_in), max(h_qp, h_qn))
+let x = v(C13IP)[0,last]
+let h_ip = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(C13IN)[0,last]
+let h_in = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(C13QP)[0,last]
+let h_qp = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(C13QN)[0,last]
+let h_qn = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let coll_hd3_pct = 100*max(max(h_ip, h_in), max(h_qp, h_qn))
+let x = v(xcore.gate_ip)[0,last]
+let h_ip = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.gate_in)[0,last]
+let h_in = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.gate_qp)[0,last]
+let h_qp = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.gate_qn)[0,last]
+let h_qn = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let gate_hd3_pct = 100*max(max(h_ip, h_in), max(h_qp, h_qn))
+let x = v(xcore.sig_ip)[0,last]
+let h_ip = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.sig_in)[0,last]
+let h_in = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.sig_qp)[0,last]
+let h_qp = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let x = v(xcore.sig_qn)[0,last]
+let h_qn = sqrt((mean(x*c39)^2 + mean(x*s39)^2)/(mean(x*c13)^2 + mean(x*s13)^2))
+let signal_hd3_pct = 100*max(max(h_ip, h_in), max(h_qp, h_qn))
 echo "coll_hd3_pct = $&coll_hd3_pct"
 echo "gate_hd3_pct = $&gate_hd3_pct"
 echo "signal_hd3_pct = $&signal_hd3_pct"
@@ -164,35 +183,49 @@ echo "x13_v = $&x13_v"
 echo "vb13_v = $&vb13_v"
 
 * S11 of each differential port, 100 ohm, at the source side of the bondwires
-let v_ip = phasor(v(b_ip)[0,last], w13)
-let v_in = phasor(v(b_in)[0,last], w13)
-let i_ip = phasor(v(s_ip)[0,last] - v(b_ip)[0,last], w13)/50
-let i_in = phasor(v(s_in)[0,last] - v(b_in)[0,last], w13)/50
+let x = v(b_ip)[0,last]
+let v_ip = 2*mean(x*c13) - 2*j(mean(x*s13))
+let x = v(b_in)[0,last]
+let v_in = 2*mean(x*c13) - 2*j(mean(x*s13))
+let x = v(s_ip)[0,last] - v(b_ip)[0,last]
+let i_ip = (2*mean(x*c13) - 2*j(mean(x*s13)))/50
+let x = v(s_in)[0,last] - v(b_in)[0,last]
+let i_in = (2*mean(x*c13) - 2*j(mean(x*s13)))/50
 let z_port = 2*(v_ip - v_in)/(i_ip - i_in)
 let s11_i_db = 20*log10(mag((z_port - 100)/(z_port + 100)))
-let v_qp = phasor(v(b_qp)[0,last], w13)
-let v_qn = phasor(v(b_qn)[0,last], w13)
-let i_qp = phasor(v(s_qp)[0,last] - v(b_qp)[0,last], w13)/50
-let i_qn = phasor(v(s_qn)[0,last] - v(b_qn)[0,last], w13)/50
+let x = v(b_qp)[0,last]
+let v_qp = 2*mean(x*c13) - 2*j(mean(x*s13))
+let x = v(b_qn)[0,last]
+let v_qn = 2*mean(x*c13) - 2*j(mean(x*s13))
+let x = v(s_qp)[0,last] - v(b_qp)[0,last]
+let i_qp = (2*mean(x*c13) - 2*j(mean(x*s13)))/50
+let x = v(s_qn)[0,last] - v(b_qn)[0,last]
+let i_qn = (2*mean(x*c13) - 2*j(mean(x*s13)))/50
 let z_port = 2*(v_qp - v_qn)/(i_qp - i_qn)
 let s11_q_db = 20*log10(mag((z_port - 100)/(z_port + 100)))
 echo "s11_i_db = $&s11_i_db"
 echo "s11_q_db = $&s11_q_db"
 
 * ==============================================================================
-* Collector impedance at the operating point, P side of I
+* Differential collector impedance of I at the operating point
 * ==============================================================================
-ac lin 201 9e9 17e9
-let zphase = cph(v(C13IP))
-meas ac coll_f0 when zphase=0
-meas ac coll_z13 find vm(C13IP) at=13e9
+ac lin 311 9e9 40e9
+let zd = v(C13IP) - v(C13IN)
+let zphase = cph(zd)
+let zmag = mag(zd)
+meas ac coll_f0 when zphase=0 fall=1
+meas ac coll_z13 find zmag at=13e9
+meas ac coll_phase13 find zphase at=13e9
+meas ac coll_z39 find zmag at=39e9
 let f_lo = coll_f0 - 0.1e9
 let f_hi = coll_f0 + 0.1e9
 meas ac phase_lo find zphase at=$&f_lo
 meas ac phase_hi find zphase at=$&f_hi
 let coll_f0_ghz = coll_f0/1e9
 let coll_q = coll_f0/2*(phase_lo - phase_hi)/0.2e9
+let coll_phase13_deg = coll_phase13*180/pi
 echo "coll_f0_ghz = $&coll_f0_ghz"
 echo "coll_q = $&coll_q"
+echo "coll_phase13_deg = $&coll_phase13_deg"
 .endc
 .end

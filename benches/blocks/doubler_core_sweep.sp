@@ -124,7 +124,6 @@ echo "vth_v = $&vth_v"
 * Sweep, five overdrives by three drive levels
 * ==============================================================================
 * Each point is named by its overdrive in mV and its EMF in percent of nominal.
-define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
 foreach vov 0 100 200 300 400
   foreach drive 80 100 120
     let vg_point = dc1.vth_v + $vov/1000
@@ -140,12 +139,16 @@ foreach vov 0 100 200 300 400
     linearize
     let last = length(time) - 2
     let t    = time[0,last]
-    let w13  = 2*pi*13e9
-    let w26  = 2*pi*26e9
+    let c13  = cos(2*pi*13e9*t)
+    let s13  = sin(2*pi*13e9*t)
+    let c26  = cos(2*pi*26e9*t)
+    let s26  = sin(2*pi*26e9*t)
 
     * balance of the core outputs
-    let z_oi = phasor(v(COIP)[0,last] - v(COIN)[0,last], w26)
-    let z_oq = phasor(v(COQP)[0,last] - v(COQN)[0,last], w26)
+    let x = v(COIP)[0,last] - v(COIN)[0,last]
+    let z_oi = 2*mean(x*c26) - 2*j(mean(x*s26))
+    let x = v(COQP)[0,last] - v(COQN)[0,last]
+    let z_oq = 2*mean(x*c26) - 2*j(mean(x*s26))
     let out_mv = 500*mag(z_oi)
     let g = mag(z_oq)/mag(z_oi)
     let diff = ph(z_oi/z_oq)*180/pi
@@ -157,14 +160,22 @@ foreach vov 0 100 200 300 400
     let image = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
 
     * gate and signal peaks, worst phase
-    let a_ip = mag(phasor(v(xcore.gate_ip)[0,last], w13))
-    let a_in = mag(phasor(v(xcore.gate_in)[0,last], w13))
-    let a_qp = mag(phasor(v(xcore.gate_qp)[0,last], w13))
-    let a_qn = mag(phasor(v(xcore.gate_qn)[0,last], w13))
-    let s_ip = mag(phasor(v(xcore.sig_ip)[0,last], w13))
-    let s_in = mag(phasor(v(xcore.sig_in)[0,last], w13))
-    let s_qp = mag(phasor(v(xcore.sig_qp)[0,last], w13))
-    let s_qn = mag(phasor(v(xcore.sig_qn)[0,last], w13))
+    let x = v(xcore.gate_ip)[0,last]
+    let a_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.gate_in)[0,last]
+    let a_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.gate_qp)[0,last]
+    let a_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.gate_qn)[0,last]
+    let a_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.sig_ip)[0,last]
+    let s_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.sig_in)[0,last]
+    let s_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.sig_qp)[0,last]
+    let s_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+    let x = v(xcore.sig_qn)[0,last]
+    let s_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
     let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
     let signal_mv = 1000*max(max(s_ip, s_in), max(s_qp, s_qn))
     let margin = $vov - 50 - gate_mv - signal_mv/2

@@ -139,9 +139,12 @@ tran 0.5p 5n 3n 0.5p
 linearize
 let last = length(time) - 2
 let t    = time[0,last]
-let w13  = 2*pi*13e9
-let w26  = 2*pi*26e9
-define phasor(x, w) 2*mean(x*cos(w*t)) - 2*j(mean(x*sin(w*t)))
+let c13  = cos(2*pi*13e9*t)
+let s13  = sin(2*pi*13e9*t)
+let c26  = cos(2*pi*26e9*t)
+let s26  = sin(2*pi*26e9*t)
+let c39  = cos(2*pi*39e9*t)
+let s39  = sin(2*pi*39e9*t)
 
 let vg_v  = mean(v(VG)[0,last])
 let vov_v = vg_v - dc1.vth_v
@@ -149,14 +152,16 @@ echo "vg_v = $&vg_v"
 echo "vov_v = $&vov_v"
 
 * core outputs
-let z_oip = phasor(v(COIP)[0,last], w26)
-let z_oin = phasor(v(COIN)[0,last], w26)
-let z_oqp = phasor(v(COQP)[0,last], w26)
-let z_oqn = phasor(v(COQN)[0,last], w26)
-let z_oi  = phasor(v(COIP)[0,last] - v(COIN)[0,last], w26)
-let z_oq  = phasor(v(COQP)[0,last] - v(COQN)[0,last], w26)
-let f_oi  = phasor(v(COIP)[0,last] - v(COIN)[0,last], w13)
-let f_oq  = phasor(v(COQP)[0,last] - v(COQN)[0,last], w13)
+let x = v(COIP)[0,last]
+let z_oip = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(COIN)[0,last]
+let z_oin = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(COQP)[0,last]
+let z_oqp = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(COQN)[0,last]
+let z_oqn = 2*mean(x*c26) - 2*j(mean(x*s26))
+let z_oi  = z_oip - z_oin
+let z_oq  = z_oqp - z_oqn
 let out_oip_mv = 1000*mag(z_oip)
 let out_oin_mv = 1000*mag(z_oin)
 let out_oqp_mv = 1000*mag(z_oqp)
@@ -176,13 +181,9 @@ end
 let cd = cos(dtheta_deg*pi/180)
 let image_db = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
 let gain_error_pct = 100*(g - 1)
-let feed_i_dbc = 20*log10(mag(f_oi)/mag(z_oi))
-let feed_q_dbc = 20*log10(mag(f_oq)/mag(z_oq))
 echo "gain_error_pct = $&gain_error_pct"
 echo "dtheta_deg = $&dtheta_deg"
 echo "image_db = $&image_db"
-echo "feed_i_dbc = $&feed_i_dbc"
-echo "feed_q_dbc = $&feed_q_dbc"
 
 * sequence COIP, COQP, COIN, COQN, a 90 deg lag each
 let s1 = ph(z_oip/j(z_oqp))*180/pi
@@ -193,8 +194,16 @@ let sequence_error_deg = max(max(abs(s1), abs(s2)), max(abs(s3), abs(s4)))
 echo "sequence_error_deg = $&sequence_error_deg"
 
 * the same balance at the LO pins
-let z_li = phasor(v(LO_IP)[0,last] - v(LO_IN)[0,last], w26)
-let z_lq = phasor(v(LO_QP)[0,last] - v(LO_QN)[0,last], w26)
+let x = v(LO_IP)[0,last]
+let z_lip = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(LO_IN)[0,last]
+let z_lin = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(LO_QP)[0,last]
+let z_lqp = 2*mean(x*c26) - 2*j(mean(x*s26))
+let x = v(LO_QN)[0,last]
+let z_lqn = 2*mean(x*c26) - 2*j(mean(x*s26))
+let z_li = z_lip - z_lin
+let z_lq = z_lqp - z_lqn
 let g_lo = mag(z_lq)/mag(z_li)
 let diff = ph(z_li/z_lq)*180/pi
 let dtheta_lo_deg = diff - 90
@@ -203,28 +212,39 @@ if diff < 0
 end
 let cd = cos(dtheta_lo_deg*pi/180)
 let image_lo_db = 10*log10((1 + g_lo^2 - 2*g_lo*cd)/(1 + g_lo^2 + 2*g_lo*cd))
-let lo_ip_mv = 1000*mag(phasor(v(LO_IP)[0,last], w26))
+let lo_ip_mv = 1000*mag(z_lip)
 echo "lo_ip_mv = $&lo_ip_mv"
 echo "dtheta_lo_deg = $&dtheta_lo_deg"
 echo "image_lo_db = $&image_lo_db"
 
 * levels at the core ports
-let col_ip_mv = 1000*mag(phasor(v(C13IP)[0,last], w13))
-let col_qp_mv = 1000*mag(phasor(v(C13QP)[0,last], w13))
+let x = v(C13IP)[0,last]
+let col_ip_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(C13QP)[0,last]
+let col_qp_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
 echo "col_ip_mv = $&col_ip_mv"
 echo "col_qp_mv = $&col_qp_mv"
-let a_ip = mag(phasor(v(xcore.gate_ip)[0,last], w13))
-let a_in = mag(phasor(v(xcore.gate_in)[0,last], w13))
-let a_qp = mag(phasor(v(xcore.gate_qp)[0,last], w13))
-let a_qn = mag(phasor(v(xcore.gate_qn)[0,last], w13))
-let s_ip = mag(phasor(v(xcore.sig_ip)[0,last], w13))
-let s_in = mag(phasor(v(xcore.sig_in)[0,last], w13))
-let s_qp = mag(phasor(v(xcore.sig_qp)[0,last], w13))
-let s_qn = mag(phasor(v(xcore.sig_qn)[0,last], w13))
+
+let x = v(xcore.gate_ip)[0,last]
+let a_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let gate_hd3_pct = 200*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_ip
+let x = v(xcore.gate_in)[0,last]
+let a_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xcore.gate_qp)[0,last]
+let a_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xcore.gate_qn)[0,last]
+let a_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xcore.sig_ip)[0,last]
+let s_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let signal_hd3_pct = 200*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_ip
+let x = v(xcore.sig_in)[0,last]
+let s_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xcore.sig_qp)[0,last]
+let s_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let x = v(xcore.sig_qn)[0,last]
+let s_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
 let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
 let signal_mv = 1000*max(max(s_ip, s_in), max(s_qp, s_qn))
-let gate_hd3_pct = 100*mag(phasor(v(xcore.gate_ip)[0,last], 3*w13))/a_ip
-let signal_hd3_pct = 100*mag(phasor(v(xcore.sig_ip)[0,last], 3*w13))/s_ip
 let triode_margin_mv = 1000*vov_v - 50 - gate_mv - signal_mv/2
 echo "gate_mv = $&gate_mv"
 echo "signal_mv = $&signal_mv"
