@@ -7,6 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS     := buffer13 doubler_core buffer26 bias decap
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 CONFIG    := signoff/lo_doubler.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
 .PHONY: all netlists test pending signoff check chain clean
@@ -30,7 +31,7 @@ test:
 	$(PYTEST)
 
 signoff: netlists
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test pending signoff
 

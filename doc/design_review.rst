@@ -24,8 +24,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R2
      - With 124 mV at a lightly degenerated base, 4·HD3 at the core ports makes g 3 to 5 % off.
      - risks image
-     - The pad is stepped down by a shunt match and a capacitive divider to about 45 mV at the base, with a 16 ohm emitter resistor and a collector tuned at 13 GHz.
-     - Bench buffer13_block with the real core load, recorded in the review runs note. In the chain at typ, the 39 GHz part at the collector is 4.6 mV against 175 mV at 13 GHz (2.6 %, which includes the core's own port current).
+     - The pad is stepped down by a shunt match and a capacitive divider to about 67 mV at the base, with a 16 ohm emitter resistor. The collector inductor was tuned with a light stand-in, and behind the real core the collector has its zero phase at 18.5 GHz with a loaded Q of 0.67, so the tuned load does not filter the drive.
+     - Bench buffer13_block with the real core load at typ: 2.5 % of 39 GHz at the gate and 2.6 % at the signal ports against 0.3 %, mostly the core's own port current (0.24 % with a linear load in its place). The image is still -35.1 dB at typ. Fast and cold have not been run. Open, in the failure notes.
    * - R3
      - A one-period DFT at 26 GHz takes in 13 GHz feedthrough, and single-ended phase passes offsetting I and Q errors.
      - blocks wake
@@ -34,8 +34,8 @@ The plan was reviewed before any design work by reviewers who had only the requi
    * - R4
      - A current trim of a degenerated stage gives 1.7 to 2.6 dB and moves the load's DC drop beyond the headroom window.
      - risks amplitude, vce_max
-     - The bias cell steers 24 units of 31.25 uA between the signal and dump replicas, so buffer26's total current and X26 stay fixed. The range is still short of 6 dB (2.4 dB in the buffer26 block bench), because the input capacitance grows with the signal current.
-     - Bench buffer26_block over codes 0 to 7, recorded in the review runs note. Chain amplitude after the trim search at every corner: 280 to 301 mV.
+     - The bias cell steers 24 units of 31.25 uA between the signal and dump replicas, so buffer26's total current and X26 stay fixed. Behind the real tank the range is 8.2 dB and monotonic, but the first steps are 2.47 and 1.77 dB against 1.5 dB.
+     - Bench buffer26_block over codes 0 to 7 at typ, recorded in the review runs note. Fast, cold and the passives crossing have not been run. Chain amplitude after the trim search at every corner: 280 to 301 mV.
    * - R5
      - The kit gives each npn13G2 instance a 10 % sigma area factor, which detunes the tuned nodes after the core by several degrees.
      - blocks phase_sigma

@@ -11,7 +11,6 @@ bias block testbench
 .param l13   = 1.38n
 .param ltank = 0.62n
 .param l26   = 0.42n
-.csparam ten_h = {ten}
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -93,7 +92,7 @@ Xucqn     LO_QN    SD       0        upconverter_lo
 .option method=gear reltol=1e-4
 
 .control
-save v(VB13) v(VG) v(VBS) v(VBD) v(EN) v(IREF) i(Vddbias) i(Vdd)
+save v(VB13) v(VG) v(VBS) v(VBD) v(EN) v(IREF) v(xbias.vp) i(Vddbias) i(Vdd)
 
 * ==============================================================================
 * Wake-up, code 4, EN rising at ten
@@ -154,10 +153,22 @@ let m = (w[span,last] - w[0,stop])/period
 let off = abs(m/vbd_v - 1) gt 0.01
 let wake_vbd_ns = (vecmax(off*tmid) - t_en)*1e9
 let ripple_vbd_pct = 100*(vecmax(v(VBD)[first,last]) - vecmin(v(VBD)[first,last]))/vbd_v
+let vp_v = mean(v(xbias.vp)[first,last])
+let w = integ(v(xbias.vp))
+let m = (w[span,last] - w[0,stop])/period
+let off = abs(m/vp_v - 1) gt 0.01
+let wake_rail_ns = (vecmax(off*tmid) - t_en)*1e9
+let rail_dip_mv = 1000*(vp_v - vecmin(m))
+let w = integ(v(VG))
+let m = (w[span,last] - w[0,stop])/period
+let vg_peak_v = vecmax(m)
 echo "wake_vb13_ns = $&wake_vb13_ns"
 echo "wake_vg_ns = $&wake_vg_ns"
 echo "wake_vbs_ns = $&wake_vbs_ns"
 echo "wake_vbd_ns = $&wake_vbd_ns"
+echo "wake_rail_ns = $&wake_rail_ns"
+echo "rail_dip_mv = $&rail_dip_mv"
+echo "vg_peak_v = $&vg_peak_v"
 echo "ripple_vb13_pct = $&ripple_vb13_pct"
 echo "ripple_vg_pct = $&ripple_vg_pct"
 echo "ripple_vbs_pct = $&ripple_vbs_pct"

@@ -12,6 +12,7 @@ buffer26 block testbench
 .param emf26 = 32.4m
 .csparam vdd_h   = {vdd}
 .csparam rcore_h = {rcore}
+.csparam ltank_h = {ltank}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and logic pins
@@ -200,6 +201,14 @@ let y_node = (v(sip) - v(COIP))/(rcore_h*v(COIP))
 let g_node = 1000*real(y_node)
 meas ac node_g26_ms find g_node at=26e9
 meas ac node_gmin_ms min g_node
+
+* buffer26 input alone, less the tank half and the 25 fF
+let z_half = j(pi*frequency*ltank_h) + pi*26e9*ltank_h/15
+let y_input = y_node - 1/z_half - j(2*pi*frequency*25e-15)
+let g_input = 1000*real(y_input)
+let c_input = 1e15*imag(y_input)/(2*pi*frequency)
+meas ac input_g26_ms find g_input at=26e9
+meas ac input_c26_ff find c_input at=26e9
 
 * LO node tuning, single-ended probe
 alter @Vsip[acmag] = 0

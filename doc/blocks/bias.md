@@ -6,14 +6,16 @@ The bias cell turns the 20 uA bench reference into the four bias voltages of the
 
 Each output is a diode-connected replica driven by its own group of PMOS units through one series PMOS switch. With EN low every switch is open and an nMOS clamp pulls each bias node to VSS. There is no amplifier and no loop.
 
+The replicas are listed in the following table.
+
 | node | replica | current at code 4 |
 |---|---|---|
 | VB13 | npn13G2 Nx=1, 63 ohm rppd (quarter width of buffer13's 16 ohm) | 0.66 mA, 21 units |
-| VG | sg13_lv nMOS, w 5 um, l 0.13 um | 0.5 mA, 16 units |
+| VG | sg13_lv nMOS, w 2.5 um, l 0.13 um, ng 1 | 0.5 mA, 16 units |
 | VBS | two npn13G2 Nx=1, 32 ohm rppd | 0.44 mA (6 + 8 units) |
 | VBD | two npn13G2 Nx=1, 32 ohm rppd | 0.31 mA (4 + 6 units) |
 
-The table above lists the replicas. The VBS and VBD replicas are one sixteenth of the 64 buffer26 emitters at the same current density and emitter drop. Their 24 units are split as 6 fixed units to VBS, 4 fixed units to VBD, and binary-weighted groups of 2, 4 and 8 units that go to VBS when their TRIM bit is set and to VBD when it is clear. A code c thus gives buffer26 a signal current of (3 + c) x 0.25 mA per side out of 3.0 mA. Each steering switch is driven by a NAND of EN and the bit (or its inverse), so it also serves as the EN series switch of its branch. The EN inverter, three TRIM inverters and six NAND2 gates are sg13_lv devices inside the cell.
+The VG replica was narrowed from 5 um to 2.5 um at integration, which lifts VG to about 0.92 V and the switch overdrive to about 0.39 V. The VBS and VBD replicas are one sixteenth of the 64 buffer26 emitters at the same current density and emitter drop. Their 24 units are split as 6 fixed units to VBS, 4 fixed units to VBD, and binary-weighted groups of 2, 4 and 8 units that go to VBS when their TRIM bit is set and to VBD when it is clear. A code c thus gives buffer26 a signal current of (3 + c) x 0.25 mA per side out of 3.0 mA. Each steering switch is driven by a NAND of EN and the bit (or its inverse), so it also serves as the EN series switch of its branch. The EN inverter, three TRIM inverters and six NAND2 gates are sg13_lv devices inside the cell.
 
 ## 2 Ports
 
@@ -24,7 +26,7 @@ The ports are listed below in the order in which the subcircuit is netlisted.
 | VDD | supply | 1.2 V |
 | VSS | supply | ground and substrate |
 | IREF | input | 20 uA into the pin, about 0.41 V |
-| EN | input | high: active; low: power-down |
+| EN | input | high for active, low for power-down |
 | TRIM2, TRIM1, TRIM0 | input | amplitude code, 4 nominal |
 | VB13 | output | buffer13 base bias |
 | VG | output | core gate bias |
@@ -33,24 +35,35 @@ The ports are listed below in the order in which the subcircuit is netlisted.
 
 ## 3 Results at typical
 
-The figures below come from benches/blocks/bias_tb.sp at tt, 1.2 V, 27 C, code 4. The loads are two buffer13 cells with quiet 50 ohm inputs, two buffer26 cells with their inductors and upconverter gates, and on VG eight stand-in gate branches of 2 kohm into 200 fF until the core cell lands. Levels and currents are means over the last 2 ns of a 20 ns run in which EN rises at 2 ns. Wake time is the last time a node is more than 1 % from its final value, counted from EN at half VDD.
+The figures in the following table come from the schematic netlists (`make netlists`) and benches/blocks/bias_tb.sp, run by `signoff sim signoff/lo_doubler.toml bias_block --corner typ` (tt, 1.2 V, 27 C, code 4). The bias cell has its own supply source, so its current reads alone. Its loads are the real neighbours: two buffer13 cells driven at -5 dBm per differential port from t = 0, the doubler core with its tanks, and two buffer26 cells with their inductors and the upconverter gates. EN and TRIM come from kit buffers (sg13g2_buf_1) on the bench's own rail, and EN rises at 2 ns with 30 ps edges. IREF is on from t = 0.
 
-| figure | value |
-|---|---|
-| VB13 | 0.892 V |
-| VG | 0.787 V |
-| VBS | 0.827 V |
-| VBD | 0.813 V |
-| IDD of the bias cell, EN high | 1.91 mA |
-| wake VB13 | 14.4 ns |
-| wake VG | 7.9 ns |
-| wake VBS | 4.2 ns |
-| wake VBD | 3.8 ns |
-| IDD with EN low and IREF off, 85 C, bias cell | 0.107 uA |
-| the same, bias cell and all four buffers | 0.107 uA |
+Levels and currents are means over the last 2 ns of a 20 ns run. The wake time of a node is the last time at which its running mean over one 13 GHz period is more than 1 % from its final value, counted from EN at half VDD on the cell's pin. The running mean removes the ripple of the drive, which is under 0.05 % at every node.
 
-The power-down figures are the mean current into VDD over the last 10 ns of a second 20 ns transient at 85 C.
+| figure | value | target |
+|---|---|---|
+| VB13 | 0.893 V | |
+| VG | 0.924 V | |
+| VBS | 0.828 V | |
+| VBD | 0.813 V | |
+| IDD of the bias cell, EN high | 1.90 mA | 1.5 mA in the power budget |
+| IDD of the four buffers, EN high | 21.8 mA | |
+| wake VB13 | 4.0 ns | |
+| wake VG | 6.7 ns | |
+| wake VBS | 3.8 ns | |
+| wake VBD | 3.5 ns | |
+| wake of the mirror rail vp | 5.6 ns | |
+| dip of vp at wake-up, running mean | 70 mV | |
+| peak of VG during wake-up, running mean | 0.962 V | |
+| v(IREF), whole run | 0.404 to 0.407 V | within 0 and 1.2 V |
+| v(IREF), EN low | 0.407 V | |
+
+A second 20 ns transient of the same bench at 85 C, with the typical models, IREF off, EN low and the inputs still driven, gives the power-down figures in the following table. They are the mean current into each supply over its last 10 ns.
+
+| figure | value | target |
+|---|---|---|
+| IDD of the bias cell | 0.107 uA | |
+| IDD of the bias cell and all four buffers | 0.107 uA | at most 2 uA for the whole IP |
 
 ## 4 Open items
 
-VB13 misses the 10 ns wake-up by itself, because the buffer13 input series capacitors hold about 8.7 pC (see the failure note bias-vb13-wake). VG and VBS also take longer than the 1.5 ns budgeted for the bias nodes. The current units use m copies, which share one mismatch draw, so the trim steps have not been checked under mismatch. The overdrive of the VG replica has not been extracted, and corners have not been run.
+Every bias node settles well inside the 10 ns of the wake-up row, but none within the 1.5 ns that the LO doubler architecture (section 5) budgets for the bias nodes. When EN closes the output switches, the drains of the output PMOS units fall from VDD to their working level, and the rail vp, held only by the 62.5 uA diode, dips by 70 mV and takes 5.6 ns to recover. While it is low every output carries more current, so VG overshoots to 0.962 V and settles last, in 6.7 ns (see the failure note "bias: the mirror rail dips at wake-up"). The bias cell draws 1.90 mA, over the 1.5 mA of the power budget, which the 40 mW row absorbs (the chain reads 28 mW). The current units use m copies, which share one mismatch draw, so the trim steps have not been checked under mismatch. Corners were not run with this bench. The chain bench covers wake-up at every corner.

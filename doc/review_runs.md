@@ -1,0 +1,132 @@
+# Design-review runs at typical
+
+## 1 Runs
+
+The runs below check findings R1, R2, R4 and R6 of the LO doubler design review at the typical corner (tt, 1.2 V, 27 C). Every figure comes from the schematic netlists that `make netlists` writes from the xschem leaves, simulated by signoff with the kit's typical models. Each block sits between its real neighbouring cells wherever they set its load or its drive: the pads are driven at -5 dBm per differential port from 50 ohm through the bondwire and pad models, the inductors are the top level's (l13 = 1.38 nH, ltank = 0.62 nH, l26 = 0.42 nH), the LO pins carry the upconverter gates, and the bias cell sets every bias at trim code 4, the code that the chain's trim search picks at typical. VDD is ideal in these benches, whereas the chain feeds it through bondwires and the decap.
+
+The benches and their commands are listed in the following table, with the CPU time of one core. Each was run from the project root after `make netlists`, and ran with no ngspice error and no failed measure.
+
+| finding | bench | command | CPU time |
+|---|---|---|---|
+| R1 | core_sweep | `signoff sim signoff/lo_doubler.toml core_sweep --corner typ` | 16 min |
+| R1 | core_block | `signoff sim signoff/lo_doubler.toml core_block --corner typ` | 1 min |
+| R2 | buffer13_block | `signoff sim signoff/lo_doubler.toml buffer13_block --corner typ` | 1 min |
+| R4 | buffer26_block | `signoff sim signoff/lo_doubler.toml buffer26_block --corner typ` | 6 min |
+| R6 | bias_block | `signoff sim signoff/lo_doubler.toml bias_block --corner typ` | 5 min |
+
+Tones are taken by a DFT over whole 13 GHz periods of the last 2 ns (1 ns at 26 GHz in buffer26_block). As in the chain bench, g is abs(OQ)/abs(OI) of the differential outputs, and dtheta is the phase of OI less that of OQ, less the nearest quadrature.
+
+## 2 R1: I/Q balance against overdrive and drive
+
+The core_sweep bench drives the core from both buffer13 cells and loads it with the real tanks, both buffer26 cells and the upconverter gates. VG comes from a bench source through 5 ohm in place of the bias output, at Vth + Vov, with Vth = 0.535 V taken by linear extrapolation from a 2 um switch replica at 10 mV drain. The EMF of all four sources is scaled by 0.8, 1.0 and 1.2, which moves the gate peak a and the signal peak A together. The figures are listed in the following table, with a and A the worst of the four phases and the output the per-side amplitude of OI.
+
+| Vov (V) | drive | a (mV) | A (mV) | OI (mV) | g | dtheta (deg) | image (dB) | Vov - 50 mV - a - A/2 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 0.0 | 0.8 | 177 | 198 | 27.1 | 1.115 | -1.22 | -25.2 | -326 |
+| 0.0 | 1.0 | 217 | 243 | 44.2 | 1.124 | -4.04 | -23.3 | -389 |
+| 0.0 | 1.2 | 254 | 284 | 63.2 | 1.136 | -7.90 | -20.5 | -446 |
+| 0.1 | 0.8 | 162 | 183 | 77.8 | 1.048 | -4.08 | -27.4 | -204 |
+| 0.1 | 1.0 | 198 | 223 | 91.9 | 1.057 | -4.57 | -26.3 | -259 |
+| 0.1 | 1.2 | 232 | 262 | 101.7 | 1.037 | -4.25 | -27.7 | -314 |
+| 0.2 | 0.8 | 147 | 167 | 80.6 | 1.048 | -2.11 | -30.5 | -81 |
+| 0.2 | 1.0 | 182 | 206 | 106.0 | 1.068 | -2.22 | -28.4 | -135 |
+| 0.2 | 1.2 | 214 | 243 | 136.7 | 1.079 | -1.46 | -27.9 | -185 |
+| 0.3 | 0.8 | 135 | 153 | 60.2 | 1.022 | -2.19 | -33.1 | 38 |
+| 0.3 | 1.0 | 170 | 192 | 86.9 | 1.032 | -2.22 | -32.1 | -15 |
+| 0.3 | 1.2 | 203 | 230 | 115.0 | 1.035 | -1.77 | -32.7 | -67 |
+| 0.4 | 0.8 | 119 | 134 | 32.0 | 0.986 | -1.21 | -38.0 | 164 |
+| 0.4 | 1.0 | 151 | 170 | 51.7 | 0.992 | -1.81 | -35.7 | 114 |
+| 0.4 | 1.2 | 183 | 207 | 74.4 | 0.996 | -2.33 | -33.8 | 63 |
+
+The core_block bench holds the same circuit with VG from the bias cell. It gives the figures at the operating point in the following table.
+
+| figure | value |
+|---|---|
+| VG | 0.923 V |
+| Vov | 0.388 V |
+| a, A | 153 mV, 173 mV |
+| Vov - 50 mV - a - A/2 | 99 mV |
+| g | 0.9968 |
+| dtheta | -2.00 deg |
+| image at the core outputs | -35.1 dB |
+| image at the LO pins | -35.0 dB |
+
+The image meets -32 dB over the whole drive range from Vov = 0.3 V up, and the triode rule holds at every drive only at Vov = 0.4 V. At 0.3 V and nominal drive the switches leave triode by 15 mV and the image is -32.1 dB, so the rule marks the edge closely. Below 0.3 V g moves by 4 to 14 % and the image misses the limit at every drive (-20.5 to -30.5 dB). The bias cell's Vov of 0.388 V sits 88 mV above that edge at typical. The conversion gain peaks near Vov = 0.2 V, so gain and balance pull the overdrive in opposite directions. The dtheta that remains at Vov = 0.4 V grows with the drive (-1.2, -1.8 and -2.3 deg), and from nominal drive up it exceeds the 1.5 deg that the image budget allows. The chain's image at the other corners is the second half of the R1 test and is not part of these runs.
+
+## 3 R2: buffer13 third harmonic with the real core load
+
+The buffer13_block bench drives both buffer13 cells and loads them with the core, its tanks, both buffer26 cells and the upconverter gates. The figures are listed in the following table.
+
+| figure | value | target | met |
+|---|---|---|---|
+| 39/13 GHz at the core gate nodes, worst of four | 2.52 % | at most 0.3 % | no |
+| 39/13 GHz at the core signal nodes, worst of four | 2.58 % | at most 0.3 % | no |
+| 39/13 GHz at the collectors, worst of four | 2.52 % | | |
+| collector swing | 176 mV peak | 250 to 300 mV | no |
+| base swing, worst side | 66.9 mV peak | at most 70 mV | yes |
+| VCE minimum | 0.74 V | at least 0.4 V | yes |
+| VCE maximum | 1.16 V | at most 1.5 V | yes |
+| collector peak to VSS | 1.17 V | at most 1.45 V | yes |
+| S11, I and Q | -24.0 dB | at most -10 dB | yes |
+| collector zero-phase frequency, differential | 18.5 GHz | 13 GHz | no |
+| loaded Q at the collector | 0.67 | at least 3 | no |
+
+The fix of R2 (a collector tuned at 13 GHz with a loaded Q of 3 or more) is not achieved behind the real core. Its ports load each collector with about 133 ohm, and most of the 39 GHz is the core's own port current. Two variants of the deck were run directly in ngspice to show this. With each core port replaced by a linear load of the same size the collector carried 0.24 %, and with the output tanks shorted it still carried 2.7 %. The image at the operating point is nonetheless -35.1 dB (section 2), so the 39 GHz that the core makes does not cost the 4·HD3 of gain error that the finding assumed. The failure note "buffer13: collector not tuned at 13 GHz behind the real core" keeps this open. The review asks for the same run at fast and cold, which has not been made.
+
+## 4 R4: buffer26 trim
+
+The buffer26_block bench drives both buffer26 cells from a stand-in of the core output: a 26 GHz source behind 133 ohm on each node (the core's four switches of about 530 ohm), 25 fF of cparasitic, and the real 0.62 nH tank. Its EMF of 32.4 mV gives 55 mV at the tank node at code 4, the level that core_block measures there. The bias cell gives VBS and VBD from TRIM, and each code is a 3 ns run. The figures are listed in the following table, with the LO amplitude the mean of the four pins and VCE the worst of the signal and dump transistors of both buffers.
+
+| code | LO (mV) | step (dB) | X26 (V) | VCE min (V) | VCE max (V) | VDD - VBS (V) | VDD - VBD (V) |
+|---|---|---|---|---|---|---|---|
+| 0 | 134.7 | | 0.247 | 0.80 | 1.09 | 0.406 | 0.360 |
+| 1 | 179.0 | 2.47 | 0.247 | 0.76 | 1.13 | 0.396 | 0.366 |
+| 2 | 219.3 | 1.77 | 0.246 | 0.72 | 1.17 | 0.387 | 0.373 |
+| 3 | 254.9 | 1.30 | 0.245 | 0.68 | 1.21 | 0.379 | 0.380 |
+| 4 | 283.3 | 0.92 | 0.243 | 0.65 | 1.24 | 0.373 | 0.387 |
+| 5 | 308.5 | 0.74 | 0.240 | 0.63 | 1.26 | 0.366 | 0.396 |
+| 6 | 329.0 | 0.56 | 0.237 | 0.61 | 1.29 | 0.361 | 0.406 |
+| 7 | 345.9 | 0.44 | 0.233 | 0.59 | 1.31 | 0.355 | 0.420 |
+
+The results are summed up against the review's targets in the following table.
+
+| figure | value | target | met |
+|---|---|---|---|
+| range, code 0 to 7 | 8.2 dB | at least 6 dB | yes |
+| monotonic | yes | yes | yes |
+| largest step | 2.47 dB (code 0 to 1) | at most 1.5 dB | no |
+| X26 over the codes | 0.233 to 0.247 V | 0.22 to 0.30 V | yes |
+| VCE over the codes | 0.59 to 1.31 V | 0.4 to 1.45 V | yes |
+| headroom of the VBS and VBD sources | at least 0.355 V | at least 0.1 V | yes |
+| conductance of the tank node without the core, 26 GHz | -3.0 mS per side | positive | no |
+| buffer26 input at 26 GHz | -4.3 mS and 95 fF per side | positive, under a fifth of the node | no |
+
+The current steering holds X26 within 14 mV over the codes, as R4 intended. The first two steps are too coarse because the signal current moves from 3 to 4 units of 12 (the failure note "buffer26: first trim steps of 2.5 and 1.8 dB"). The small-signal run of the same bench finds the tank node regenerative without the core, because buffer26's input conductance is negative at 26 GHz (the failure note "buffer26: the core tank node is regenerative without the core"). The review asks for this run at fast, cold and the passives crossing, which have not been made.
+
+## 5 R6: bias levels and wake-up
+
+The bias_block bench feeds the bias cell from its own supply source, so its current reads alone, and loads it with both buffer13 cells (driven from t = 0), the core with its tanks, and both buffer26 cells. EN and TRIM come from kit buffers (sg13g2_buf_1), and EN rises at 2 ns with 30 ps edges. IREF is on from t = 0. A node's wake time is the last time at which its running mean over one 13 GHz period is more than 1 % from its mean over the last 2 ns of the 20 ns run, counted from EN at half VDD on the cell's pin. The figures are listed in the following table.
+
+| figure | value | target | met |
+|---|---|---|---|
+| VB13, VG, VBS, VBD | 0.893, 0.924, 0.828, 0.813 V | | |
+| IDD of the bias cell, EN high | 1.90 mA | 1.5 mA in the power budget | no |
+| IDD of the four buffers, EN high | 21.8 mA | | |
+| wake VB13 | 4.0 ns | 10 ns for the whole IP | yes |
+| wake VG | 6.7 ns | 10 ns for the whole IP | yes |
+| wake VBS | 3.8 ns | 10 ns for the whole IP | yes |
+| wake VBD | 3.5 ns | 10 ns for the whole IP | yes |
+| wake of the mirror rail vp | 5.6 ns | | |
+| dip of vp at wake-up | 70 mV | | |
+| peak of VG during wake-up | 0.962 V | | |
+| v(IREF) from t = 0, EN low then high | 0.404 to 0.407 V | within 0 and 1.2 V | yes |
+| IDD of the bias cell, 85 C, IREF off, EN low | 0.107 uA | | |
+| IDD of the bias cell and four buffers, the same | 0.107 uA | at most 2 uA | yes |
+
+The reference diode keeps v(IREF) at 0.407 V while EN is low, so the reference needs no rebuilding at wake-up. Every bias node settles inside the 10 ns of the wake-up row but none inside the 1.5 ns that the LO doubler architecture (section 5) budgets for the bias nodes. The mirror rail is not rebuilt but it is kicked: it dips by 70 mV when the output switches close and recovers in 5.6 ns, and VG overshoots by 4 % and settles last (the failure note "bias: the mirror rail dips at wake-up"). The ripple of the drive on the bias nodes is under 0.05 %. The power-down figures come from a second transient of the same deck at 85 C with the typical models, and the powerdown bench covers the row at every corner.
+
+In the whole chain (chain bench, `signoff sim signoff/lo_doubler.toml chain --corner typ`, then `--corner slow,fast,cold`), with IREF on from t = 0 and EN rising at 2 ns, v(IREF) stays between 0.404 and 0.407 V at typical, 0.437 and 0.439 V at slow, 0.375 and 0.379 V at fast and 0.465 and 0.467 V at cold, within the rails at every corner. The chain wakes in 6.2 ns at typical, 8.3 ns at slow, 4.5 ns at fast and 8.4 ns at cold.
+
+## 6 Runs not made
+
+The review names runs at other corners that these benches have not made: R2 at fast and cold, and R4 at fast, cold and the passives crossing. R1 and R6 also ask for the chain at every corner, which the chain bench covers.
