@@ -106,11 +106,11 @@ def differential(table):
     return lo_i, lo_q
 
 
-def quadrature_figures(table):
+def quadrature_figures(table, ones=None):
     """Amplitudes, gain and phase error and image over the last periods."""
     time = column(table, "time")
     start = time[-1] - SETTLE_PERIODS / F13
-    ones = phasors(table, F26, start)
+    ones = ones or phasors(table, F26, start)
     lo_i, lo_q = differential(table)
     phasor_i = measure.tone(time, lo_i, F26, start, SETTLE_PERIODS)
     phasor_q = measure.tone(time, lo_q, F26, start, SETTLE_PERIODS)
@@ -128,8 +128,8 @@ def final_figures(table, transistors, vdd):
     time = column(table, "time")
     end = time[-1]
     start = end - SETTLE_PERIODS / F13
-    values = quadrature_figures(table)
     ones = phasors(table, F26, start)
+    values = quadrature_figures(table, ones)
     lo_i, lo_q = differential(table)
 
     feed = phasors(table, F13, start)
