@@ -34,7 +34,7 @@ The figures below come from the schematic (leaf netlists written by xschem, with
 | active power (mW) | 28.0 | 19.0 | 36.4 | 19.6 | at most 40 at typ |
 | 13 GHz feedthrough (dBc) | -92.2 | -91.7 | -98.2 | -98.4 | at most -25 (stretch) |
 
-The power-down current at 85 C with the reference off is 0.107 uA at typical (`signoff sim signoff/lo_doubler.toml powerdown --corner typ`), against 2 uA. The I/Q phase sigma under mismatch is 9.2 deg over 30 samples at typical (`signoff run signoff/lo_doubler.toml`), against 0.5 deg. Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The power-down current at 85 C with the reference off is 0.107 uA at typical, 0.026 uA at slow and cold (the same process and supply at 85 C) and 0.437 uA at fast, against 2 uA (`signoff run signoff/lo_doubler.toml`). The I/Q phase sigma under mismatch is 9.2 deg over 30 samples at typical (`signoff run signoff/lo_doubler.toml`), against 0.5 deg. Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ## 3 Use
 
