@@ -43,14 +43,13 @@ def test_search_descends_to_the_nearest_code(monkeypatch):
     assert code == 2
 
 
-@pytest.mark.parametrize("low, high", [(292.0, 309.0), (309.0, 292.0)])
-def test_search_picks_nearest_in_either_order(monkeypatch, low, high):
+@pytest.mark.parametrize("sixth, seventh, path", [(292.0, 309.0, [4, 6, 7]), (309.0, 292.0, [4, 6, 5])])
+def test_search_picks_nearest_in_either_order(monkeypatch, sixth, seventh, path):
     amplitudes = {c: 100.0 for c in range(8)}
-    amplitudes.update({4: 250.0, 6: low, 7: high})
-    amplitudes[5] = 280.0
-    code, _ = fake_search(monkeypatch, amplitudes)
-    nearest = 6 if abs(low - 300) < abs(amplitudes[5] - 300) else 5
-    assert code == nearest
+    amplitudes.update({4: 250.0, 5: 280.0, 6: sixth, 7: seventh})
+    code, runs = fake_search(monkeypatch, amplitudes)
+    assert runs == path
+    assert code == 6
 
 
 def test_search_runs_three_times_at_most(monkeypatch):
