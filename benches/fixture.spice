@@ -2,9 +2,8 @@
 * fixture.spice      chain testbench around lo_doubler
 * ==============================================================================
 * trim, ten, en_start, en_on and iref_on are set by the deck before it includes this file
-.include spice/lumped.spice
+.include spice/testbench.spice
 .include spice/supply.spice
-.include spice/upconverter_lo.spice
 .include spice/lo_doubler.spice
 
 .param trim2={floor(trim/4)} trim1={floor(trim/2)-2*floor(trim/4)} trim0={trim-2*floor(trim/2)}
@@ -19,23 +18,9 @@ xsup    src   vdd   supply_net
 * ------------------------------------------------------------------------------
 * 13 GHz sources, 50 ohm, -5 dBm per differential port
 * ------------------------------------------------------------------------------
-* Q lags I by 90 deg. The EMF is twice the matched swing.
-vip     s_ip  0     sin(0 {emf} 13g 0 0 90)
-vin     s_in  0     sin(0 {emf} 13g 0 0 -90)
-vqp     s_qp  0     sin(0 {emf} 13g 0 0 0)
-vqn     s_qn  0     sin(0 {emf} 13g 0 0 180)
-rip     s_ip  b_ip  50
-rin     s_in  b_in  50
-rqp     s_qp  b_qp  50
-rqn     s_qn  b_qn  50
-xbwip   b_ip  in_ip bondwire
-xbwin   b_in  in_in bondwire
-xbwqp   b_qp  in_qp bondwire
-xbwqn   b_qn  in_qn bondwire
-xpadip  in_ip 0     pad
-xpadin  in_in 0     pad
-xpadqp  in_qp 0     pad
-xpadqn  in_qn 0     pad
+* Q lags I by 90 deg.
+xdrvi   s_ip  s_in  b_ip  b_in  in_ip in_in  drive13 emf={emf} phase=90
+xdrvq   s_qp  s_qn  b_qp  b_qn  in_qp in_qn  drive13 emf={emf} phase=0
 
 * ------------------------------------------------------------------------------
 * Enable, trim and reference
@@ -57,11 +42,7 @@ rref    iref  0     1meg
 * ------------------------------------------------------------------------------
 * Upconverter LO gates
 * ------------------------------------------------------------------------------
-vsd     sd    0     0.3
-xucip   lo_ip sd 0  upconverter_lo
-xucin   lo_in sd 0  upconverter_lo
-xucqp   lo_qp sd 0  upconverter_lo
-xucqn   lo_qn sd 0  upconverter_lo
+xload   lo_ip lo_in lo_qp lo_qn  lo_load
 
 * ------------------------------------------------------------------------------
 * Device under test
