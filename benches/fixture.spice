@@ -1,7 +1,7 @@
 * ==============================================================================
 * fixture.spice      chain testbench around lo_doubler
 * ==============================================================================
-* trim, ten, en_start, en_on and iref_on are set by the deck before it includes this file
+* trim, ten, toff, en_start, en_on and iref_on are set by the deck before it includes this file
 .include spice/testbench.spice
 .include spice/supply.spice
 .include spice/lo_doubler.spice
@@ -27,7 +27,7 @@ xdrvq   s_qp  s_qn  b_qp  b_qn  in_qp in_qn  drive13 emf={emf} phase=0
 * ------------------------------------------------------------------------------
 * The logic rail is the bench's own, so its buffers' current stays out of IDD.
 vlog    vlog  0     {vdd}
-ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p 1 2)
+ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)
 vt2     t2_s  0     {vdd*trim2}
 vt1     t1_s  0     {vdd*trim1}
 vt0     t0_s  0     {vdd*trim0}

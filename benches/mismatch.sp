@@ -1,6 +1,6 @@
 * mismatch.sp      I/Q phase error at code 4 under device mismatch
 
-.param trim=4 ten=0 en_start=1 en_on=1 iref_on=1
+.param trim=4 ten=0 toff=1 en_start=1 en_on=1 iref_on=1
 .include benches/fixture.spice
 .option method=gear reltol=1e-4
 

@@ -1,6 +1,6 @@
 * powerdown.sp      supply current with enable low and the reference off
 
-.param trim=4 ten=1 en_start=0 en_on=0 iref_on=0
+.param trim=4 ten=1 toff=2 en_start=0 en_on=0 iref_on=0
 .include benches/fixture.spice
 .option method=gear reltol=1e-4
 

@@ -1,8 +1,10 @@
 # ==============================================================================
 # test_chain.py      trim search and netlist walk of the chain bench
 # ==============================================================================
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lodoubler import chain
@@ -75,3 +77,44 @@ def test_terminals_need_the_top_cell():
         device_terminals(cells, "absent", [], "npn13g2")
     with pytest.raises(MeasureError):
         device_terminals(cells, "top", ["vdd", "0"], "npn13g2")
+
+
+# ------------------------------------------------------------------------------
+# Final run with a falling enable
+# ------------------------------------------------------------------------------
+def burst_table(kick=1.6):
+    """A synthetic final run: EN high from 2 to 20 ns, LO at 300 mV only while enabled."""
+    time = np.arange(0, 23e-9, 0.5e-12)
+    w = 2 * np.pi * chain.F26
+    on = (time > 2e-9) & (time < 20e-9)
+    table = {"time": time, "v(en)": np.where(on, 1.2, 0.0)}
+    envelope = np.where(on, 0.3 * (1 + 0.4 * np.exp(-(time - 2e-9) / 1e-9)), 0.0)
+    for out, phase in zip(chain.OUTPUTS, (0, -90, -180, -270)):
+        table[f"v({out})"] = 0.9 + envelope * np.cos(w * time + np.radians(phase))
+    for path, phase in (("i", 90), ("q", 0)):
+        for side, shift in (("p", 0), ("n", 180)):
+            wave = 0.126 * np.sin(w / 2 * time + np.radians(phase + shift))
+            table[f"v(s_{path}{side})"] = 2 * wave
+            table[f"v(b_{path}{side})"] = wave
+    table["i(vsup)"] = np.where(on, -0.02, 0.0)
+    table["v(iref)"] = np.full_like(time, 0.4)
+    table["v(c1)"] = 1.0 + (kick - 1.0) * np.exp(-(((time - 20.5e-9) / 0.2e-9) ** 2))
+    return table
+
+
+def test_final_figures_take_the_burst_and_the_fall():
+    values = chain.final_figures(burst_table(), [("c1", "0")], 1.2)
+    assert values["amplitude_mv"] == pytest.approx([300.0] * 4, rel=1e-3)
+    assert values["sequence_error_deg"][0] == pytest.approx(0.0, abs=0.01)
+    assert values["vce_max_v"][0] == pytest.approx(1.6, abs=1e-3)
+    assert values["vce_min_v"][0] == pytest.approx(1.0, abs=1e-3)
+    assert values["power_mw"][0] == pytest.approx(24.0, rel=1e-3)
+    assert values["wake_overshoot_pct"][0] == pytest.approx(40.0, abs=4.0)
+    assert values["wake_ns"][0] == pytest.approx(math.log(0.4 / (10 ** (1 / 20) - 1)), abs=0.1)
+
+
+def test_final_figures_need_one_fall():
+    table = burst_table()
+    table["v(en)"] = np.where(table["time"] > 2e-9, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        chain.final_figures(table, [("c1", "0")], 1.2)

@@ -154,6 +154,22 @@ def test_wake_of_settled_output_is_zero():
     assert measure.wake_time(t, lo_i, lo_q, 0.0) == 0.0
 
 
+def test_peak_amplitude_finds_an_overshoot():
+    t, lo_i, _ = stepped(10e-9, 4e-9, gain_step_db=-3.0)
+    peak = measure.peak_amplitude(t, lo_i, 0.0, t[-1])
+    assert peak == pytest.approx(0.3 * 10 ** (3 / 20), rel=0.01)
+    assert measure.peak_amplitude(t, lo_i, 5e-9, t[-1]) == pytest.approx(0.3, rel=0.01)
+
+
+def test_crossings_in_each_direction():
+    t = np.linspace(0, 10e-9, 1001)
+    enable = np.where((t > 2e-9) & (t < 7e-9), 1.2, 0.0)
+    rising = measure.crossings(t, enable, 0.6)
+    falling = measure.crossings(t, enable, 0.6, rising=False)
+    assert rising == [pytest.approx(2.005e-9, abs=0.01e-9)]
+    assert falling == [pytest.approx(6.995e-9, abs=0.01e-9)]
+
+
 # ------------------------------------------------------------------------------
 # Missing or garbled input
 # ------------------------------------------------------------------------------

@@ -17,8 +17,9 @@ from .waves import column, read_table
 
 TARGET_MV = 300.0
 SEARCH_NS = 4.0
-FINAL_NS = 20.0
+FINAL_NS = 23.0
 ENABLE_NS = 2.0
+DISABLE_NS = 20.0
 SETTLE_PERIODS = 26
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 PORTS = ("ip", "in", "qp", "qn")
@@ -32,13 +33,14 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes):
+def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None):
     en_start, ten = (1, "0") if enable_ns is None else (0, f"{enable_ns}n")
+    toff = "1" if disable_ns is None else f"{disable_ns}n"
     lines = [
         f"* {name}: chain at code {code}",
         f".include {header}",
         f".include {netlist}",
-        f".param trim={code} ten={ten} en_start={en_start} en_on=1 iref_on=1",
+        f".param trim={code} ten={ten} toff={toff} en_start={en_start} en_on=1 iref_on=1",
         f".include {root}/benches/fixture.spice",
         ".option method=gear reltol=1e-4",
         f".tran 0.5p {stop_ns}n 0 0.5p",
@@ -124,38 +126,52 @@ def quadrature_figures(table, ones=None):
     }
 
 
-def final_figures(table, transistors, vdd):
+def enable_edges(table, vdd):
+    """Times at which EN rises and falls through half the supply, once each."""
     time = column(table, "time")
+    enable = column(table, "v(en)")
+    rising = measure.crossings(time, enable, vdd / 2)
+    falling = measure.crossings(time, enable, vdd / 2, rising=False)
+    if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
+        raise MeasureError(f"enable rises {len(rising)} and falls {len(falling)} times, not once each in order")
+    return rising[0], falling[0]
+
+
+def final_figures(table, transistors, vdd):
+    t_enable, t_disable = enable_edges(table, vdd)
+
+    # Steady-state figures over the last periods before EN falls
+    full_time = column(table, "time")
+    burst = {name: wave[full_time <= t_disable] for name, wave in table.items()}
+    time = column(burst, "time")
     end = time[-1]
     start = end - SETTLE_PERIODS / F13
-    ones = phasors(table, F26, start)
-    values = quadrature_figures(table, ones)
-    lo_i, lo_q = differential(table)
+    ones = phasors(burst, F26, start)
+    values = quadrature_figures(burst, ones)
+    lo_i, lo_q = differential(burst)
 
-    feed = phasors(table, F13, start)
+    feed = phasors(burst, F13, start)
     values["feedthrough_dbc"] = [20 * math.log10(abs(feed[out]) / abs(ones[out])) for out in OUTPUTS]
-    values["lo_dc_v"] = [measure.mean(time, column(table, f"v({out})"), start, end) for out in OUTPUTS]
+    values["lo_dc_v"] = [measure.mean(time, column(burst, f"v({out})"), start, end) for out in OUTPUTS]
 
+    # VCE over the whole run, wake-up and the falling edge included
     vce = [column(table, f"v({c})") - (0 if is_ground(e) else column(table, f"v({e})")) for c, e in transistors]
-    settled = time >= start
+    settled = (full_time >= start) & (full_time <= end)
     values["vce_max_v"] = [measure.worst_high([np.max(v) for v in vce])]
     values["vce_min_v"] = [measure.worst_low([np.min(v[settled]) for v in vce])]
 
     for path in ("i", "q"):
-        v_plus = measure.tone(time, column(table, f"v(b_{path}p)"), F13, start, SETTLE_PERIODS)
-        v_minus = measure.tone(time, column(table, f"v(b_{path}n)"), F13, start, SETTLE_PERIODS)
-        s_plus = measure.tone(time, column(table, f"v(s_{path}p)"), F13, start, SETTLE_PERIODS)
-        s_minus = measure.tone(time, column(table, f"v(s_{path}n)"), F13, start, SETTLE_PERIODS)
+        v_plus = measure.tone(time, column(burst, f"v(b_{path}p)"), F13, start, SETTLE_PERIODS)
+        v_minus = measure.tone(time, column(burst, f"v(b_{path}n)"), F13, start, SETTLE_PERIODS)
+        s_plus = measure.tone(time, column(burst, f"v(s_{path}p)"), F13, start, SETTLE_PERIODS)
+        s_minus = measure.tone(time, column(burst, f"v(s_{path}n)"), F13, start, SETTLE_PERIODS)
         values.setdefault("s11_db", []).append(measure.s11_db(v_plus, v_minus, (s_plus - v_plus) / 50, (s_minus - v_minus) / 50))
 
-    enable = column(table, "v(en)")
-    rising = np.nonzero((enable[:-1] < vdd / 2) & (enable[1:] >= vdd / 2))[0]
-    if rising.size != 1:
-        raise MeasureError(f"enable crosses half the supply {rising.size} times, not once")
-    t_enable = float(np.interp(vdd / 2, enable[rising[0]:rising[0] + 2], time[rising[0]:rising[0] + 2]))
     values["wake_ns"] = [1e9 * measure.wake_time(time, lo_i, lo_q, t_enable)]
+    peaks = [measure.peak_amplitude(time, column(burst, f"v({out})"), t_enable, end) / abs(ones[out]) for out in OUTPUTS]
+    values["wake_overshoot_pct"] = [100 * (measure.worst_high(peaks) - 1)]
 
-    supply = column(table, "i(vsup)")
+    supply = column(burst, "i(vsup)")
     values["power_mw"] = [-1000 * vdd * measure.mean(time, supply, start, end)]
     reference = column(table, "v(iref)")
     values["iref_min_v"] = [float(np.min(reference))]
@@ -182,7 +198,7 @@ def main():
                      *(node for pair in transistors for node in pair if not is_ground(node))})
 
     code = search(folder, root, header, netlist, probes)
-    table = simulate(folder, "final", deck("final", root, header, netlist, code, FINAL_NS, ENABLE_NS, probes))
+    table = simulate(folder, "final", deck("final", root, header, netlist, code, FINAL_NS, ENABLE_NS, probes, DISABLE_NS))
     values = final_figures(table, transistors, vdd)
 
     print(f"trim_code = {code}")

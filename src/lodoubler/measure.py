@@ -121,6 +121,32 @@ def worst_abs(values):
 # ------------------------------------------------------------------------------
 # Wake-up
 # ------------------------------------------------------------------------------
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    time, value = check_wave(time, value)
+    below, above = value[:-1] < level, value[1:] >= level
+    if not rising:
+        below, above = value[:-1] >= level, value[1:] < level
+    found = []
+    for k in np.nonzero(below & above)[0]:
+        pair = slice(k, k + 2)
+        order = 1 if rising else -1
+        found.append(float(np.interp(level, value[pair][::order], time[pair][::order])))
+    return found
+
+
+def peak_amplitude(time, value, start, stop):
+    """Largest 26 GHz amplitude of one-period 13 GHz windows from start to stop.
+
+    The windows step by one 26 GHz period, as in wake_time.
+    """
+    time, value = check_wave(time, value)
+    steps = int((stop - 1 / F13 - start) * F26 + 1e-6) + 1
+    if steps < 1:
+        raise MeasureError("the span holds no whole 13 GHz period")
+    return max(abs(tone(time, value, F26, start + k / F26, 1)) for k in range(steps))
+
+
 def wake_time(time, lo_i, lo_q, enable_time, settle_window=2e-9, amplitude_db=1.0, phase_deg=1.0):
     """Time from enable to the centre of the last window that misses.
 
