@@ -3,12 +3,13 @@
 * ==============================================================================
 .subckt lo_doubler VDD VSS IN_IP IN_IN IN_QP IN_QN LO_IP LO_IN LO_QP LO_QN
 + EN TRIM2 TRIM1 TRIM0 IREF
-+ l13=1.38n l26=0.42n ltank=0.62n
++ l13=1.38n l26=0.47n ltank=0.62n
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias   VDD VSS IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD          bias
+xbias   VDD VSS IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++       CF CS2 CS1 CS0 CD2 CD1 CD0                                 bias
 
 * ------------------------------------------------------------------------------
 * 13 GHz buffers, loads tuned at 13 GHz
@@ -30,8 +31,10 @@ xtankq  COQP COQN VSS  ind_ct l={ltank} q=15 f=26e9
 * ------------------------------------------------------------------------------
 * 26 GHz buffers, loads tuned at 26 GHz
 * ------------------------------------------------------------------------------
-xb26i   VDD VSS COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q   VDD VSS COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+xb26i   VDD VSS COIP COIN LO_IP LO_IN L26IP L26IN VB26
++       CF CS2 CS1 CS0 CD2 CD1 CD0                                 buffer26
+xb26q   VDD VSS COQP COQN LO_QP LO_QN L26QP L26QN VB26
++       CF CS2 CS1 CS0 CD2 CD1 CD0                                 buffer26
 xl26ip  L26IP LO_IP  ind l={l26} q=15 f=26e9
 xl26in  L26IN LO_IN  ind l={l26} q=15 f=26e9
 xl26qp  L26QP LO_QP  ind l={l26} q=15 f=26e9

@@ -1,24 +1,21 @@
 buffer26 block testbench
 * ==============================================================================
-* buffer26_tb.sp      26 GHz buffer trim sweep with the bias cell
+* buffer26_tb.sp      26 GHz buffer large-signal trim sweep
 * ==============================================================================
-.include spice/lumped.spice
-.include spice/upconverter_lo.spice
+.include spice/testbench.spice
 
 .param code  = 4
 .param ltank = 0.62n
-.param l26   = 0.42n
-.param rcore = 133
-.param emf26 = 32.4m
-.csparam vdd_h   = {vdd}
-.csparam rcore_h = {rcore}
-.csparam ltank_h = {ltank}
+.param l26   = 0.47n
+.param rcore = 30
+.param emf26 = 19.6m
+.csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
-* Supply, reference and logic pins
+* Supplies, reference and logic pins
 * ------------------------------------------------------------------------------
 Vdd       VDD      0        {vdd}
-Vsd       SD       0        0.3
+Vddbuf    VDDB     0        {vdd}
 
 Vrefrail  refrail  0        {vdd}
 Iref      refrail  IREF     20u
@@ -29,57 +26,44 @@ Vtrim2    TRIM2    0        {vdd*floor(code/4)}
 Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
-xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
 
 * ------------------------------------------------------------------------------
-* Core output stand-in
+* Core stand-in on the real tanks
 * ------------------------------------------------------------------------------
-* Each output node of the core is a 26 GHz source behind the core's output
-* resistance (four switches of about 530 ohm at typical), on the real tank.
-* The 25 fF is the switch drain and wire capacitance that the core adds.
-Vsip      sip      0        dc 0 ac 1     sin(0 {emf26} 26g 0 0 90)
-Vsin      sin      0        dc 0 ac 1 180 sin(0 {emf26} 26g 0 0 -90)
-Vsqp      sqp      0        dc 0 ac 0     sin(0 {emf26} 26g 0 0 0)
-Vsqn      sqn      0        dc 0 ac 0     sin(0 {emf26} 26g 0 0 180)
+* Each core output is a 26 GHz source behind 30 ohm, the impedance per side
+* that the core and its tank damping are held to. The EMF gives about 15 mV
+* peak at the tank node, the level that the core is sized for.
+Vsip      sip      0        sin(0 {emf26} 26g 0 0 90)
+Vsin      sin      0        sin(0 {emf26} 26g 0 0 -90)
+Vsqp      sqp      0        sin(0 {emf26} 26g 0 0 0)
+Vsqn      sqn      0        sin(0 {emf26} 26g 0 0 180)
 Rsip      sip      COIP     {rcore}
 Rsin      sin      COIN     {rcore}
 Rsqp      sqp      COQP     {rcore}
 Rsqn      sqn      COQN     {rcore}
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
-Xcoip     COIP     0        cparasitic C=25f
-Xcoin     COIN     0        cparasitic C=25f
-Xcoqp     COQP     0        cparasitic C=25f
-Xcoqn     COQN     0        cparasitic C=25f
 
 * ------------------------------------------------------------------------------
 * Devices under test, inductors and upconverter gates
 * ------------------------------------------------------------------------------
-xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
+xb26i     VDDB 0 COIP COIN LO_IP LO_IN L26IP L26IN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
+xb26q     VDDB 0 COQP COQN LO_QP LO_QN L26QP L26QN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
 
-Vsenseip  L26IP    lip      0
-Vsensein  L26IN    lin      0
-Xl26ip    lip      LO_IP    ind l={l26} q=15 f=26e9
-Xl26in    lin      LO_IN    ind l={l26} q=15 f=26e9
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
 Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
 Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
 
-Xucip     LO_IP    SD       0        upconverter_lo
-Xucin     LO_IN    SD       0        upconverter_lo
-Xucqp     LO_QP    SD       0        upconverter_lo
-Xucqn     LO_QN    SD       0        upconverter_lo
-
-* LO node probe, idle until the last AC run
-Iprobe    0        LO_IP    dc 0 ac 0
-
-.option method=gear reltol=1e-4
+Xload     LO_IP LO_IN LO_QP LO_QN  lo_load
 
 .control
-save v(COIP) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN) v(VBS) v(VBD)
-+ v(xb26i.es_p) v(xb26i.es_n) v(xb26i.ed_p) v(xb26i.ed_n)
-+ v(xb26q.es_p) v(xb26q.es_n) v(xb26q.ed_p) v(xb26q.ed_n)
-+ i(Vsenseip) i(Vsensein) v(sip)
+save v(COIP) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN) i(Vddbuf)
++ v(xb26i.coll_p) v(xb26i.coll_n) v(xb26q.coll_p) v(xb26q.coll_n)
 
 * ==============================================================================
 * Trim sweep, last 1 ns of each run (26 periods)
@@ -88,10 +72,11 @@ set first = 0
 set previous = 0
 set step_max = -100
 set step_min = 100
-set x26_low = 10
-set x26_high = -10
-set vce_high = -10
 set vce_low = 10
+set vce_high = -10
+set vds_low = 10
+set lo_low = 10
+set lo_high = -10
 
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
@@ -103,53 +88,46 @@ foreach code 0 1 2 3 4 5 6 7
   let c26  = cos(2*pi*26e9*t)
   let s26  = sin(2*pi*26e9*t)
 
-  * LO amplitude, mean of the four pins, and the drive at COIP
+  * LO amplitude, mean of the four pins, and the tank node
   let x = v(LO_IP)[0,last]
   let a_ip = 2*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
   let dc_ip = mean(x)
   let x = v(LO_IN)[0,last]
   let a_in = 2*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
-  let dc_in = mean(x)
   let x = v(LO_QP)[0,last]
   let a_qp = 2*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
-  let dc_qp = mean(x)
   let x = v(LO_QN)[0,last]
   let a_qn = 2*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
-  let dc_qn = mean(x)
   let lo_mv = 250*(a_ip + a_in + a_qp + a_qn)
+  let lo_spread_mv = 1000*(max(max(a_ip, a_in), max(a_qp, a_qn)) - min(min(a_ip, a_in), min(a_qp, a_qn)))
   let x = v(COIP)[0,last]
-  let in_mv = 2000*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
-  let x26_v = vdd_h - (dc_ip + dc_in + dc_qp + dc_qn)/4
+  let tank_mv = 2000*sqrt(mean(x*c26)^2 + mean(x*s26)^2)
+  let lo_dc_v = dc_ip
 
-  * headroom of the signal and dump transistors
-  let v1 = min(vecmin(v(LO_IP)[0,last] - v(xb26i.es_p)[0,last]), vecmin(v(LO_IP)[0,last] - v(xb26i.ed_p)[0,last]))
-  let v2 = min(vecmin(v(LO_IN)[0,last] - v(xb26i.es_n)[0,last]), vecmin(v(LO_IN)[0,last] - v(xb26i.ed_n)[0,last]))
-  let v3 = min(vecmin(v(LO_QP)[0,last] - v(xb26q.es_p)[0,last]), vecmin(v(LO_QP)[0,last] - v(xb26q.ed_p)[0,last]))
-  let v4 = min(vecmin(v(LO_QN)[0,last] - v(xb26q.es_n)[0,last]), vecmin(v(LO_QN)[0,last] - v(xb26q.ed_n)[0,last]))
-  let vce_min = min(min(v1, v2), min(v3, v4))
-  let v1 = max(vecmax(v(LO_IP)[0,last] - v(xb26i.es_p)[0,last]), vecmax(v(LO_IP)[0,last] - v(xb26i.ed_p)[0,last]))
-  let v2 = max(vecmax(v(LO_IN)[0,last] - v(xb26i.es_n)[0,last]), vecmax(v(LO_IN)[0,last] - v(xb26i.ed_n)[0,last]))
-  let v3 = max(vecmax(v(LO_QP)[0,last] - v(xb26q.es_p)[0,last]), vecmax(v(LO_QP)[0,last] - v(xb26q.ed_p)[0,last]))
-  let v4 = max(vecmax(v(LO_QN)[0,last] - v(xb26q.es_n)[0,last]), vecmax(v(LO_QN)[0,last] - v(xb26q.ed_n)[0,last]))
-  let vce_max = max(max(v1, v2), max(v3, v4))
-
-  * currents and bias
-  let total_ma = 1000*mean(i(Vsenseip)[0,last])
-  let es_mv = 1000*mean(v(xb26i.es_p)[0,last])
-  let ed_mv = 1000*mean(v(xb26i.ed_p)[0,last])
-  let vbs_v = mean(v(VBS)[0,last])
-  let vbd_v = mean(v(VBD)[0,last])
+  * HBT collector (emitters on VSS) and signal cascode VDS
+  let c1 = v(xb26i.coll_p)[0,last]
+  let c2 = v(xb26i.coll_n)[0,last]
+  let c3 = v(xb26q.coll_p)[0,last]
+  let c4 = v(xb26q.coll_n)[0,last]
+  let vce_min = min(min(vecmin(c1), vecmin(c2)), min(vecmin(c3), vecmin(c4)))
+  let vce_max = max(max(vecmax(c1), vecmax(c2)), max(vecmax(c3), vecmax(c4)))
+  let d1 = vecmin(v(LO_IP)[0,last] - c1)
+  let d2 = vecmin(v(LO_IN)[0,last] - c2)
+  let d3 = vecmin(v(LO_QP)[0,last] - c3)
+  let d4 = vecmin(v(LO_QN)[0,last] - c4)
+  let vds_min = min(min(d1, d2), min(d3, d4))
+  let lo_peak = max(max(vecmax(v(LO_IP)[0,last]), vecmax(v(LO_IN)[0,last])), max(vecmax(v(LO_QP)[0,last]), vecmax(v(LO_QN)[0,last])))
+  let side_ma = -1000*mean(i(Vddbuf)[0,last])/4
 
   echo "lo_mv_code$code = $&lo_mv"
-  echo "in_mv_code$code = $&in_mv"
-  echo "x26_v_code$code = $&x26_v"
-  echo "vce_max_v_code$code = $&vce_max"
+  echo "lo_spread_mv_code$code = $&lo_spread_mv"
+  echo "tank_mv_code$code = $&tank_mv"
+  echo "lo_dc_v_code$code = $&lo_dc_v"
+  echo "lo_peak_v_code$code = $&lo_peak"
   echo "vce_min_v_code$code = $&vce_min"
-  echo "total_ma_code$code = $&total_ma"
-  echo "es_mv_code$code = $&es_mv"
-  echo "ed_mv_code$code = $&ed_mv"
-  echo "vbs_v_code$code = $&vbs_v"
-  echo "vbd_v_code$code = $&vbd_v"
+  echo "vce_max_v_code$code = $&vce_max"
+  echo "vds_min_v_code$code = $&vds_min"
+  echo "side_current_ma_code$code = $&side_ma"
 
   * running summary
   if $code = 0
@@ -162,63 +140,29 @@ foreach code 0 1 2 3 4 5 6 7
     set step_min = "$&step_min"
   end
   set previous = "$&lo_mv"
-  let x26_low = min(x26_v, $x26_low)
-  let x26_high = max(x26_v, $x26_high)
   let vce_low = min(vce_min, $vce_low)
   let vce_high = max(vce_max, $vce_high)
-  set x26_low = "$&x26_low"
-  set x26_high = "$&x26_high"
+  let vds_low = min(vds_min, $vds_low)
+  let lo_high = max(lo_peak, $lo_high)
   set vce_low = "$&vce_low"
   set vce_high = "$&vce_high"
+  set vds_low = "$&vds_low"
+  set lo_high = "$&lo_high"
 end
 
 let lo_range_db = 20*log10($previous/$first)
 let lo_step_max_db = $step_max
 let lo_step_min_db = $step_min
-let lo_monotonic = lo_step_min_db gt 0
-let x26_min_v = $x26_low
-let x26_max_v = $x26_high
 let vce_min_v = $vce_low
 let vce_max_v = $vce_high
+let vds_min_v = $vds_low
+let lo_peak_v = $lo_high
 echo "lo_range_db = $&lo_range_db"
 echo "lo_step_max_db = $&lo_step_max_db"
 echo "lo_step_min_db = $&lo_step_min_db"
-echo "lo_monotonic = $&lo_monotonic"
-echo "x26_min_v = $&x26_min_v"
-echo "x26_max_v = $&x26_max_v"
 echo "vce_min_v = $&vce_min_v"
 echo "vce_max_v = $&vce_max_v"
-
-* ==============================================================================
-* Small signal at code 4
-* ==============================================================================
-* Conductance of the core output node without the core, per side. Below zero
-* the tank and buffer26 alone are regenerative.
-alterparam code = 4
-reset
-ac lin 121 20e9 32e9
-let y_node = (v(sip) - v(COIP))/(rcore_h*v(COIP))
-let g_node = 1000*real(y_node)
-meas ac node_g26_ms find g_node at=26e9
-meas ac node_gmin_ms min g_node
-
-* buffer26 input alone, less the tank half and the 25 fF
-let z_half = j(pi*frequency*ltank_h) + pi*26e9*ltank_h/15
-let y_input = y_node - 1/z_half - j(2*pi*frequency*25e-15)
-let g_input = 1000*real(y_input)
-let c_input = 1e15*imag(y_input)/(2*pi*frequency)
-meas ac input_g26_ms find g_input at=26e9
-meas ac input_c26_ff find c_input at=26e9
-
-* LO node tuning, single-ended probe
-alter @Vsip[acmag] = 0
-alter @Vsin[acmag] = 0
-alter @Iprobe[acmag] = 1
-ac lin 221 18e9 40e9
-let zphase = cph(v(LO_IP))
-meas ac lo_f0 when zphase=0 fall=1
-meas ac lo_z26 find vm(LO_IP) at=26e9
-let lo_f0_ghz = lo_f0/1e9
-echo "lo_f0_ghz = $&lo_f0_ghz"
+echo "vds_min_v = $&vds_min_v"
+echo "lo_peak_v = $&lo_peak_v"
 .endc
 .end
