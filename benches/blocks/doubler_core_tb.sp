@@ -2,8 +2,7 @@ doubler_core block testbench
 * ==============================================================================
 * doubler_core_tb.sp      doubler core between its real neighbours
 * ==============================================================================
-.include spice/lumped.spice
-.include spice/upconverter_lo.spice
+.include spice/testbench.spice
 
 .param code  = 4
 .param emf   = 0.2515
@@ -16,7 +15,6 @@ doubler_core block testbench
 * Supply, reference and logic pins
 * ------------------------------------------------------------------------------
 Vdd       VDD      0        {vdd}
-Vsd       SD       0        0.3
 
 Vrefrail  refrail  0        {vdd}
 Iref      refrail  IREF     20u
@@ -31,22 +29,8 @@ Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 * 13 GHz sources, 50 ohm, bondwire and pad
 * ------------------------------------------------------------------------------
 * Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
-Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
-Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
-Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
-Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
-Rip       s_ip     b_ip     50
-Rin       s_in     b_in     50
-Rqp       s_qp     b_qp     50
-Rqn       s_qn     b_qn     50
-Xbwip     b_ip     IN_IP    bondwire
-Xbwin     b_in     IN_IN    bondwire
-Xbwqp     b_qp     IN_QP    bondwire
-Xbwqn     b_qn     IN_QN    bondwire
-Xpadip    IN_IP    0        pad
-Xpadin    IN_IN    0        pad
-Xpadqp    IN_QP    0        pad
-Xpadqn    IN_QN    0        pad
+xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN                    drive13 emf={emf} phase=90
+xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} phase=0
 
 * ------------------------------------------------------------------------------
 * Bias and 13 GHz buffers
@@ -78,10 +62,7 @@ Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
 Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
 Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
 Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
-Xucip     LO_IP    SD       0        upconverter_lo
-Xucin     LO_IN    SD       0        upconverter_lo
-Xucqp     LO_QP    SD       0        upconverter_lo
-Xucqn     LO_QN    SD       0        upconverter_lo
+xload     LO_IP LO_IN LO_QP LO_QN                            lo_load
 
 * ------------------------------------------------------------------------------
 * Threshold replica, one switch at 10 mV drain
