@@ -30,29 +30,25 @@ T {divider top, 75 fF sets the port reactance} 360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=CB1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 70 0 1 {name=l16 lab=basep}
 C {lab_pin.sym} 300 130 0 1 {name=l17 lab=VSS}
-T {divider bottom, 60 fF, base swing for the core drive} 360 80 0 0 0.2 0.2 {}
+T {divider bottom, 55 fF, base swing for the core drive} 360 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RB1 w=1u l=1.66u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 1 {name=l18 lab=basep}
 C {lab_pin.sym} 300 330 0 1 {name=l19 lab=VB13}
 T {base feed, 500 ohm, 0.3 ns with the divider} 360 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 720 -30 0 1 {name=l20 lab=OUTP}
 C {lab_pin.sym} 680 0 0 0 {name=l21 lab=basep}
 C {lab_pin.sym} 720 30 0 1 {name=l22 lab=emitterp}
 C {lab_pin.sym} 720 0 0 1 {name=l23 lab=VSS}
-T {Nx=4 at 2.5 mA, replica density} 760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RE1 w=20u l=0.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Nx=5 at 3.5 mA} 760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RE1 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 170 0 1 {name=l24 lab=emitterp}
 C {lab_pin.sym} 720 230 0 1 {name=l25 lab=VSS}
-T {16 ohm, quarter width gives the 64 ohm replica} 780 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 -500 0 0 {name=RL1 w=8u l=2.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11 ohm, Nx=5 at the replica's VB13 gives 3.5 mA} 780 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 -500 0 0 {name=RL1 w=10u l=1.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -530 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 720 -470 0 1 {name=l27 lab=LDP}
-T {80 ohm, 0.2 V drop at 2.5 mA} 780 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -500 0 0 {name=CL1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -530 0 1 {name=l28 lab=LDP}
-C {lab_pin.sym} 1000 -470 0 1 {name=l29 lab=VDD}
-T {0.6 pF takes RL off the tank, loaded Q 4.6} 1060 -520 0 0 0.2 0.2 {}
+T {57 ohm, 0.2 V drop at 3.5 mA} 780 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -300 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -300 -330 0 1 {name=l30 lab=INP}
 C {lab_pin.sym} -300 -270 0 1 {name=l31 lab=VSS}
@@ -85,29 +81,25 @@ T {divider top, 75 fF sets the port reactance} 2160 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=CB2 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 1 {name=l44 lab=basen}
 C {lab_pin.sym} 2100 130 0 1 {name=l45 lab=VSS}
-T {divider bottom, 60 fF, base swing for the core drive} 2160 80 0 0 0.2 0.2 {}
+T {divider bottom, 55 fF, base swing for the core drive} 2160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 300 0 0 {name=RB2 w=1u l=1.66u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 270 0 1 {name=l46 lab=basen}
 C {lab_pin.sym} 2100 330 0 1 {name=l47 lab=VB13}
 T {base feed, 500 ohm, 0.3 ns with the divider} 2160 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2500 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 2500 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 2520 -30 0 1 {name=l48 lab=OUTN}
 C {lab_pin.sym} 2480 0 0 0 {name=l49 lab=basen}
 C {lab_pin.sym} 2520 30 0 1 {name=l50 lab=emittern}
 C {lab_pin.sym} 2520 0 0 1 {name=l51 lab=VSS}
-T {Nx=4 at 2.5 mA, replica density} 2560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 200 0 0 {name=RE2 w=20u l=0.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Nx=5 at 3.5 mA} 2560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 200 0 0 {name=RE2 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 170 0 1 {name=l52 lab=emittern}
 C {lab_pin.sym} 2520 230 0 1 {name=l53 lab=VSS}
-T {16 ohm, quarter width gives the 64 ohm replica} 2580 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2520 -500 0 0 {name=RL2 w=8u l=2.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {11 ohm, Nx=5 at the replica's VB13 gives 3.5 mA} 2580 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2520 -500 0 0 {name=RL2 w=10u l=1.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -530 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2520 -470 0 1 {name=l55 lab=LDN}
-T {80 ohm, 0.2 V drop at 2.5 mA} 2580 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -500 0 0 {name=CL2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -530 0 1 {name=l56 lab=LDN}
-C {lab_pin.sym} 2800 -470 0 1 {name=l57 lab=VDD}
-T {0.6 pF takes RL off the tank, loaded Q 4.6} 2860 -520 0 0 0.2 0.2 {}
+T {57 ohm, 0.2 V drop at 3.5 mA} 2580 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 1 {name=l58 lab=INN}
 C {lab_pin.sym} 1500 -270 0 1 {name=l59 lab=VSS}
@@ -128,3 +120,25 @@ C {sg13g2_pr/cap_cmim.sym} 1000 500 0 0 {name=CD model=cap_cmim w=14u l=14u m=1 
 C {lab_pin.sym} 1000 470 0 1 {name=l66 lab=VB13}
 C {lab_pin.sym} 1000 530 0 1 {name=l67 lab=VSS}
 T {vb13 decap, 0.3 pF keeps the wake short} 1060 480 0 0 0.2 0.2 {}
+T {Load bypass and collector tuning} 1000 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=CLD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l70 lab=LDP}
+C {lab_pin.sym} 1000 830 0 1 {name=l71 lab=LDN}
+T {LDP and LDN meet at 13 GHz, so RL1 and RL2 sit at the differential virtual ground and do not damp the tank.} 1060 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 800 0 0 {name=CC1 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 770 0 1 {name=l72 lab=OUTP}
+C {lab_pin.sym} 1300 830 0 1 {name=l73 lab=VSS}
+T {0.2 pF, low 39 GHz impedance} 1360 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=CC2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 770 0 1 {name=l74 lab=OUTN}
+C {lab_pin.sym} 1600 830 0 1 {name=l75 lab=VSS}
+T {0.2 pF, low 39 GHz impedance} 1660 780 0 0 0.2 0.2 {}
+T {Neutralization} 1000 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1050 0 0 {name=CN1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1020 0 1 {name=l76 lab=OUTP}
+C {lab_pin.sym} 1000 1080 0 1 {name=l77 lab=basen}
+T {10 fF, near the HBT's Cbc} 1060 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=CN2 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1020 0 1 {name=l78 lab=OUTN}
+C {lab_pin.sym} 1300 1080 0 1 {name=l79 lab=basep}
+T {10 fF, near the HBT's Cbc} 1360 1030 0 0 0.2 0.2 {}

@@ -1,14 +1,14 @@
 buffer13 block testbench
 * ==============================================================================
-* buffer13_tb.sp      13 GHz buffers with the real core load
+* buffer13_tb.sp      13 GHz buffers driving the doubler core
 * ==============================================================================
 .include spice/testbench.spice
 
 .param code  = 4
 .param emf   = 0.2515
-.param l13   = 1.38n
-.param ltank = 0.62n
-.param l26   = 0.42n
+.param l13   = 0.52n
+.param ltank = 0.70n
+.param cb26  = 80f
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* 13 GHz sources, 50 ohm, bondwire and pad
+* 13 GHz ports
 * ------------------------------------------------------------------------------
 * Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
 xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN                    drive13 emf={emf} phase=90
@@ -53,18 +53,17 @@ Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 Iprobe    C13IN    C13IP    dc 0 ac 1
 
 * ------------------------------------------------------------------------------
-* Load: doubler core, tanks, 26 GHz buffers and upconverter gates
+* Load: doubler core and its tanks
 * ------------------------------------------------------------------------------
 xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
-xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
-Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
-Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
-Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
-Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
-xload     LO_IP LO_IN LO_QP LO_QN                            lo_load
+
+* Stand-in for the cascoded buffer26 input, which is not in this bench
+Xb26ip    COIP     0        cparasitic c={cb26}
+Xb26in    COIN     0        cparasitic c={cb26}
+Xb26qp    COQP     0        cparasitic c={cb26}
+Xb26qn    COQN     0        cparasitic c={cb26}
 
 .option method=gear reltol=1e-4
 

@@ -6,9 +6,9 @@ doubler_core overdrive and drive sweep
 
 .param code  = 4
 .param emf   = 0.2515
-.param l13   = 1.38n
-.param ltank = 0.62n
-.param l26   = 0.42n
+.param l13   = 0.52n
+.param ltank = 0.70n
+.param cb26  = 80f
 .csparam emf_h = {emf}
 
 * ------------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* 13 GHz sources, 50 ohm, bondwire and pad
+* 13 GHz ports
 * ------------------------------------------------------------------------------
 * Q lags I by 90 deg. The sweep scales the EMF of all four.
 xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN                    drive13 emf={emf} phase=90
@@ -57,21 +57,16 @@ xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 
-* ------------------------------------------------------------------------------
-* 26 GHz buffers and upconverter gates
-* ------------------------------------------------------------------------------
-xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
-Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
-Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
-Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
-Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
-xload     LO_IP LO_IN LO_QP LO_QN                            lo_load
+* Stand-in for the cascoded buffer26 input, which is not in this bench
+Xb26ip    COIP     0        cparasitic c={cb26}
+Xb26in    COIN     0        cparasitic c={cb26}
+Xb26qp    COQP     0        cparasitic c={cb26}
+Xb26qn    COQN     0        cparasitic c={cb26}
 
 * ------------------------------------------------------------------------------
 * Threshold replica, one switch at 10 mV drain
 * ------------------------------------------------------------------------------
-Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=6u l=0.25u ng=3 m=1
 Vgvt      gvt      0        0.8
 Vdvt      dvt      0        0.01
 
@@ -105,7 +100,7 @@ echo "vth_v = $&vth_v"
 * Sweep, five overdrives by three drive levels
 * ==============================================================================
 * Each point is named by its overdrive in mV and its EMF in percent of nominal.
-foreach vov 0 100 200 300 400
+foreach vov 250 300 350 400 450
   foreach drive 80 100 120
     let vg_point = dc1.vth_v + $vov/1000
     let emf_point = emf_h*$drive/100

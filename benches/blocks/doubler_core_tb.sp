@@ -1,15 +1,14 @@
 doubler_core block testbench
 * ==============================================================================
-* doubler_core_tb.sp      doubler core between its real neighbours
+* doubler_core_tb.sp      doubler core between buffer13 and its tanks
 * ==============================================================================
 .include spice/testbench.spice
 
 .param code  = 4
 .param emf   = 0.2515
-.param l13   = 1.38n
-.param ltank = 0.62n
-.param l26   = 0.42n
-.csparam ltank_h = {ltank}
+.param l13   = 0.52n
+.param ltank = 0.70n
+.param cb26  = 80f
 
 * ------------------------------------------------------------------------------
 * Supply, reference and logic pins
@@ -26,9 +25,9 @@ Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* 13 GHz sources, 50 ohm, bondwire and pad
+* 13 GHz ports
 * ------------------------------------------------------------------------------
-* Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
+* Q lags I by 90 deg, -5 dBm per differential port.
 xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN                    drive13 emf={emf} phase=90
 xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} phase=0
 
@@ -50,34 +49,29 @@ xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 
+* Stand-in for the cascoded buffer26 input, which is not in this bench
+Xb26ip    COIP     0        cparasitic c={cb26}
+Xb26in    COIN     0        cparasitic c={cb26}
+Xb26qp    COQP     0        cparasitic c={cb26}
+Xb26qn    COQN     0        cparasitic c={cb26}
+
 * Differential probe of the I tank, idle in the transient
 Iprobe    COIN     COIP     dc 0 ac 1
 
 * ------------------------------------------------------------------------------
-* 26 GHz buffers and upconverter gates
-* ------------------------------------------------------------------------------
-xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
-Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
-Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
-Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
-Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
-xload     LO_IP LO_IN LO_QP LO_QN                            lo_load
-
-* ------------------------------------------------------------------------------
 * Threshold replica, one switch at 10 mV drain
 * ------------------------------------------------------------------------------
-Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xmvt      dvt      gvt      0        0        sg13_lv_nmos w=6u l=0.25u ng=3 m=1
 Vgvt      gvt      0        0.8
 Vdvt      dvt      0        0.01
 
 .option method=gear reltol=1e-4
 
 .control
-save v(COIP) v(COIN) v(COQP) v(COQN) v(C13IP) v(C13IN) v(C13QP) v(C13QN) v(VG)
+save v(COIP) v(COIN) v(COQP) v(COQN) v(VG)
 + v(xcore.gate_ip) v(xcore.gate_in) v(xcore.gate_qp) v(xcore.gate_qn)
 + v(xcore.sig_ip) v(xcore.sig_in) v(xcore.sig_qp) v(xcore.sig_qn)
-+ v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN) i(Vdvt) v(gvt)
++ i(Vdvt) v(gvt)
 
 * ==============================================================================
 * Threshold by linear extrapolation
@@ -98,20 +92,15 @@ let vth_v = v(gvt)[kmax] - gch[kmax]/smax
 echo "vth_v = $&vth_v"
 
 * ==============================================================================
-* Output tank tuning and loaded Q
+* Output tank impedance per side
 * ==============================================================================
-ac lin 551 5e9 60e9
-let zd    = mag(v(COIP) - v(COIN))
-let zhalf = vecmax(zd)/sqrt(2)
-meas ac tank_flo when zd=zhalf rise=1
-meas ac tank_fhi when zd=zhalf fall=last
-meas ac tank_z26 find zd at=26e9
-let tank_f0_ghz = sqrt(tank_flo*tank_fhi)/1e9
-let tank_q      = sqrt(tank_flo*tank_fhi)/(tank_fhi - tank_flo)
-let node_ff     = 1e15*2/((2*pi*tank_f0_ghz*1e9)^2*ltank_h)
-echo "tank_f0_ghz = $&tank_f0_ghz"
-echo "tank_q = $&tank_q"
-echo "node_ff = $&node_ff"
+ac lin 3 25e9 27e9
+let zside = (v(COIP) - v(COIN))/2
+let z = zside[1]
+let tank_z26_ohm = mag(z)
+let tank_phase26_deg = cph(z)*180/pi
+echo "tank_z26_ohm = $&tank_z26_ohm"
+echo "tank_phase26_deg = $&tank_phase26_deg"
 
 * ==============================================================================
 * Transient, DFT over the last 26 periods of 13 GHz
@@ -147,23 +136,25 @@ let out_oip_mv = 1000*mag(z_oip)
 let out_oin_mv = 1000*mag(z_oin)
 let out_oqp_mv = 1000*mag(z_oqp)
 let out_oqn_mv = 1000*mag(z_oqn)
+let out_ua = 1000*out_oip_mv/ac1.tank_z26_ohm
 echo "out_oip_mv = $&out_oip_mv"
 echo "out_oin_mv = $&out_oin_mv"
 echo "out_oqp_mv = $&out_oqp_mv"
 echo "out_oqn_mv = $&out_oqn_mv"
+echo "out_ua = $&out_ua"
 
 * g and dtheta as the chain takes them, so exchanging I and Q flips dtheta
 let g = mag(z_oq)/mag(z_oi)
 let diff = ph(z_oi/z_oq)*180/pi
-let dtheta_deg = diff - 90
+let phase_error_deg = diff - 90
 if diff < 0
-  let dtheta_deg = diff + 90
+  let phase_error_deg = diff + 90
 end
-let cd = cos(dtheta_deg*pi/180)
+let cd = cos(phase_error_deg*pi/180)
 let image_db = 10*log10((1 + g^2 - 2*g*cd)/(1 + g^2 + 2*g*cd))
 let gain_error_pct = 100*(g - 1)
 echo "gain_error_pct = $&gain_error_pct"
-echo "dtheta_deg = $&dtheta_deg"
+echo "phase_error_deg = $&phase_error_deg"
 echo "image_db = $&image_db"
 
 * sequence COIP, COQP, COIN, COQN, a 90 deg lag each
@@ -174,58 +165,37 @@ let s4 = ph(z_oqn/j(z_oip))*180/pi
 let sequence_error_deg = max(max(abs(s1), abs(s2)), max(abs(s3), abs(s4)))
 echo "sequence_error_deg = $&sequence_error_deg"
 
-* the same balance at the LO pins
-let x = v(LO_IP)[0,last]
-let z_lip = 2*mean(x*c26) - 2*j(mean(x*s26))
-let x = v(LO_IN)[0,last]
-let z_lin = 2*mean(x*c26) - 2*j(mean(x*s26))
-let x = v(LO_QP)[0,last]
-let z_lqp = 2*mean(x*c26) - 2*j(mean(x*s26))
-let x = v(LO_QN)[0,last]
-let z_lqn = 2*mean(x*c26) - 2*j(mean(x*s26))
-let z_li = z_lip - z_lin
-let z_lq = z_lqp - z_lqn
-let g_lo = mag(z_lq)/mag(z_li)
-let diff = ph(z_li/z_lq)*180/pi
-let dtheta_lo_deg = diff - 90
-if diff < 0
-  let dtheta_lo_deg = diff + 90
-end
-let cd = cos(dtheta_lo_deg*pi/180)
-let image_lo_db = 10*log10((1 + g_lo^2 - 2*g_lo*cd)/(1 + g_lo^2 + 2*g_lo*cd))
-let lo_ip_mv = 1000*mag(z_lip)
-echo "lo_ip_mv = $&lo_ip_mv"
-echo "dtheta_lo_deg = $&dtheta_lo_deg"
-echo "image_lo_db = $&image_lo_db"
-
-* levels at the core ports
-let x = v(C13IP)[0,last]
-let col_ip_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
-let x = v(C13QP)[0,last]
-let col_qp_mv = 2000*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
-echo "col_ip_mv = $&col_ip_mv"
-echo "col_qp_mv = $&col_qp_mv"
-
+* gate and signal peaks and their 39 GHz, worst of four phases
 let x = v(xcore.gate_ip)[0,last]
 let a_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
-let gate_hd3_pct = 200*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_ip
+let h_ip = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_ip
 let x = v(xcore.gate_in)[0,last]
 let a_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let h_in = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_in
 let x = v(xcore.gate_qp)[0,last]
 let a_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let h_qp = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_qp
 let x = v(xcore.gate_qn)[0,last]
 let a_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let h_qn = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/a_qn
+let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
+let gate_hd3_pct = 100*max(max(h_ip, h_in), max(h_qp, h_qn))
+
 let x = v(xcore.sig_ip)[0,last]
 let s_ip = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
-let signal_hd3_pct = 200*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_ip
+let h_ip = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_ip
 let x = v(xcore.sig_in)[0,last]
 let s_in = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let h_in = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_in
 let x = v(xcore.sig_qp)[0,last]
 let s_qp = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
+let h_qp = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_qp
 let x = v(xcore.sig_qn)[0,last]
 let s_qn = 2*sqrt(mean(x*c13)^2 + mean(x*s13)^2)
-let gate_mv = 1000*max(max(a_ip, a_in), max(a_qp, a_qn))
+let h_qn = 2*sqrt(mean(x*c39)^2 + mean(x*s39)^2)/s_qn
 let signal_mv = 1000*max(max(s_ip, s_in), max(s_qp, s_qn))
+let signal_hd3_pct = 100*max(max(h_ip, h_in), max(h_qp, h_qn))
+
 let triode_margin_mv = 1000*vov_v - 50 - gate_mv - signal_mv/2
 echo "gate_mv = $&gate_mv"
 echo "signal_mv = $&signal_mv"
