@@ -40,15 +40,15 @@ C {lab_pin.sym} 720 -30 0 1 {name=l20 lab=OUTP}
 C {lab_pin.sym} 680 0 0 0 {name=l21 lab=basep}
 C {lab_pin.sym} 720 30 0 1 {name=l22 lab=emitterp}
 C {lab_pin.sym} 720 0 0 1 {name=l23 lab=VSS}
-T {Nx=5 at 3.5 mA} 760 -20 0 0 0.2 0.2 {}
+T {Nx=5, 3.3 mA at typical} 760 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 200 0 0 {name=RE1 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 170 0 1 {name=l24 lab=emitterp}
 C {lab_pin.sym} 720 230 0 1 {name=l25 lab=VSS}
-T {11 ohm, Nx=5 at the replica's VB13 gives 3.5 mA} 780 180 0 0 0.2 0.2 {}
+T {11 ohm, sets the current from VB13} 780 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -500 0 0 {name=RL1 w=10u l=1.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -530 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 720 -470 0 1 {name=l27 lab=LDP}
-T {57 ohm, 0.2 V drop at 3.5 mA} 780 -520 0 0 0.2 0.2 {}
+T {57 ohm, 0.2 V drop} 780 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -300 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -300 -330 0 1 {name=l30 lab=INP}
 C {lab_pin.sym} -300 -270 0 1 {name=l31 lab=VSS}
@@ -91,15 +91,15 @@ C {lab_pin.sym} 2520 -30 0 1 {name=l48 lab=OUTN}
 C {lab_pin.sym} 2480 0 0 0 {name=l49 lab=basen}
 C {lab_pin.sym} 2520 30 0 1 {name=l50 lab=emittern}
 C {lab_pin.sym} 2520 0 0 1 {name=l51 lab=VSS}
-T {Nx=5 at 3.5 mA} 2560 -20 0 0 0.2 0.2 {}
+T {Nx=5, 3.3 mA at typical} 2560 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2520 200 0 0 {name=RE2 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 170 0 1 {name=l52 lab=emittern}
 C {lab_pin.sym} 2520 230 0 1 {name=l53 lab=VSS}
-T {11 ohm, Nx=5 at the replica's VB13 gives 3.5 mA} 2580 180 0 0 0.2 0.2 {}
+T {11 ohm, sets the current from VB13} 2580 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2520 -500 0 0 {name=RL2 w=10u l=1.92u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -530 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2520 -470 0 1 {name=l55 lab=LDN}
-T {57 ohm, 0.2 V drop at 3.5 mA} 2580 -520 0 0 0.2 0.2 {}
+T {57 ohm, 0.2 V drop} 2580 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 -300 0 0 {name=CW21 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 1 {name=l58 lab=INN}
 C {lab_pin.sym} 1500 -270 0 1 {name=l59 lab=VSS}

@@ -9,6 +9,7 @@ doubler_core overdrive and drive sweep
 .param l13   = 0.52n
 .param ltank = 0.70n
 .param cb26  = 80f
+.param vgset = 0.8
 .csparam emf_h = {emf}
 
 * ------------------------------------------------------------------------------
@@ -37,7 +38,7 @@ xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} p
 * ------------------------------------------------------------------------------
 * The bias cell's own VG output is left on its replica alone.
 xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG_BIAS VBS VBD      bias
-Vvg       vg_src   0        0.92
+Vvg       vg_src   0        {vgset}
 Rvg       vg_src   VG       5
 
 * ------------------------------------------------------------------------------
@@ -100,15 +101,15 @@ echo "vth_v = $&vth_v"
 * Sweep, five overdrives by three drive levels
 * ==============================================================================
 * Each point is named by its overdrive in mV and its EMF in percent of nominal.
+* The nominal EMF is copied first, because reset evaluates the deck again.
+let emf_nominal = emf_h
 foreach vov 250 300 350 400 450
   foreach drive 80 100 120
     let vg_point = dc1.vth_v + $vov/1000
-    let emf_point = emf_h*$drive/100
-    alter @Vvg[dc] = $&vg_point
-    alter @v.xdrvi.vp[sin] = [ 0 $&emf_point 13g 0 0 90 ]
-    alter @v.xdrvi.vn[sin] = [ 0 $&emf_point 13g 0 0 -90 ]
-    alter @v.xdrvq.vp[sin] = [ 0 $&emf_point 13g 0 0 0 ]
-    alter @v.xdrvq.vn[sin] = [ 0 $&emf_point 13g 0 0 -180 ]
+    let emf_point = dc1.emf_nominal*$drive/100
+    alterparam vgset = $&vg_point
+    alterparam emf = $&emf_point
+    reset
     set tag = "vov{$vov}_drive{$drive}"
 
     tran 0.5p 5n 3n 0.5p

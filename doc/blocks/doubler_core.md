@@ -4,7 +4,13 @@
 
 The core doubles the 13 GHz I and Q from the two buffer13 stages to a 26 GHz quadrature pair. It contains four double-balanced, voltage-mode passive-mixer quads of sg13_lv nMOS switches (I·I, Q·Q, I·Q and Q·I on their gate and signal ports). The I·I outputs are joined to the Q·Q outputs with crossed polarity, which cancels their DC and leaves +cos 2wt on OIP/OIN. The I·Q and Q·I outputs are joined in phase and give sin 2wt on OQP/OQN. With I leading Q by 90 deg at 13 GHz, OQ lags OI by 90 deg at 26 GHz, and OIP, OQP, OIN, OQN step by a 90 deg lag each.
 
-Each 13 GHz phase has one gate branch (cap_cmim in series, rppd to VG) and one signal branch (cap_cmim in series, rppd to VSS). Each phase drives two gate ports and two signal ports, so I and Q see equal loads. The switches are biased at VG = Vth + Vov and stay in triode over the whole cycle, which the I/Q balance needs because the crossed join cancels the signal-port term only for a conductance linear in the gate and channel voltages. The output common mode is held at VSS by the centre tap of the output tank, which is placed in the top level.
+Each 13 GHz phase has one gate branch (cap_cmim in series, rppd to VG) and one signal branch (cap_cmim in series, rppd to VSS). Each phase drives two gate ports and two signal ports, so I and Q see equal loads. The switches are biased at VG = Vth + Vov from an sg13_lv replica in the bias cell and stay in triode over the whole cycle. Each output node has its own rppd to VSS, which holds the tank to at most 30 ohm per side at 26 GHz. The output common mode is held at VSS by that resistor and by the centre tap of the output tank, which is placed in the top level.
+
+The switches are 0.25 um long. Against 0.13 um this lowers the gain error that the switch nonlinearity gives the sin output by about a third (see the failure note "doubler_core: the 39 GHz on the drive sets the phase error"), and its lower threshold gives VG more headroom at cold.
+
+The I·Q and Q·I quads are 5 % narrower than the I·I and Q·Q quads. The switches' odd-order nonlinearity makes the sin output 3 to 6 % larger than the cos output over the corners when the drive is clean, and the narrower sin quads take that out. The asymmetry is fixed and the same on every part. It is part of the design and is not a trim.
+
+The I/Q phase error of the first cut (-2.0 deg at typical, -3.3 deg at slow) came from the drive and not from the core. The core's own port current puts 39 GHz onto the 13 GHz ports, and the capacitive collector impedance of the first buffer13 at 39 GHz turned it into a 39 GHz voltage in quadrature with the drive. Such a component moves dtheta by about 4·h3 in radians, where an in-phase one moves g by 4·h3 (see the failure note "doubler_core: the 39 GHz on the drive sets the phase error"). buffer13 now holds the 39 GHz at the ports to 0.1 to 0.4 %, and dtheta stays between -0.55 and -1.21 deg at every corner.
 
 ## 2 Ports
 
@@ -13,82 +19,101 @@ The ports are listed in the following table in netlist order.
 | port | direction | function |
 |---|---|---|
 | VSS | supply | ground, switch bulk |
-| IP, IN, QP, QN | input | buffer13 collectors, 13 GHz, DC about 0.98 V |
+| IP, IN, QP, QN | input | buffer13 collectors, 13 GHz, DC about 1.0 V |
 | VG | input | switch gate bias, Vth + Vov from the bias block |
 | OIP, OIN | output | cos 2wt, tank across the pair, centre tap to VSS |
 | OQP, OQN | output | sin 2wt, tank across the pair, centre tap to VSS |
 
 ## 3 Devices
 
-The device sizes are listed in the following table.
+The device sizes are listed in the following table. The layout draws each switch and each dummy as one sg13_lv_nmos of three fingers.
 
 | device | count | size | reason |
 |---|---|---|---|
-| switch | 16 | sg13_lv_nmos 2 um / 0.13 um, ng 1 | about 530 ohm at Vov 0.39 V, so the core output resistance and the load on each port are near 133 ohm |
-| dummy | 8 | as the switch, all pins to VSS | one at each end of every quad row |
-| gate coupling | 4 | cap_cmim 9.8 x 9.8 um (146 fF) | about 0.9 of the port swing onto four gates |
-| gate feed | 4 | rppd 1 x 11.4 um (about 3 kohm) | corner near 0.4 GHz, time constant 0.45 ns |
-| signal coupling | 4 | cap_cmim 25.6 x 25.6 um (0.99 pF) | 12 ohm at 13 GHz against the 133 ohm port load |
-| signal feed | 4 | rppd 1 x 7.5 um (about 2 kohm) | holds the signal ports at VSS |
-| wire load | 12 | cparasitic 5 fF | gate, signal and output nets |
+| switch, I·I and Q·Q (M1 to M8) | 8 | sg13_lv_nmos w 6 um, l 0.25 um, ng 3 | about 350 ohm at Vov 0.37 V, core output 0.26 mA per side at typical |
+| switch, I·Q and Q·I (M9 to M16) | 8 | sg13_lv_nmos w 5.7 um, l 0.25 um, ng 3 | 5 % narrower, cancels the sin output's gain error |
+| dummy, I·I and Q·Q rows (MD1 to MD4) | 4 | as M1, all pins to VSS | one at each end of the row |
+| dummy, I·Q and Q·I rows (MD5 to MD8) | 4 | as M9, all pins to VSS | one at each end of the row |
+| gate coupling (CGip, CGin, CGqp, CGqn) | 4 | cap_cmim 13.5 x 13.5 um (276 fF) | about 0.8 of the collector swing onto four gates |
+| gate feed (RGip, RGin, RGqp, RGqn) | 4 | rppd w 1 um, l 5.5 um (about 1.5 kohm) | time constant about 0.5 ns with the gate node |
+| signal coupling (CSip, CSin, CSqp, CSqn) | 4 | cap_cmim 25.6 x 25.6 um (0.99 pF) | 12 ohm at 13 GHz against the port load |
+| signal feed (RSip, RSin, RSqp, RSqn) | 4 | rppd w 1 um, l 7.5 um (about 2 kohm) | holds the signal ports at VSS |
+| output damping (RDip, RDin, RDqp, RDqn) | 4 | rppd w 10 um, l 1.3 um (about 41 ohm) | tank at most 30 ohm per side at slow |
+| wire load (CW1 to CW12) | 12 | cparasitic 5 fF | gate, signal and output nets |
 
-The thesis on the millimetre-wave frequency doubler (sections 5.4 and 5.5) keeps the switches small, because a higher Ron and less parasitic capacitance make the output phase less sensitive to device mismatch. Here the width is bounded from below by the output resistance that the tank needs and from above by the load that the always-on quads put on the 13 GHz ports (Ron/4 per port).
+The VG replica in the bias cell (MNG) is an sg13_lv_nmos of w 4.4 um, l 0.25 um, ng 1 at 0.5 mA (16 units of MPOG). Its length follows the switches, so its threshold tracks theirs.
 
 ## 4 Output tank
 
-One `ind_ct` of 0.62 nH (differential, Q 15 at 26 GHz, k 0.5) is placed across each output pair with its centre tap to VSS. The output padding capacitors were removed at integration, so each output node holds the switch drains, 5 fF of wire and the input of buffer26. The AC run of section 5 puts 120 fF on each node.
+One `ind_ct` of 0.70 nH (differential, Q 15 at 26 GHz, k 0.5) is placed across each output pair with its centre tap to VSS (ltank in the top level). With the damping resistors the node's impedance at 26 GHz is 22.7 to 29.0 ohm per side over the corners, so a 1 fF difference between the I and Q tanks moves the I/Q phase by about 0.28 deg.
 
-Note that buffer26 has a negative input conductance at 26 GHz. The switches (about 7.5 mS per node) keep the node's net conductance positive, but the tank's loaded Q rises to 13, where the LO doubler architecture (section 3) asks for 2 or less (see the failure note "buffer26: the core tank node is regenerative without the core").
+The benches of this block load each output node with 80 fF of cparasitic and no buffer26. This is a stand-in for the input of the cascoded buffer26, which is mostly HBT base capacitance with a positive conductance. Every figure in sections 4 to 6 is taken with this stand-in, and it must be taken again once the new buffer26 is in place.
 
-## 5 Performance at typical
+## 5 Performance over the corners
 
-The figures in the following table come from the schematic netlists (`make netlists`) and benches/blocks/doubler_core_tb.sp, run by `signoff sim signoff/lo_doubler.toml core_block --corner typ` (tt, 1.2 V, 27 C). The core sits between its real neighbours: the four pads are driven at -5 dBm per differential port from 50 ohm through the bondwire and pad models, two buffer13 cells with their 1.38 nH inductors drive it, the bias cell gives VG at trim code 4, and the tanks carry two buffer26 cells with their 0.42 nH inductors and the upconverter gates. VDD is ideal. Tones are taken by a DFT over the last 26 periods of 13 GHz of a 5 ns run. The tank figures come from an AC run at the operating point with a differential probe.
+The figures in the following table come from the schematic netlists (`make netlists`) and benches/blocks/doubler_core_tb.sp, run by `signoff sim signoff/lo_doubler.toml core_block --corner C` for each corner C. The four pads are driven at -5 dBm per differential port from 50 ohm through the bondwire and pad models (`drive13`), two buffer13 cells with their 0.52 nH inductors drive the core, the bias cell gives VG at trim code 4, and each tank carries the buffer26 stand-in. VDD is ideal. Tones are taken by a DFT over the last 26 periods of 13 GHz of a 5 ns run. The tank impedance is half the differential impedance of the I tank from an AC run at the operating point.
 
-| figure | value | target |
-|---|---|---|
-| Vth (sg13_lv 2 um, linear extrapolation at 10 mV) | 0.535 V | |
-| VG from the bias cell | 0.923 V | |
-| Vov | 0.388 V | 0.35 to 0.45 V |
-| collector swing (IP, QP) | 176 mV peak | |
-| gate peak a, worst phase | 153 mV | 150 to 200 mV |
-| signal peak A, worst phase | 173 mV | 200 to 300 mV |
-| triode margin, Vov - 50 mV - a - A/2 | 99 mV | at least 0 |
-| 39 GHz at gate and signal node | 2.5 % and 2.6 % | |
-| 26 GHz amplitude OIP, OIN, OQP, OQN | 55.4, 55.4, 55.2, 55.2 mV peak | at least 50 mV |
-| gain error, abs(OQ)/abs(OI) - 1 | -0.32 % | |
-| dtheta | -2.00 deg | |
-| image ratio at the core outputs | -35.1 dB | -32 dB |
-| image ratio at the LO pins | -35.0 dB | -32 dB |
-| LO_IP amplitude | 284 mV | 250 to 350 mV |
-| sequence error (OIP, OQP, OIN, OQN) | 2.0 deg | |
-| tank centre frequency | 26.06 GHz | 26 GHz |
-| loaded Q of the output tank | 13.4 | at most 2 |
-| node capacitance per output | 120 fF | |
+| figure | typ | slow | fast | cold | target |
+|---|---|---|---|---|---|
+| Vth (6 um switch, linear extrapolation at 10 mV) | 0.399 V | 0.411 V | 0.389 V | 0.502 V | |
+| VG from the bias cell | 0.773 V | 0.799 V | 0.735 V | 0.780 V | |
+| Vov | 0.374 V | 0.388 V | 0.345 V | 0.278 V | |
+| gate peak a, worst phase | 113.7 mV | 110.8 mV | 112.5 mV | 111.3 mV | |
+| signal peak A, worst phase | 138.1 mV | 132.2 mV | 139.5 mV | 132.9 mV | |
+| triode margin, Vov - 50 mV - a - A/2 | 141 mV | 161 mV | 113 mV | 50 mV | at least 0 |
+| 39/13 GHz at the gate ports, worst phase | 0.20 % | 0.12 % | 0.34 % | 0.18 % | 0.3 % |
+| 39/13 GHz at the signal ports, worst phase | 0.22 % | 0.11 % | 0.41 % | 0.15 % | 0.3 % |
+| OIP, OIN | 6.63 mV | 5.39 mV | 7.72 mV | 8.49 mV | |
+| OQP, OQN | 6.55 mV | 5.31 mV | 7.63 mV | 8.66 mV | |
+| tank impedance per side at 26 GHz | 25.6 ohm | 29.0 ohm | 22.7 ohm | 26.9 ohm | at most 30 ohm |
+| tank phase at 26 GHz | -4.0 deg | -6.7 deg | -1.9 deg | -6.2 deg | |
+| core output current per side (OIP over the tank) | 259 uA | 186 uA | 340 uA | 316 uA | 0.5 mA |
+| gain error, abs(OQ)/abs(OI) - 1 | -1.26 % | -1.48 % | -1.08 % | +1.98 % | about 2 % |
+| dtheta | -0.82 deg | -0.55 deg | -1.21 deg | -0.71 deg | at most 1.5 deg |
+| image ratio at the core outputs | -40.4 dB | -41.0 dB | -38.5 dB | -38.7 dB | -32 dB, aim -35 dB |
 
-dtheta follows the chain's convention (the phase of OI less that of OQ, less the nearest quadrature), so exchanging I and Q flips its sign. The same deck run directly in ngspice with the transient 4 ns longer moved no figure by more than 0.06 mV or 0.02 dB, so 5 ns is settled.
+dtheta follows the chain's convention (the phase of OI less that of OQ, less the nearest quadrature), so exchanging I and Q flips its sign. The sequence error of OIP, OQP, OIN, OQN equals abs(dtheta) at every corner. One corner takes about 40 s of one core.
 
 ## 6 Overdrive and drive sweep
 
-benches/blocks/doubler_core_sweep.sp holds the same neighbours, but VG comes from a bench source through 5 ohm in place of the bias output. It sweeps Vov from 0 to 0.4 V in steps of 0.1 V and scales the EMF of all four sources by 0.8, 1.0 and 1.2, which moves the gate and signal peaks together. Its fifteen points, from `signoff sim signoff/lo_doubler.toml core_sweep --corner typ` on the schematic, are tabled in the design-review runs note ("Design-review runs at typical", section 2). The main results at typical are listed in the following table.
+benches/blocks/doubler_core_sweep.sp holds the same neighbours and load, but VG comes from a bench source through 5 ohm in place of the bias output. It sweeps Vov from 0.25 to 0.45 V in steps of 0.05 V and scales the EMF of all four sources by 0.8, 1.0 and 1.2, which moves the gate and signal peaks together. It is run by `signoff sim signoff/lo_doubler.toml core_sweep --corner C` at typ, slow and cold, on the schematic. Each of its fifteen points takes about 40 s of one core.
 
-| Vov (V) | image over the three drives (dB) | g over the three drives | triode margin at nominal drive (mV) |
-|---|---|---|---|
-| 0.0 | -20.5 to -25.2 | 1.115 to 1.136 | -389 |
-| 0.1 | -26.3 to -27.7 | 1.037 to 1.057 | -259 |
-| 0.2 | -27.9 to -30.5 | 1.048 to 1.079 | -135 |
-| 0.3 | -32.1 to -33.1 | 1.022 to 1.035 | -15 |
-| 0.4 | -33.8 to -38.0 | 0.986 to 0.996 | 114 |
+The results at typical, where the bias cell gives Vov = 0.374 V, are listed in the following table. The drives are 80, 100 and 120 % of the nominal EMF.
 
-The image ratio meets -32 dB over the whole drive range only from Vov = 0.3 V up, and with margin only at 0.4 V. The triode rule a + A/2 at most Vov - 50 mV holds at every drive only at Vov = 0.4 V. Below 0.3 V the gate swing reaches the curved part of the switch conductance near threshold and g moves by 4 to 14 %. The per-side output is largest near Vov = 0.2 V (106 mV at nominal drive against 52 mV at 0.4 V), so the conversion gain and the I/Q balance pull the overdrive in opposite directions. The bias cell gives Vov = 0.388 V at typical.
+| Vov (V) | image (dB) | g | dtheta (deg) | output at nominal drive (mV) | triode margin at nominal drive (mV) |
+|---|---|---|---|---|---|
+| 0.25 | -38.8 to -28.5 | 1.017 to 1.078 | -0.89 to -0.38 | 11.3 | -41 |
+| 0.30 | -41.3 to -31.8 | 0.994 to 1.050 | -0.99 to -0.90 | 9.3 | 36 |
+| 0.35 | -41.6 to -38.2 | 0.980 to 1.017 | -1.01 to -0.76 | 7.4 | 108 |
+| 0.40 | -42.1 to -36.7 | 0.973 to 0.994 | -0.82 to -0.57 | 5.9 | 176 |
+| 0.45 | -39.0 to -36.1 | 0.970 to 0.980 | -0.53 to -0.41 | 4.6 | 240 |
 
-## 7 Targets not met
+The results at slow, where the bias cell gives Vov = 0.388 V, are listed in the following table.
 
-The targets in the following table are not met at typical between the real neighbours.
+| Vov (V) | image (dB) | g | dtheta (deg) | output at nominal drive (mV) | triode margin at nominal drive (mV) |
+|---|---|---|---|---|---|
+| 0.25 | -41.6 to -29.6 | 1.012 to 1.068 | -0.69 to -0.11 | 9.5 | -39 |
+| 0.30 | -42.7 to -33.3 | 0.992 to 1.043 | -0.70 to -0.55 | 7.9 | 37 |
+| 0.35 | -44.1 to -38.9 | 0.980 to 1.015 | -0.66 to -0.59 | 6.4 | 109 |
+| 0.40 | -45.4 to -37.2 | 0.974 to 0.995 | -0.56 to -0.46 | 5.1 | 177 |
+| 0.45 | -41.1 to -36.6 | 0.971 to 0.984 | -0.37 to -0.35 | 4.1 | 241 |
 
-| target | value reached | cause |
-|---|---|---|
-| signal peak A 200 to 300 mV | 173 mV | the always-on quads load each port with about Ron/4 (133 ohm), so the collectors swing only 176 mV |
-| loaded tank Q at most 2 | 13.4 | the negative input conductance of buffer26 cancels most of the switch conductance |
-| 39 GHz on the drive at most 0.3 % | 2.5 % at the gates | the core's own port current, which the buffer13 collector (tuned near 18.5 GHz behind the core) does not short |
+The results at cold, where the bias cell gives Vov = 0.278 V, are listed in the following table.
 
-The dtheta of -2.0 deg is larger than the 1.5 deg of the image budget, and the image of -35.1 dB sits close to the -35.7 dB budget line. Corners, mismatch and the wake-up of the coupling networks were not simulated with this bench. The chain bench covers them at the specification's corners.
+| Vov (V) | image (dB) | g | dtheta (deg) | output at nominal drive (mV) | triode margin at nominal drive (mV) |
+|---|---|---|---|---|---|
+| 0.25 | -42.6 to -29.5 | 1.007 to 1.068 | -0.74 to -0.48 | 10.0 | 6 |
+| 0.30 | -43.4 to -35.6 | 0.991 to 1.032 | -0.62 to -0.56 | 7.4 | 84 |
+| 0.35 | -47.0 to -41.0 | 0.983 to 1.007 | -0.34 to -0.33 | 5.4 | 155 |
+| 0.40 | -51.4 to -40.1 | 0.981 to 0.995 | -0.13 to 0.04 | 4.1 | 220 |
+| 0.45 | -44.2 to -39.9 | 0.980 to 0.990 | 0.03 to 0.38 | 3.1 | 281 |
+
+With the drive clean, dtheta stays between -1.01 and +0.38 deg over the whole sweep at all three corners, so the phase error no longer grows at slow. The image ratio misses -32 dB only where the triode rule fails or nearly fails at 120 % drive, and there the cause is g. g falls as Vov rises and rises with the drive, and it crosses 1 between Vov = 0.30 and 0.35 V at nominal drive. The output falls roughly as 1/Vov, which is the trade against the triode margin that section 7 describes.
+
+## 7 Limitations
+
+The core's output current is 186 to 340 uA per side over the corners (259 uA at typical), short of the 0.5 mA that the LO doubler architecture (section 3) aims for. The drive that buffer13 can give the always-on quads is the limit (see the failure note "doubler_core: the output current stays near 0.26 mA"). buffer26 must be sized for about 5 mV per side at slow.
+
+The replica holds the current of one switch, not its overdrive, so Vov falls from 0.374 V at typical to 0.278 V at cold, where the mobility is highest. The gain error then moves from -1.3 % to +2.0 %, which the fixed asymmetry cannot follow, and the triode margin at cold is 50 mV.
+
+The 39 GHz at the signal ports is 0.41 % at fast, over the 0.3 % that the architecture allots, and gives the largest dtheta (-1.21 deg). Mismatch, the wake-up of the coupling networks and the crossings were not run with these benches, and no figure here includes the new buffer26.
