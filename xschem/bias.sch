@@ -342,12 +342,12 @@ C {sg13g2_pr/rppd.sym} 20 1100 0 0 {name=RR13 w=5u l=0.96u model=rppd body=VSS s
 C {lab_pin.sym} 20 1070 0 0 {name=l226 lab=er13}
 C {lab_pin.sym} 20 1130 0 0 {name=l227 lab=VSS}
 T {63 ohm, quarter width of the 16 ohm emitter} 65 1075 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 900 0 0 {name=MNG l=0.25u w=4.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 900 0 0 {name=MNG l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 870 0 0 {name=l228 lab=VG}
 C {lab_pin.sym} 430 900 0 0 {name=l229 lab=VG}
 C {lab_pin.sym} 470 930 0 0 {name=l230 lab=VSS}
 C {lab_pin.sym} 470 900 0 0 {name=l231 lab=VSS}
-T {L of the switches, Vov 0.37 V at 0.5 mA} 495 875 0 0 0.2 0.2 {}
+T {0.13 um holds the switch Vov near 0.37 V at 0.5 mA} 495 875 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 900 0 0 {name=QRS1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 920 870 0 0 {name=l232 lab=VBS}
 C {lab_pin.sym} 880 900 0 0 {name=l233 lab=VBS}

@@ -49,22 +49,22 @@ The figures in the following table come from the schematic netlists (`make netli
 | figure | typ | slow | fast | cold | target |
 |---|---|---|---|---|---|
 | pad swing, IN_IP | 166 mV | 170 mV | 162 mV | 171 mV | |
-| base swing, worst side | 66.8 mV | 68.9 mV | 64.8 mV | 70.7 mV | at most 70 mV |
-| collector swing, I and Q | 145 mV | 138 mV | 149 mV | 139 mV | |
-| 39/13 GHz at the collectors, worst of four | 0.19 % | 0.11 % | 0.33 % | 0.17 % | |
-| 39/13 GHz at the core gate nodes, worst of four | 0.20 % | 0.12 % | 0.34 % | 0.18 % | 0.3 % |
-| 39/13 GHz at the core signal nodes, worst of four | 0.22 % | 0.11 % | 0.41 % | 0.15 % | 0.3 % |
-| VCE minimum, four transistors | 0.79 V | 0.73 V | 0.88 V | 0.73 V | at least 0.4 V |
-| VCE maximum | 1.14 V | 1.05 V | 1.24 V | 1.06 V | under 1.5 V |
-| collector peak to VSS | 1.15 V | 1.06 V | 1.25 V | 1.07 V | at most 1.45 V |
+| base swing, worst side | 66.8 mV | 69.0 mV | 64.8 mV | 70.7 mV | at most 70 mV |
+| collector swing, I and Q | 146 mV | 143 mV | 142 mV | 128 mV | |
+| 39/13 GHz at the collectors, worst of four | 0.19 % | 0.11 % | 0.32 % | 0.18 % | |
+| 39/13 GHz at the core gate nodes, worst of four | 0.20 % | 0.12 % | 0.33 % | 0.19 % | 0.3 % |
+| 39/13 GHz at the core signal nodes, worst of four | 0.22 % | 0.11 % | 0.39 % | 0.16 % | 0.3 % |
+| VCE minimum, four transistors | 0.79 V | 0.72 V | 0.89 V | 0.74 V | at least 0.4 V |
+| VCE maximum | 1.14 V | 1.05 V | 1.23 V | 1.05 V | under 1.5 V |
+| collector peak to VSS | 1.15 V | 1.06 V | 1.25 V | 1.06 V | at most 1.45 V |
 | X13, load DC drop | 0.199 V | 0.161 V | 0.218 V | 0.151 V | about 0.2 V |
 | collector DC current, per transistor | 3.29 mA | 2.46 mA | 3.94 mA | 2.31 mA | about 3.5 mA |
 | VB13 | 0.891 V | 0.835 V | 0.942 V | 0.929 V | |
 | S11, I and Q differential port at 13 GHz | -24.4 dB | -22.0 dB | -25.4 dB | -21.9 dB | at most -10 dB |
-| collector zero-phase frequency, differential | 13.18 GHz | 12.87 GHz | 13.45 GHz | 12.75 GHz | 13 GHz |
-| loaded Q at the collector | 2.0 | 2.4 | 1.7 | 2.1 | 3 or more |
-| collector impedance at 13 GHz, differential | 116 ohm | 139 ohm | 98 ohm | 119 ohm | |
-| collector impedance at 39 GHz, differential | 27 ohm | 25 ohm | 29 ohm | 25 ohm | |
+| collector zero-phase frequency, differential | 13.18 GHz | 12.89 GHz | 13.38 GHz | 12.69 GHz | 13 GHz |
+| loaded Q at the collector | 2.0 | 2.5 | 1.6 | 1.9 | 3 or more |
+| collector impedance at 13 GHz, differential | 116 ohm | 143 ohm | 95 ohm | 112 ohm | |
+| collector impedance at 39 GHz, differential | 27 ohm | 25 ohm | 28 ohm | 25 ohm | |
 
 The fast and cold columns are the 39 GHz runs that the design review (R2) asks for.
 
@@ -72,6 +72,6 @@ The fast and cold columns are the 39 GHz runs that the design review (R2) asks f
 
 The collector current falls from 3.29 mA at typical to 2.46 mA at slow and 2.31 mA at cold, which follows the VB13 replica current of the bias cell at 1.08 V. At cold the base swing is 70.7 mV, just over the 70 mV target.
 
-The core's always-on quads are most of the collector load, so the loaded Q stays at 1.7 to 2.4 and under the 3 of the LO doubler architecture (section 3). The 0.2 pF tuning capacitors hold the 39 GHz at the core ports to 0.11 to 0.41 %. It is over 0.3 % only at fast (see the failure note "buffer13: 39 GHz at the core ports at fast"). Raising them further lowers the inductor's parallel resistance and with it the drive to the core.
+The core's always-on quads are most of the collector load, so the loaded Q stays at 1.6 to 2.5 and under the 3 of the LO doubler architecture (section 3). The 0.2 pF tuning capacitors hold the 39 GHz at the core ports to 0.11 to 0.39 %. It is over 0.3 % only at fast (see the failure note "buffer13: 39 GHz at the core ports at fast"). Raising them further lowers the inductor's parallel resistance and with it the drive to the core.
 
 The neutralization was checked against regeneration in one variant of the deck run directly in ngspice at typical and fast, with the core's switches shrunk to 0.3 um so that they hardly load the ports. The collector node then tunes to 15.3 and 16.1 GHz, its impedance keeps a positive real part, and the transient shows no oscillation. Mismatch, the wake-up and the crossings were not run with this bench. The chain bench covers the S11 and VCE rows at every corner, but it has not been run with this design.

@@ -14,4 +14,4 @@ Variants of the core_block deck were run directly in ngspice at typical to separ
 
 A 39 GHz component h3 on the drive moves g by about 4·h3 when it is in phase and dtheta by about 4·h3 radians when it is in quadrature. In the first cut the core's own port current put 2.5 % onto the ports through the capacitive collector impedance of buffer13 at 39 GHz. Its in-phase part happened to cancel most of the core's gain error and its quadrature part gave the -2 deg. With a clean drive the core's own dtheta is under 0.5 deg, but the switch nonlinearity leaves g about 7 % high. That error grows with the square of the drive (2.8, 7.1 and 12.4 % at 120, 180 and 240 mV). At 0.25 um length it is 5.0 % at typical and 7.3 % at cold, against 7.1 and 9.1 % at 0.13 um.
 
-The fix holds the 39 GHz at the ports low with 0.2 pF tuning capacitors at the buffer13 collectors, uses 0.25 um switches and takes the remaining gain error out with sin quads 5 % narrower than the cos quads. The core_block bench now gives dtheta of -0.55 to -1.21 deg and an image ratio of -38.5 to -41.0 dB at the four corners.
+The fix holds the 39 GHz at the ports low with 0.2 pF tuning capacitors at the buffer13 collectors, uses 0.25 um switches and takes the remaining gain error out with sin quads 5 % narrower than the cos quads. The core_block bench now gives dtheta of -0.60 to -1.03 deg and an image ratio of -37.6 to -44.3 dB at the four corners.
