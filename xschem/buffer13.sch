@@ -137,8 +137,8 @@ T {Neutralization} 1000 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 1050 0 0 {name=CN1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1020 0 1 {name=l76 lab=OUTP}
 C {lab_pin.sym} 1000 1080 0 1 {name=l77 lab=basen}
-T {10 fF, near the HBT's Cbc} 1060 1030 0 0 0.2 0.2 {}
+T {10 fF, cancels part of Cbc} 1060 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=CN2 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1020 0 1 {name=l78 lab=OUTN}
 C {lab_pin.sym} 1300 1080 0 1 {name=l79 lab=basep}
-T {10 fF, near the HBT's Cbc} 1360 1030 0 0 0.2 0.2 {}
+T {10 fF, cancels part of Cbc} 1360 1030 0 0 0.2 0.2 {}

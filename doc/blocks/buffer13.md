@@ -6,7 +6,7 @@ buffer13 takes one differential 13 GHz input (I or Q) at the pads and drives the
 
 Each input is matched by a series cap_cmim from the pad (0.6 pF, DC block) into a node that holds an 80 ohm rppd shunt to VB13. That node drives the base through a capacitive divider (75 fF over 55 fF plus the transistor's own input), so the base sees about 0.4 of the pad voltage. The two shunts and the two base feeds meet at VB13, which is a virtual ground for the differential signal and sets the base bias. A 0.3 pF decap holds VB13 for common-mode currents. The input match follows the resistive bias-resistor match of the source thesis ("5G - Millimetre-Wave Frequency Doubler", section 7.3), with the divider added because the base must see less than the pad.
 
-The two load resistors are joined at LDP and LDN by one 0.6 pF cap_cmim. For the differential signal this puts both resistors at the virtual ground, as a single shared resistor of half the value would, so they keep their 0.2 V DC drop and do not damp the tank. The cell keeps separate LDP and LDN pins, because other benches of the project use them. A 0.2 pF cap_cmim from each collector to VSS tunes the node with the 0.52 nH inductor to 13 GHz and gives the 39 GHz that the core's ports draw a low impedance (about 13 ohm per side). A 10 fF cap_cmim from each collector to the opposite base neutralizes most of the transistor's base-collector capacitance, which would otherwise load the collector.
+The two load resistors are joined at LDP and LDN by one 0.6 pF cap_cmim. For the differential signal this puts both resistors at the virtual ground, as a single shared resistor of half the value would, so they keep their 0.2 V DC drop and do not damp the tank. The cell keeps separate LDP and LDN pins, because other benches of the project use them. A 0.2 pF cap_cmim from each collector to VSS tunes the node with the 0.52 nH inductor to 13 GHz and gives the 39 GHz that the core's ports draw a low impedance (about 13 ohm per side). A 10 fF cap_cmim from each collector to the opposite base cancels part of the transistor's base-collector feedback, which loads the collector. In a variant of the core_block deck run directly in ngspice at typical it raised the collector impedance at 13 GHz from 54 to 61 ohm per side.
 
 ## 2 Ports
 
@@ -38,7 +38,7 @@ The device sizes of one side are listed in the following table. The other side i
 | CB1 | cap_cmim | 6 x 6 um | 55 fF, divider bottom, sets the base swing |
 | RB1 | rppd | w 1 um, l 1.66 um | 500 ohm base feed |
 | CC1 | cap_cmim | 11.5 x 11.5 um | 0.2 pF collector tuning, low 39 GHz impedance |
-| CN1 | cap_cmim | 2.5 x 2.5 um | 10 fF from OUTP to the base of Q2, neutralization |
+| CN1 | cap_cmim | 2.5 x 2.5 um | 10 fF from OUTP to the base of Q2, partial neutralization |
 
 Two devices are shared by both sides: CLD, a cap_cmim of 20 x 20 um (0.6 pF) from LDP to LDN, and CD, a cap_cmim of 14 x 14 um (0.3 pF) from VB13 to VSS. Estimated wire loads (cparasitic) are 5 fF on INP, OUTP and LDP and 2 fF on the base of each side.
 
