@@ -1,22 +1,20 @@
 buffer13 block testbench
 * ==============================================================================
-* buffer13_tb.sp      13 GHz buffers with the real core load
+* buffer13_tb.sp      13 GHz buffers driving the doubler core
 * ==============================================================================
-.include spice/lumped.spice
-.include spice/upconverter_lo.spice
+.include spice/testbench.spice
 
 .param code  = 4
 .param emf   = 0.2515
-.param l13   = 1.38n
-.param ltank = 0.62n
-.param l26   = 0.42n
+.param l13   = 0.52n
+.param ltank = 0.70n
+.param cb26  = 80f
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and logic pins
 * ------------------------------------------------------------------------------
 Vdd       VDD      0        {vdd}
-Vsd       SD       0        0.3
 
 Vrefrail  refrail  0        {vdd}
 Iref      refrail  IREF     20u
@@ -28,25 +26,11 @@ Vtrim1    TRIM1    0        {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0    TRIM0    0        {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------------------
-* 13 GHz sources, 50 ohm, bondwire and pad
+* 13 GHz ports
 * ------------------------------------------------------------------------------
 * Q lags I by 90 deg, -5 dBm per differential port as in the chain fixture.
-Vip       s_ip     0        sin(0 {emf} 13g 0 0 90)
-Vin       s_in     0        sin(0 {emf} 13g 0 0 -90)
-Vqp       s_qp     0        sin(0 {emf} 13g 0 0 0)
-Vqn       s_qn     0        sin(0 {emf} 13g 0 0 180)
-Rip       s_ip     b_ip     50
-Rin       s_in     b_in     50
-Rqp       s_qp     b_qp     50
-Rqn       s_qn     b_qn     50
-Xbwip     b_ip     IN_IP    bondwire
-Xbwin     b_in     IN_IN    bondwire
-Xbwqp     b_qp     IN_QP    bondwire
-Xbwqn     b_qn     IN_QN    bondwire
-Xpadip    IN_IP    0        pad
-Xpadin    IN_IN    0        pad
-Xpadqp    IN_QP    0        pad
-Xpadqn    IN_QN    0        pad
+xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN                    drive13 emf={emf} phase=90
+xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} phase=0
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -69,21 +53,17 @@ Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 Iprobe    C13IN    C13IP    dc 0 ac 1
 
 * ------------------------------------------------------------------------------
-* Load: doubler core, tanks, 26 GHz buffers and upconverter gates
+* Load: doubler core and its tanks
 * ------------------------------------------------------------------------------
 xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
-xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VBS VBD           buffer26
-xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VBS VBD           buffer26
-Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
-Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
-Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
-Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
-Xucip     LO_IP    SD       0        upconverter_lo
-Xucin     LO_IN    SD       0        upconverter_lo
-Xucqp     LO_QP    SD       0        upconverter_lo
-Xucqn     LO_QN    SD       0        upconverter_lo
+
+* Stand-in for the cascoded buffer26 input, which is not in this bench
+Xb26ip    COIP     0        cparasitic c={cb26}
+Xb26in    COIN     0        cparasitic c={cb26}
+Xb26qp    COQP     0        cparasitic c={cb26}
+Xb26qn    COQN     0        cparasitic c={cb26}
 
 .option method=gear reltol=1e-4
 
