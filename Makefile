@@ -10,7 +10,7 @@ CONFIG    := signoff/lo_doubler.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
-.PHONY: all netlists test pending signoff check chain clean
+.PHONY: all netlists test pending signoff check chain clean layout layout-plot
 
 all: netlists
 
@@ -41,6 +41,25 @@ pending:
 
 chain: netlists
 	signoff sim $(CONFIG) chain --corner typ
+
+# ------------------------------------------------------------------------------
+# Drawn doubler core
+# ------------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT    := build/layout/doubler_core.gds
+PYTHON    := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/doubler_core.tcl layout/extblock.py
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/doubler_core.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+layout-plot: $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) doc/doubler_core_layout.png
 
 clean:
 	rm -rf build

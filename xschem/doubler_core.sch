@@ -228,52 +228,20 @@ C {lab_pin.sym} 880 250 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 920 280 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 920 250 0 1 {name=l228 lab=VSS}
 T {dummy, matches end switch} 860 295 0 0 0.2 0.2 {}
-T {wire loads} 0 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l249 lab=gate_ip}
-C {lab_pin.sym} 0 830 0 1 {name=l250 lab=VSS}
-T {5 fF route} 30 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 770 0 1 {name=l253 lab=gate_in}
-C {lab_pin.sym} 150 830 0 1 {name=l254 lab=VSS}
-T {5 fF route} 180 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 1 {name=l257 lab=gate_qp}
-C {lab_pin.sym} 300 830 0 1 {name=l258 lab=VSS}
-T {5 fF route} 330 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 770 0 1 {name=l261 lab=gate_qn}
-C {lab_pin.sym} 450 830 0 1 {name=l262 lab=VSS}
-T {5 fF route} 480 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 1 {name=l265 lab=sig_ip}
-C {lab_pin.sym} 600 830 0 1 {name=l266 lab=VSS}
-T {5 fF route} 630 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 800 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 770 0 1 {name=l269 lab=sig_in}
-C {lab_pin.sym} 750 830 0 1 {name=l270 lab=VSS}
-T {5 fF route} 780 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 770 0 1 {name=l273 lab=sig_qp}
-C {lab_pin.sym} 900 830 0 1 {name=l274 lab=VSS}
-T {5 fF route} 930 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 800 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1050 770 0 1 {name=l277 lab=sig_qn}
-C {lab_pin.sym} 1050 830 0 1 {name=l278 lab=VSS}
-T {5 fF route} 1080 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 1 {name=l281 lab=OIP}
-C {lab_pin.sym} 1200 830 0 1 {name=l282 lab=VSS}
-T {5 fF route} 1230 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 800 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1350 770 0 1 {name=l285 lab=OIN}
-C {lab_pin.sym} 1350 830 0 1 {name=l286 lab=VSS}
-T {5 fF route} 1380 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 1 {name=l289 lab=OQP}
-C {lab_pin.sym} 1500 830 0 1 {name=l290 lab=VSS}
-T {5 fF route} 1530 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 800 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1650 770 0 1 {name=l293 lab=OQN}
-C {lab_pin.sym} 1650 830 0 1 {name=l294 lab=VSS}
-T {5 fF route} 1680 790 0 0 0.2 0.2 {}
+T {output damping} 0 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RDip w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 770 0 1 {name=l300 lab=OIP}
+C {lab_pin.sym} 0 830 0 1 {name=l301 lab=VSS}
+T {0.5 k, damps the core tank} 30 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 800 0 0 {name=RDin w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 770 0 1 {name=l302 lab=OIN}
+C {lab_pin.sym} 250 830 0 1 {name=l303 lab=VSS}
+T {0.5 k, damps the core tank} 280 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 800 0 0 {name=RDqp w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 770 0 1 {name=l304 lab=OQP}
+C {lab_pin.sym} 500 830 0 1 {name=l305 lab=VSS}
+T {0.5 k, damps the core tank} 530 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 800 0 0 {name=RDqn w=1u l=2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 750 770 0 1 {name=l306 lab=OQN}
+C {lab_pin.sym} 750 830 0 1 {name=l307 lab=VSS}
+T {0.5 k, damps the core tank} 780 790 0 0 0.2 0.2 {}

@@ -1,0 +1,48 @@
+# ==============================================================================
+# plot.py      generates the layout picture of doubler_core
+# ==============================================================================
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+# ------------------------------------------------------------------------------
+# Layers drawn, bottom to top (GDS layer, datatype, colour)
+# ------------------------------------------------------------------------------
+LAYERS = [
+    (1, 0, 0x30A030, "Activ"),
+    (14, 0, 0xC0C000, "pSD"),
+    (5, 0, 0xD02020, "GatPoly"),
+    (128, 0, 0xA06000, "PolyRes"),
+    (8, 0, 0x2040D0, "Metal1"),
+    (10, 0, 0xB0B0B0, "Metal2"),
+    (30, 0, 0x20B0B0, "Metal3"),
+    (50, 0, 0xD060D0, "Metal4"),
+    (67, 0, 0x806040, "Metal5"),
+    (36, 0, 0xF08080, "MIM"),
+    (126, 0, 0xF0A020, "TopMetal1"),
+]
+
+
+def main(gds, png, width=1200, height=1200):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "6")
+    index = view.load_layout(gds, False)
+    view.max_hier()
+    for layer, datatype, colour, name in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.name = name
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
