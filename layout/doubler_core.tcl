@@ -24,7 +24,7 @@ set damp_res_l      2.0
 # ------------------------------------------------------------------------------
 # Shapes that must not couple are kept one halo apart, because Magic adds
 # sidewall capacitance up to 8 um from an edge.
-set halo            8.5
+set halo            9.0
 set wire            0.3
 set track_gap       1.0
 set route_w         0.5
@@ -405,7 +405,7 @@ set rail_y 1e9
 foreach column $columns { set rail_y [expr {min($rail_y, $res_bottom([lindex $column 0]))}] }
 set vss_rail_y [expr {$rail_y - 2.0}]
 set vg_rail_y  [expr {$rail_y - 4.0}]
-set edge       [expr {$total / 2.0 + 2.0}]
+set edge       [expr {$total / 2.0 + $halo}]
 
 # gate feeds cross the VSS rail on Metal2 and land on the VG rail below it
 set vg_x1 1e9
@@ -425,14 +425,11 @@ rect m3 [expr {$vg_x1 - 0.5}] [expr {$vg_rail_y - 0.5}] [expr {$vg_x2 + 0.5}] [e
 pin VG metal3 0 $vg_rail_y
 rect m3 [expr {-$edge - 0.5}] [expr {$vss_rail_y - 0.5}] [expr {$edge + 0.5}] [expr {$vss_rail_y + 0.5}]
 
-# VSS side lines up to the bottom shield
-set shield_low [lindex $shield_y(low) end]
-rect m3 [expr {-$edge - $half}] [expr {$shield_low - $half}] $stack_x1 [expr {$shield_low + $half}]
-rect m3 $stack_x2 [expr {$shield_low - $half}] [expr {$edge + $half}] [expr {$shield_low + $half}]
+# VSS side lines up to the rail over the output stack, clear of every route
+rect m2 [expr {-$edge - $half}] [expr {$upper_rail_y - 0.6}] [expr {$edge + $half}] $upper_rail_y
 foreach x [list [expr {-$edge}] $edge] {
-    rect m2 [expr {$x - $half}] [expr {$vss_rail_y - $half}] [expr {$x + $half}] [expr {$shield_low + $half}]
+    rect m2 [expr {$x - $half}] [expr {$vss_rail_y - $half}] [expr {$x + $half}] $upper_rail_y
     via via2 $x $vss_rail_y
-    via via2 $x $shield_low
 }
 
 # ==============================================================================

@@ -24,13 +24,29 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1200, height=1200):
+
+
+def main(gds, png, width=1100):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "6")
-    index = view.load_layout(gds, False)
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "3")
+    layout = db.Layout()
+    layout.read(gds)
+
+    # device cells keep their terminal names; only the ports are shown
+    top = layout.top_cell()
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for layer in layout.layer_indexes():
+            shapes = cell.shapes(layer)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
+
+    index = view.show_layout(layout, False)
     view.max_hier()
     for layer, datatype, colour, name in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -40,7 +56,9 @@ def main(gds, png, width=1200, height=1200):
         props.frame_color = colour
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
-    view.zoom_fit()
+    box = top.dbbox()
+    view.zoom_box(box.enlarged(5, 5))
+    height = int(width * (box.height() + 10) / (box.width() + 10))
     view.save_image(png, width, height)
 
 
