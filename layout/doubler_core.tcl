@@ -117,6 +117,12 @@ proc place {def info x y} {
 # ==============================================================================
 # Cell and device definitions
 # ==============================================================================
+# The taps are drawn for one finger: the S, D and G labels of the
+# generator's cell are taken as the only terminals.
+if {$switch_nf != 1} {
+    error "switch_nf $switch_nf: only single-finger switches are drawn"
+}
+
 cellname rename (UNNAMED) doubler_core
 load doubler_core
 set proto_count 0
@@ -182,18 +188,22 @@ set track_pitch [expr {$wire + $track_gap}]
 set stack_x1    [expr {$left_end - 0.405}]
 set stack_x2    [expr {$right_end + 0.405}]
 
-# Output stack, shields between and around the tracks
+# Output stack, shields between and around the tracks. The output tracks
+# end half a pitch past the outer switches to keep the tank nodes light.
 set upper_y0 [expr {$tie_y + 0.36 + 0.8}]
+set out_x1   [expr {[device_x $dummies_per_end] - $pitch / 2.0}]
+set out_x2   [expr {[device_x [expr {$count - 1 - $dummies_per_end}]] + $pitch / 2.0}]
 set upper {}
 foreach net $out_tracks { lappend upper VSS $net }
 lappend upper VSS
 set index 0
 foreach net $upper {
     set y [expr {$upper_y0 + $index * $track_pitch}]
-    rect m3 $stack_x1 $y $stack_x2 [expr {$y + $wire}]
     if {$net eq "VSS"} {
+        rect m3 $stack_x1 $y $stack_x2 [expr {$y + $wire}]
         lappend shield_y(up) [expr {$y + $half}]
     } else {
+        rect m3 $out_x1 $y $out_x2 [expr {$y + $wire}]
         set track_y(up,$net) [expr {$y + $half}]
     }
     incr index

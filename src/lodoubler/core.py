@@ -102,9 +102,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = image_figures(read_table(folder / "core_outputs.txt"))
     caps = net_capacitance(folder / "cells.spice")
-    for net in OUTPUTS:
-        figures[f"out_cap_{net.lower()}_ff"] = caps.get(net, float("nan"))
-    figures.update(balance(caps))
+
+    # A schematic run holds no extracted capacitors, so its balance figures
+    # stay unprinted and the rows that read them report no value.
+    if caps:
+        for net in OUTPUTS:
+            figures[f"out_cap_{net.lower()}_ff"] = caps.get(net, float("nan"))
+        figures.update(balance(caps))
+    else:
+        print("no extracted capacitors in the core netlist", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
