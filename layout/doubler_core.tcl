@@ -29,7 +29,7 @@ set wire            0.3
 set track_gap       1.0
 set route_w         0.5
 set switch_pitch    [expr {ceil(($halo + $wire) / 3.0 * 50.0) / 50.0}]
-set out             [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "doubler_core.gds"}]
+set out             doubler_core.gds
 
 # ------------------------------------------------------------------------------
 # Row order
@@ -44,6 +44,8 @@ set row {
     {OQP gate_qp sig_ip} {OQN gate_ip sig_qn} {OIP gate_qn sig_qp} {OIN gate_in sig_ip}
 }
 set dummies_per_end 4
+
+# switches whose drains run on to the damping resistors and the ports
 set exits           {1 OIN 5 OQN 10 OQP 14 OIP}
 
 set out_tracks      {OIP OQP OIN OQN}
