@@ -33,7 +33,7 @@ Every device size is set in the block at the top of the script and is listed in 
 | signal_res_w, signal_res_l | 1.0 um, 7.5 um | signal feed rppd to VSS |
 | damp_res_w, damp_res_l | 1.0 um, 2.0 um | output damping rppd to VSS |
 
-The placement (row order, output exits, track order, strap lanes and column order) is set in tables under the sizes. A copy of the project with a switch width of 3 um, signal caps of 20 x 20 um, gate caps of 12 x 9.8 um and gate feeds 15 um long, and a schematic netlist edited to match, also gave zero DRC errors and an LVS match, with the same balance within 0.03 fF.
+The placement (row order, output exits, track order, strap lanes and column order) is set in tables under the sizes. A copy of the project with a switch width of 3 um, signal caps of 20 x 20 um, gate caps of 12 x 9.8 um and gate feeds 15 um long, and a schematic netlist edited to match, also gave zero DRC errors and an LVS match, and the same largest differences of section 4 within 0.001 fF.
 
 ## 3 Checks
 
