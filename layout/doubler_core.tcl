@@ -36,11 +36,12 @@ set out             doubler_core.gds
 # ------------------------------------------------------------------------------
 # Quads II QQ IQ QI interleave as A B C D D C B A A B C D D C B A, so every
 # quad has its centroid in the middle of the row. No two neighbours share an
-# output, so every drain tap sees foreign taps on both sides.
+# output or a gate net, so every drain and gate tap sees foreign taps on both
+# sides.
 set row {
-    {OIP gate_ip sig_ip} {OIN gate_qp sig_qp} {OQP gate_in sig_qn} {OQN gate_qn sig_ip}
-    {OQP gate_qn sig_in} {OQN gate_in sig_qp} {OIP gate_qp sig_qn} {OIN gate_ip sig_in}
-    {OIP gate_in sig_in} {OIN gate_qn sig_qn} {OQP gate_ip sig_qp} {OQN gate_qp sig_in}
+    {OIP gate_ip sig_ip} {OIN gate_qp sig_qp} {OQP gate_in sig_qn} {OQN gate_qp sig_in}
+    {OQP gate_qn sig_in} {OQN gate_in sig_qp} {OIN gate_qn sig_qn} {OIP gate_in sig_in}
+    {OIN gate_ip sig_in} {OIP gate_qp sig_qn} {OQP gate_ip sig_qp} {OQN gate_qn sig_ip}
     {OQP gate_qp sig_ip} {OQN gate_ip sig_qn} {OIP gate_qn sig_qp} {OIN gate_in sig_ip}
 }
 set dummies_per_end 4
@@ -49,7 +50,7 @@ set dummies_per_end 4
 set exits           {1 OIN 5 OQN 10 OQP 14 OIP}
 
 set out_tracks      {OIP OQP OIN OQN}
-set low_tracks      {gate_ip gate_qp gate_in gate_qn sig_ip sig_qp sig_in sig_qn}
+set low_tracks      {sig_ip sig_qp sig_in sig_qn gate_ip gate_qp gate_in gate_qn}
 
 # Branch columns from the left edge with the pin of each, and the lane of
 # each strap. Lanes are the gaps between neighbouring devices.
@@ -225,6 +226,7 @@ foreach net $lower {
         lappend shield_y(low) [expr {$y + $half}]
     } else {
         set track_y(low,$net) [expr {$y + $half}]
+        if {[string match sig_* $net]} { set source_bottom [expr {$y - $track_gap}] }
     }
     incr index
 }
@@ -257,11 +259,13 @@ for {set k 0} {$k < $count} {incr k} {
         via via2 $xd $track_y(up,$drain)
     }
 
-    # source down through the gate and signal stack
+    # source down through the signal tracks only, which lie nearest the row
     set xs [expr {$x + $source_dx}]
-    rect m2 [expr {$xs - $half}] $lower_bottom [expr {$xs + $half}] $source_dy
+    rect m2 [expr {$xs - $half}] $source_bottom [expr {$xs + $half}] $source_dy
     if {$source eq "VSS"} {
-        foreach y $shield_y(low) { via via2 $xs $y }
+        foreach y $shield_y(low) {
+            if {$y > $source_bottom} { via via2 $xs $y }
+        }
     } else {
         via via2 $xs $track_y(low,$source)
     }

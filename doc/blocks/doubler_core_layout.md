@@ -6,14 +6,14 @@ The doubler core is drawn by `layout/doubler_core.tcl`, a Magic script that plac
 
 ![doubler_core layout](../doubler_core_layout.png)
 
-The sixteen switches sit in one row at a pitch of 3.1 um, with four dummies at each end. The quads interleave as II, QQ, IQ, QI, QI, IQ, QQ, II twice over, so every quad has its centroid in the middle of the row and the cos and sin quads share every linear gradient. No two neighbours drive the same output. The switches are listed from left to right in the following table, by their schematic names.
+The sixteen switches sit in one row at a pitch of 3.1 um, with four dummies at each end. The quads interleave as II, QQ, IQ, QI, QI, IQ, QQ, II twice over, so every quad has its centroid in the middle of the row and the cos and sin quads share every linear gradient. No two neighbours share an output or a gate net. The switches are listed from left to right in the following table, by their schematic names.
 
 | positions | switches |
 |---|---|
-| 1 to 8 | M1, M5, M10, M16, M14, M12, M7, M3 |
-| 9 to 16 | M2, M6, M9, M15, M13, M11, M8, M4 |
+| 1 to 8 | M1, M5, M10, M15, M14, M12, M6, M2 |
+| 9 to 16 | M3, M7, M9, M16, M13, M11, M8, M4 |
 
-Each drain runs up on Metal2 through a stack of four Metal3 output tracks, and each gate and source runs down through a stack of eight Metal3 tracks for the gate and signal nets. Every track lies between two VSS shields, and every tap crosses its whole stack, so each net sees the same neighbours whichever track it takes. A VSS line on Metal4 runs over the lower stack in every gap between neighbouring devices. Eight of these gaps carry instead the straps that take the gate and signal nets down to their branches. A p+ tie along the top of the row and two VSS columns at the ends of the stacks hold the substrate and the shields. Four drains (OIN, OQN, OQP, OIP from the left) go on up to their 0.5 kohm damping resistors and a VSS rail. The ports are labelled there on Metal2.
+Each drain runs up on Metal2 through a stack of four Metal3 output tracks. Each source runs down through the four signal tracks, which lie nearest the row, and each gate runs on through the four gate tracks below them. Every track lies between two VSS shields, and every tap of a kind crosses the same tracks, so each net sees the same neighbours whichever track it takes. The output tracks end half a pitch past the outer switches. A VSS line on Metal4 runs over the lower stack in every gap between neighbouring devices. Eight of these gaps carry instead the straps that take the gate and signal nets down to their branches. A p+ tie along the top of the row and two VSS columns at the ends of the stacks hold the substrate and the shields. Four drains (OIN, OQN, OQP, OIP from the left) go on up to their 0.5 kohm damping resistors and a VSS rail. The ports are labelled there on Metal2.
 
 Each 13 GHz phase has a signal column (cap_cmim over its rppd to VSS) and a gate column (cap_cmim over its rppd to VG). The eight columns stand in one row under the stacks, in the order IP, QP, QN, IN from the left with the signal column outside. The top plates of each pair are joined on TopMetal1, where the pins IP, IN, QP and QN are labelled. VG is labelled on its Metal3 rail under the gate columns.
 
@@ -33,7 +33,7 @@ Every device size is set in the block at the top of the script and is listed in 
 | signal_res_w, signal_res_l | 1.0 um, 7.5 um | signal feed rppd to VSS |
 | damp_res_w, damp_res_l | 1.0 um, 2.0 um | output damping rppd to VSS |
 
-The placement (row order, output exits, track order, strap lanes and column order) is set in tables under the sizes. A copy of the project with a switch width of 3 um, signal caps of 20 x 20 um, gate caps of 12 x 9.8 um and gate feeds 15 um long, and a schematic netlist edited to match, also gave zero DRC errors and an LVS match, and the same largest differences of section 4 within 0.001 fF.
+The placement (row order, output exits, track order, strap lanes and column order) is set in tables under the sizes. A copy of the project with a switch width of 3 um, signal caps of 20 x 20 um, gate caps of 12 x 9.8 um and gate feeds 15 um long, and a schematic netlist edited to match, also gave zero DRC errors and an LVS match, and largest differences of 0.031, 0.138 and 0.105 fF for the nets of section 4.
 
 ## 3 Checks
 
@@ -47,8 +47,8 @@ signoff run signoff/doubler_core.toml --only drc,lvs
 | check | result | time |
 |---|---|---|
 | DRC | zero errors | 12 to 41 s |
-| LVS | match, 24 sg13_lv_nmos, 12 rppd, 8 cap_cmim | 1 s |
-| parasitic extraction | capacitance only | 1 s |
+| LVS | match, 24 sg13_lv_nmos, 12 rppd, 8 cap_cmim | 1 to 2 s |
+| parasitic extraction | capacitance only | 1 to 2 s |
 | planted fault (section 6) | caught by LVS | 4 s |
 
 Density and antenna rules were not run, because signoff runs them only on a finished tile. Wire resistance is not extracted.
@@ -60,8 +60,8 @@ The capacitance of each net to everything else is the sum of the capacitors on t
 | nets | P side of I | N side of I | P side of Q | N side of Q | largest difference |
 |---|---|---|---|---|---|
 | outputs (fF) | 14.400 | 14.371 | 14.380 | 14.368 | 0.031 |
-| gates (fF) | 33.799 | 33.864 | 33.765 | 33.847 | 0.098 |
-| signal ports (fF) | 44.586 | 44.576 | 44.533 | 44.475 | 0.112 |
+| gates (fF) | 31.893 | 31.950 | 32.029 | 32.030 | 0.137 |
+| signal ports (fF) | 38.781 | 38.743 | 38.710 | 38.672 | 0.109 |
 
 The largest difference between an I and a Q output is 0.031 fF, and between the two sides of one output 0.029 fF.
 
@@ -73,13 +73,13 @@ The figures in the following table come from the extracted layout, run by `signo
 
 | corner | image (dB) | gain error (%) | dtheta (deg) | OIP, OQP (mV) |
 |---|---|---|---|---|
-| typ | -25.3 | 11.3 | -1.03 | 26.1, 29.1 |
-| slow | -23.7 | 13.9 | -0.75 | 26.2, 29.8 |
-| fast | -25.7 | 10.7 | -1.18 | 28.0, 31.0 |
-| cold | -22.4 | 16.4 | -0.17 | 35.9, 41.7 |
+| typ | -26.7 | 9.6 | -1.03 | 26.0, 28.4 |
+| slow | -25.1 | 11.7 | -0.82 | 26.0, 29.0 |
+| fast | -27.0 | 9.1 | -1.17 | 27.8, 30.3 |
+| cold | -23.5 | 14.3 | -0.31 | 35.6, 40.7 |
 | typ, schematic | -30.4 | -5.4 | -1.38 | 19.7, 18.7 |
 
-The specification's image limit of -32 dB is missed at every corner, and it is also missed on the schematic (-28.8 dB at slow, -30.8 dB at fast). The drawn core moves the gain error by about 17 % against its schematic at typical. The wiring adds about 29 fF to each gate net and 40 fF to each signal net, against the 5 fF that the schematic had estimated. The same bench, run once at typical with `--schematic` on a copy of the project whose core netlist had 34, 44.5 and 17.4 fF of cparasitic added to each gate, signal and output net, gave -26.3 dB and 9.9 %. The loading, and not an I/Q asymmetry of the layout, therefore explains most of the move. The outputs also grow from 19.7 to 26.1 mV, which suggests that the added capacitance pulls the buffer13 collector tank, tuned above 13 GHz behind the core, down towards 13 GHz. The core sizes are being reworked, and the tuning of buffer13 and of the core tank with the drawn loads is left to that work.
+The specification's image limit of -32 dB is missed at every corner, and it is also missed on the schematic (-28.8 dB at slow, -30.8 dB at fast). The drawn core moves the gain error by about 15 % against its schematic at typical. The wiring adds about 27 fF to each gate net and 34 fF to each signal net, against the 5 fF that the schematic had estimated. An earlier version of this layout, with 34, 44.5 and 17.4 fF on each gate, signal and output net, gave -25.3 dB and 11.3 % at typical. The same bench, run once at typical with `--schematic` on a copy of the project whose core netlist had those loads added as cparasitic, gave -26.3 dB and 9.9 %. The loading, and not an I/Q asymmetry of the layout, therefore explains most of the move. The outputs also grow from 19.7 to 26.0 mV, which suggests that the added capacitance pulls the buffer13 collector tank, tuned above 13 GHz behind the core, down towards 13 GHz. The core sizes are being reworked, and the tuning of buffer13 and of the core tank with the drawn loads is left to that work.
 
 ## 6 Planted fault
 
