@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTEST)
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test pending signoff
