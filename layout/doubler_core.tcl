@@ -5,19 +5,20 @@
 # ------------------------------------------------------------------------------
 # Device sizes (um)
 # ------------------------------------------------------------------------------
-set switch_w        2.0
-set switch_l        0.13
-set switch_nf       1
-set gate_cap_w      9.8
-set gate_cap_l      9.8
+set i_switch_w      6.0
+set q_switch_w      5.7
+set switch_l        0.25
+set switch_nf       3
+set gate_cap_w      13.5
+set gate_cap_l      13.5
 set gate_res_w      1.0
-set gate_res_l      11.4
+set gate_res_l      5.5
 set signal_cap_w    25.6
 set signal_cap_l    25.6
 set signal_res_w    1.0
 set signal_res_l    7.5
-set damp_res_w      1.0
-set damp_res_l      2.0
+set damp_res_w      10.0
+set damp_res_l      1.3
 
 # ------------------------------------------------------------------------------
 # Drawing rules (um)
@@ -30,6 +31,11 @@ set track_gap       1.0
 set route_w         0.5
 set switch_pitch    [expr {ceil(($halo + $wire) / 3.0 * 50.0) / 50.0}]
 set out             doubler_core.gds
+
+# The narrower switches leave the Q outputs with less drain wiring than the
+# I outputs, so each Q exit carries a Metal2 pad (w, h) over the substrate
+# to bring the four outputs within 0.2 fF.
+set q_exit_pad      {3.8 3.0}
 
 # ------------------------------------------------------------------------------
 # Row order
@@ -44,7 +50,10 @@ set row {
     {OIN gate_ip sig_in} {OIP gate_qp sig_qn} {OQP gate_ip sig_qp} {OQN gate_qn sig_ip}
     {OQP gate_qp sig_ip} {OQN gate_ip sig_qn} {OIP gate_qn sig_qp} {OIN gate_in sig_ip}
 }
-set dummies_per_end 4
+
+# Dummy sizes from the outer edge in, mirrored at the right end. The two
+# next to the row match its end switches, which drive I outputs.
+set end_dummies     {q q i i}
 
 # switches whose drains run on to the damping resistors and the ports
 set exits           {1 OIN 5 OQN 10 OQP 14 OIP}
@@ -110,6 +119,32 @@ proc def_info {def labels} {
     return $info
 }
 
+# Magic labels one finger D G S and three fingers D0 G0 S1 G1 D2 G2 S2, so
+# every name up to the finger count is tried. A label found shrinks the box
+# to one grid unit, and a name not found leaves it as it was.
+proc switch_info {def} {
+    global switch_nf
+    set here [cellname list self]
+    load $def
+    select top cell
+    set info [dict create bbox [box values] D {} S {} G {}]
+    for {set i -1} {$i <= $switch_nf} {incr i} {
+        foreach terminal {D S G} {
+            set name [expr {$i < 0 ? $terminal : "$terminal$i"}]
+            box 0 0 1um 1um
+            findlabel $name
+            lassign [box values] x1 y1 x2 y2
+            if {$x2 - $x1 < 0.5} { dict lappend info $terminal [list $x1 $y1] }
+        }
+    }
+    load $here
+    foreach terminal {D S G} {
+        if {[llength [dict get $info $terminal]] == 0} { error "$def has no $terminal label" }
+        dict set info $terminal [lsort -real -index 0 [dict get $info $terminal]]
+    }
+    return $info
+}
+
 proc place {def info x y} {
     lassign [dict get $info bbox] x1 y1
     box [snap [expr {$x + $x1}]]um [snap [expr {$y + $y1}]]um \
@@ -120,19 +155,17 @@ proc place {def info x y} {
 # ==============================================================================
 # Cell and device definitions
 # ==============================================================================
-# The taps are drawn for one finger: the S, D and G labels of the
-# generator's cell are taken as the only terminals.
-if {$switch_nf != 1} {
-    error "switch_nf $switch_nf: only single-finger switches are drawn"
-}
-
 cellname rename (UNNAMED) doubler_core
 load doubler_core
 set proto_count 0
 
-set switch_def [device_def sg13g2::sg13_lv_nmos [list w $switch_w l $switch_l nf $switch_nf m 1 \
-    topc 0 botc 1 viagate 0 viasrc 100 viadrn 100 guard 0]]
-set switch [def_info $switch_def {D S G}]
+# switches on the I outputs (i) and on the Q outputs (q)
+foreach kind {i q} {
+    set finger_w($kind) [format %.3f [expr {[set ${kind}_switch_w] / $switch_nf}]]
+    set switch_def($kind) [device_def sg13g2::sg13_lv_nmos [list w $finger_w($kind) l $switch_l \
+        nf $switch_nf m 1 topc 0 botc 1 viagate 0 viasrc 100 viadrn 100 guard 0]]
+    set switch($kind) [switch_info $switch_def($kind)]
+}
 
 set resistor_params {bar 0 guard 0 m 1 nx 1}
 foreach {kind w l} [list gate $gate_res_w $gate_res_l signal $signal_res_w $signal_res_l \
@@ -149,30 +182,54 @@ load doubler_core
 # ==============================================================================
 # Switch row
 # ==============================================================================
-lassign [dict get $switch bbox] sw_x1 sw_y1 sw_x2 sw_y2
-set pitch [expr {max($switch_pitch, ceil(($sw_x2 - $sw_x1 + 2.0) * 50.0) / 50.0)}]
-
 set devices {}
-for {set k 0} {$k < $dummies_per_end} {incr k} { lappend devices {VSS VSS VSS} }
-foreach entry $row { lappend devices $entry }
-for {set k 0} {$k < $dummies_per_end} {incr k} { lappend devices {VSS VSS VSS} }
-set count [llength $devices]
+foreach kind $end_dummies { lappend devices [list VSS VSS VSS $kind] }
+foreach entry $row {
+    lappend devices [list {*}$entry [expr {[string match OI* [lindex $entry 0]] ? "i" : "q"}]]
+}
+foreach kind [lreverse $end_dummies] { lappend devices [list VSS VSS VSS $kind] }
+set count           [llength $devices]
+set dummies_per_end [llength $end_dummies]
+
+# Taps of each kind, from the finger labels. The drains are joined on a
+# Metal2 bar above the fingers and the sources on one below, each bar a
+# spacing and a margin clear of the other stripes.
+set half [expr {$wire / 2.0}]
+set sw_y1 1e9
+set sw_y2 -1e9
+foreach kind {i q} {
+    lassign [dict get $switch($kind) bbox] x1 y1 sw_x2 y2
+    set sw_y1 [expr {min($sw_y1, $y1)}]
+    set sw_y2 [expr {max($sw_y2, $y2)}]
+    set drains  [dict get $switch($kind) D]
+    set sources [dict get $switch($kind) S]
+    set gates   [dict get $switch($kind) G]
+    set stripe_y [lindex $drains 0 1]
+    set reach    [expr {$finger_w($kind) / 2.0 + 0.22}]
+
+    set tap($kind,drains)    [lmap point $drains {lindex $point 0}]
+    set tap($kind,sources)   [lmap point $sources {lindex $point 0}]
+    set tap($kind,stripe_y)  $stripe_y
+    set tap($kind,drain_bar) [expr {$stripe_y + $reach}]
+    set tap($kind,source_bar) [expr {$stripe_y - $reach}]
+    set tap($kind,gate_x2)   [lindex $gates end 0]
+    set tap($kind,gate_y)    [lindex $gates 0 1]
+}
+set drain_dx    [lindex $tap(i,drains) 0]
+set source_dx   [lindex $tap(i,sources) end]
+set gate_tap_dx [expr {$drain_dx - 0.6}]
+set pitch [expr {max($switch_pitch, ceil(
+    (max($sw_x2, $source_dx + $half) - $gate_tap_dx + $half + 0.3) * 50.0) / 50.0)}]
+set lane_dx     [expr {($source_dx + $pitch + $gate_tap_dx) / 2.0}]
 
 proc device_x {k} {
     global pitch count
     return [expr {($k - ($count - 1) / 2.0) * $pitch}]
 }
 
-lassign [dict get $switch D] drain_dx drain_dy
-lassign [dict get $switch S] source_dx source_dy
-lassign [dict get $switch G] gate_dx gate_dy
-set gate_tap_dx [expr {$drain_dx - 0.6}]
-set gate_via_y  [expr {$gate_dy - 0.07}]
-set lane_dx     [expr {($source_dx + $pitch + $gate_tap_dx) / 2.0}]
-set half        [expr {$wire / 2.0}]
-
 for {set k 0} {$k < $count} {incr k} {
-    place $switch_def $switch [device_x $k] 0
+    set kind [lindex $devices $k 3]
+    place $switch_def($kind) $switch($kind) [device_x $k] 0
 }
 
 # ------------------------------------------------------------------------------
@@ -247,12 +304,27 @@ foreach x [list $left_end $right_end] {
 # Taps
 # ==============================================================================
 for {set k 0} {$k < $count} {incr k} {
-    lassign [lindex $devices $k] drain gate source
-    set x [device_x $k]
+    lassign [lindex $devices $k] drain gate source kind
+    set x [expr {[device_x $k]}]
+
+    # finger stripes onto their bars
+    set stripe_y $tap($kind,stripe_y)
+    set drain_bar $tap($kind,drain_bar)
+    set source_bar $tap($kind,source_bar)
+    foreach dx $tap($kind,drains) {
+        rect m2 [expr {$x + $dx - 0.1}] $stripe_y [expr {$x + $dx + 0.1}] [expr {$drain_bar + $wire}]
+    }
+    foreach dx $tap($kind,sources) {
+        rect m2 [expr {$x + $dx - 0.1}] [expr {$source_bar - $wire}] [expr {$x + $dx + 0.1}] $stripe_y
+    }
+    rect m2 [expr {$x + [lindex $tap($kind,drains) 0] - 0.1}] $drain_bar \
+        [expr {$x + [lindex $tap($kind,drains) end] + 0.1}] [expr {$drain_bar + $wire}]
+    rect m2 [expr {$x + [lindex $tap($kind,sources) 0] - 0.1}] [expr {$source_bar - $wire}] \
+        [expr {$x + [lindex $tap($kind,sources) end] + 0.1}] $source_bar
 
     # drain up through the output stack
     set xd [expr {$x + $drain_dx}]
-    rect m2 [expr {$xd - $half}] $drain_dy [expr {$xd + $half}] $upper_top
+    rect m2 [expr {$xd - $half}] $drain_bar [expr {$xd + $half}] $upper_top
     if {$drain eq "VSS"} {
         foreach y $shield_y(up) { via via2 $xd $y }
     } else {
@@ -261,7 +333,7 @@ for {set k 0} {$k < $count} {incr k} {
 
     # source down through the signal tracks only, which lie nearest the row
     set xs [expr {$x + $source_dx}]
-    rect m2 [expr {$xs - $half}] $source_bottom [expr {$xs + $half}] $source_dy
+    rect m2 [expr {$xs - $half}] $source_bottom [expr {$xs + $half}] $source_bar
     if {$source eq "VSS"} {
         foreach y $shield_y(low) {
             if {$y > $source_bottom} { via via2 $xs $y }
@@ -270,9 +342,11 @@ for {set k 0} {$k < $count} {incr k} {
         via via2 $xs $track_y(low,$source)
     }
 
-    # gate pad out to the side, then down
+    # gate heads joined on Metal1, out to the side, then down
+    set gate_y $tap($kind,gate_y)
+    set gate_via_y [expr {$gate_y - 0.07}]
     set xg [expr {$x + $gate_tap_dx}]
-    rect m1 [expr {$xg - $half}] [expr {$gate_via_y - $half}] [expr {$x + $gate_dx + 0.13}] [expr {$gate_dy + 0.08}]
+    rect m1 [expr {$xg - $half}] [expr {$gate_via_y - $half}] [expr {$x + $tap($kind,gate_x2) + 0.13}] [expr {$gate_y + 0.08}]
     via via1 $xg $gate_via_y
     rect m2 [expr {$xg - $half}] $lower_bottom [expr {$xg + $half}] $gate_via_y
     if {$gate eq "VSS"} {
@@ -314,6 +388,11 @@ foreach {position net} $exits {
     rect m2 [expr {$xd - $half}] [expr {$upper_top - $half}] [expr {$xd + $half}] [expr {$damp_y + $r2_dy}]
     rect m2 [expr {$xd - $half}] [expr {$damp_y + $r1_dy}] [expr {$xd + $half}] $upper_rail_y
     pin $net metal2 $xd [expr {$upper_top + 2.0}]
+    if {[string match OQ* $net]} {
+        lassign $q_exit_pad pad_w pad_h
+        rect m2 [expr {$xd - $pad_w / 2.0}] [expr {$upper_top + 2.0 - $pad_h / 2.0}] \
+            [expr {$xd + $pad_w / 2.0}] [expr {$upper_top + 2.0 + $pad_h / 2.0}]
+    }
 }
 rect m2 $stack_x1 [expr {$upper_rail_y - 0.6}] $stack_x2 $upper_rail_y
 pin VSS metal2 [expr {($stack_x1 + $stack_x2) / 2.0}] [expr {$upper_rail_y - 0.3}]

@@ -247,52 +247,3 @@ C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RDqn w=10u l=1.3u model=rppd body=VSS s
 C {lab_pin.sym} 600 570 0 1 {name=l235 lab=OQN}
 C {lab_pin.sym} 600 630 0 1 {name=l236 lab=VSS}
 T {41 ohm, tank under 30 ohm} 630 590 0 0 0.2 0.2 {}
-T {wire loads} 0 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l237 lab=gate_ip}
-C {lab_pin.sym} 0 830 0 1 {name=l238 lab=VSS}
-T {5 fF route} 30 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 800 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 150 770 0 1 {name=l239 lab=gate_in}
-C {lab_pin.sym} 150 830 0 1 {name=l240 lab=VSS}
-T {5 fF route} 180 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 770 0 1 {name=l241 lab=gate_qp}
-C {lab_pin.sym} 300 830 0 1 {name=l242 lab=VSS}
-T {5 fF route} 330 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 800 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 770 0 1 {name=l243 lab=gate_qn}
-C {lab_pin.sym} 450 830 0 1 {name=l244 lab=VSS}
-T {5 fF route} 480 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 1 {name=l245 lab=sig_ip}
-C {lab_pin.sym} 600 830 0 1 {name=l246 lab=VSS}
-T {5 fF route} 630 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 800 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 750 770 0 1 {name=l247 lab=sig_in}
-C {lab_pin.sym} 750 830 0 1 {name=l248 lab=VSS}
-T {5 fF route} 780 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 770 0 1 {name=l249 lab=sig_qp}
-C {lab_pin.sym} 900 830 0 1 {name=l250 lab=VSS}
-T {5 fF route} 930 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 800 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1050 770 0 1 {name=l251 lab=sig_qn}
-C {lab_pin.sym} 1050 830 0 1 {name=l252 lab=VSS}
-T {5 fF route} 1080 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 1 {name=l253 lab=OIP}
-C {lab_pin.sym} 1200 830 0 1 {name=l254 lab=VSS}
-T {5 fF route} 1230 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 800 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1350 770 0 1 {name=l255 lab=OIN}
-C {lab_pin.sym} 1350 830 0 1 {name=l256 lab=VSS}
-T {5 fF route} 1380 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 800 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 1 {name=l257 lab=OQP}
-C {lab_pin.sym} 1500 830 0 1 {name=l258 lab=VSS}
-T {5 fF route} 1530 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 800 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1650 770 0 1 {name=l259 lab=OQN}
-C {lab_pin.sym} 1650 830 0 1 {name=l260 lab=VSS}
-T {5 fF route} 1680 790 0 0 0.2 0.2 {}
