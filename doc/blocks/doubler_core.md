@@ -26,20 +26,19 @@ The ports are listed in the following table in netlist order.
 
 ## 3 Devices
 
-The device sizes are listed in the following table. The layout draws each switch and each dummy as one sg13_lv_nmos of three fingers.
+The device sizes are listed in the following table. The layout draws each switch and each dummy as one sg13_lv_nmos of three fingers. The schematic carries no wire loads, because the drawn core's wiring comes from its extraction.
 
 | device | count | size | reason |
 |---|---|---|---|
 | switch, I·I and Q·Q (M1 to M8) | 8 | sg13_lv_nmos w 6 um, l 0.25 um, ng 3 | about 350 ohm at Vov 0.37 V, core output 0.26 mA per side at typical |
 | switch, I·Q and Q·I (M9 to M16) | 8 | sg13_lv_nmos w 5.7 um, l 0.25 um, ng 3 | 5 % narrower, cancels the sin output's gain error |
-| dummy, I·I and Q·Q rows (MD1 to MD4) | 4 | as M1, all pins to VSS | one at each end of the row |
-| dummy, I·Q and Q·I rows (MD5 to MD8) | 4 | as M9, all pins to VSS | one at each end of the row |
+| dummy, I·I and Q·Q rows (MD1 to MD4) | 4 | as M1, all pins to VSS | two at each end of the row, next to the 6 um end switches |
+| dummy, I·Q and Q·I rows (MD5 to MD8) | 4 | as M9, all pins to VSS | two at each end of the row, outside MD1 to MD4 |
 | gate coupling (CGip, CGin, CGqp, CGqn) | 4 | cap_cmim 13.5 x 13.5 um (276 fF) | about 0.8 of the collector swing onto four gates |
 | gate feed (RGip, RGin, RGqp, RGqn) | 4 | rppd w 1 um, l 5.5 um (about 1.5 kohm) | time constant about 0.5 ns with the gate node |
 | signal coupling (CSip, CSin, CSqp, CSqn) | 4 | cap_cmim 25.6 x 25.6 um (0.99 pF) | 12 ohm at 13 GHz against the port load |
 | signal feed (RSip, RSin, RSqp, RSqn) | 4 | rppd w 1 um, l 7.5 um (about 2 kohm) | holds the signal ports at VSS |
 | output damping (RDip, RDin, RDqp, RDqn) | 4 | rppd w 10 um, l 1.3 um (about 41 ohm) | tank at most 30 ohm per side at slow |
-| wire load (CW1 to CW12) | 12 | cparasitic 5 fF | gate, signal and output nets |
 
 The VG branch of the bias cell is listed in the following table. Only MNG changed from the first cut.
 
@@ -79,6 +78,8 @@ The figures in the following table come from the schematic netlists (`make netli
 | gain error, abs(OQ)/abs(OI) - 1 | -1.20 % | -1.06 % | -1.92 % | +0.64 % | about 2 % |
 | dtheta | -0.83 deg | -0.61 deg | -1.03 deg | -0.60 deg | at most 1.5 deg |
 | image ratio at the core outputs | -40.5 dB | -42.5 dB | -37.6 dB | -44.3 dB | -32 dB, aim -35 dB |
+
+These figures were taken while the schematic still held twelve 5 fF wire loads on the gate, signal and output nets, which have since been removed. The same core between the real buffer26 load and the upconverter gates is reported, on the schematic and on the extracted layout, in the doubler_core layout note (section 5).
 
 dtheta follows the chain's convention (the phase of OI less that of OQ, less the nearest quadrature), so exchanging I and Q flips its sign. The sequence error of OIP, OQP, OIN, OQN equals abs(dtheta) at every corner. One corner takes about 40 s of one core.
 
