@@ -305,7 +305,7 @@ foreach x [list $left_end $right_end] {
 # ==============================================================================
 for {set k 0} {$k < $count} {incr k} {
     lassign [lindex $devices $k] drain gate source kind
-    set x [expr {[device_x $k]}]
+    set x [device_x $k]
 
     # finger stripes onto their bars
     set stripe_y $tap($kind,stripe_y)
