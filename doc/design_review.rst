@@ -66,3 +66,73 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - minor
      - Trim search of three 4 ns runs and one 20 ns final run.
      - Each chain run logs its CPU time in its command log. One chain corner takes about 6.5 minutes of one core at typ, against the 4 minutes planned.
+
+2 Second round
+==============
+
+The first cut met every chain row at typical, but its phase sigma was 9.2 deg and its image missed at slow and cold. The changed plan was reviewed again by a reviewer who had no part in it, and a second reading of the plan added two cases. The findings are listed below in the same form. Figures come from the schematic unless the extracted core is named, and each names the bench that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R11
+     - buffer26's negative input conductance lifted the core tank's loaded Q to 13.4, and its bypassed load resistor left the LO node at the inductor's Q of 15, so 1 fF on a tank moved dtheta by 2 deg.
+     - blocks phase_sigma
+     - Each core output carries a 41 ohm rppd to VSS, so the tank is 22 to 29 ohm per side at 26 GHz over the corners. buffer26's input conductance is now positive, and its load resistor is not bypassed.
+     - core_block (tank_z26_ohm) at the four corners; buffer26_trim rows input_conductance at every corner; the phase_sigma row.
+   * - R12
+     - The random part of a CE stage's base-collector capacitance lets the LO swing move the core tank by about 7 deg, whatever the tank's Q.
+     - blocks phase_sigma
+     - buffer26 is an npn13G2 transconductor under an sg13_lv cascode with its gates at VDD, so no HBT sits on the LO node.
+     - The single-instance area run and the phase_sigma row (design-review runs note).
+   * - R13
+     - The LO node is about five times as sensitive to capacitance as the core tank, and HBT capacitance on it gives about 1.4 deg.
+     - risks phase_sigma
+     - The LO node carries only MOS drains, the upconverter gates and wiring.
+     - The sensitivity run at the LO node (design-review runs note).
+   * - R14
+     - The core behaves as a 0.25 mA source per side, so a low-Q tank gives only about 13 mV.
+     - risks amplitude
+     - The core gives 198 to 309 uA per side (core_block), 3.7 to 5.6 mV per side on the extracted core with buffer26 as its load (core bench). buffer26 is sized for that level.
+     - Chain amplitude after the trim search at every corner.
+   * - R15
+     - An emitter drop of 4 VT leaves the buffer26 bias no headroom at cold.
+     - risks amplitude, wake
+     - buffer26's emitters go straight to VSS, because each Nx = 1 instance holds 28.5 ohm of emitter resistance inside the kit's model.
+     - buffer26_trim and buffer26_block at cold (HBT VCE), chain amplitude and vce_min_v at cold.
+   * - R16
+     - The load drop plus the LO swing let VCE reach 1.50 V at fast.
+     - risks vce_max
+     - The cascode holds the HBT collector at VDD less a Vgs, and the LO swing stays on the MOS.
+     - Chain vce_max_v over the whole run, falling EN edge included, at every corner.
+   * - R17
+     - The core's own I/Q phase error grew from -2.0 deg at typical to -3.3 deg at slow.
+     - blocks image
+     - 0.25 um switches, buffer13 collectors with a low 39 GHz impedance, and sin quads 5 % narrower than the cos quads, a fixed asymmetry that is not a trim.
+     - core_block at the four corners: dtheta -0.60 to -1.03 deg, image -37.6 to -44.3 dB. core_image on the extracted core: -41.8 to -46.5 dB.
+   * - R18
+     - The LO overshot to 405 mV at 7 ns at typical, and no run let EN fall.
+     - risks vce_max
+     - The bias cell holds buffer26's segment gates low for about 2.9 ns after EN, so the core and its bias lead. The chain's final run lets EN fall at 20 ns with the inputs still driven.
+     - Chain wake_overshoot_pct and vce_max_v at every corner; test_final_figures_take_the_burst_and_the_fall.
+   * - R19
+     - A 1 fF routing difference between the I and Q output nets is about 1 deg of systematic error.
+     - risks image, phase_sigma
+     - The core's output, gate and signal nets are drawn as mirror images, with VSS shields.
+     - Rows core_output_balance and core_drive_balance of the drawn core: 0.025 fF between outputs, 0.165 fF between gate nets.
+   * - S1
+     - EN falls after every burst. At fast the interrupted supply current lifts the rail while buffer26 still swings, and the chain never let EN fall.
+     - risks vce_max
+     - Held. The first cut's chain with a falling edge at 20 ns read 1.497 V at fast against 1.40 V with the rising edge only. The cascode keeps the LO swing off every HBT.
+     - Chain vce_max_v at every corner over the whole run.
+   * - S2
+     - buffer13's 80 ohm resistor in series with each collector inductor damps the 13 GHz tank, so a Q of 3 is out of reach and the third harmonic reaches the core.
+     - risks image
+     - Held. The load resistors are bypassed by one 0.6 pF cap_cmim from LDP to LDN, at the pair's differential virtual ground, so they keep the DC drop and leave the tank. The collectors carry a low 39 GHz impedance.
+     - buffer13_block at the four corners: 0.12 to 0.39 % of 39 GHz at the core's ports.

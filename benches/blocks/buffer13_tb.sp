@@ -35,7 +35,8 @@ xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} p
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
 
 * ------------------------------------------------------------------------------
 * Devices under test and collector inductors

@@ -37,7 +37,8 @@ xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} p
 * Bias, with VG taken from the bench
 * ------------------------------------------------------------------------------
 * The bias cell's own VG output is left on its replica alone.
-xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG_BIAS VBS VBD      bias
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG_BIAS VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
 Vvg       vg_src   0        {vgset}
 Rvg       vg_src   VG       5
 

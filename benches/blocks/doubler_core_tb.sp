@@ -34,7 +34,8 @@ xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} p
 * ------------------------------------------------------------------------------
 * Bias and 13 GHz buffers
 * ------------------------------------------------------------------------------
-xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
 xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
 xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
 Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
