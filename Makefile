@@ -10,7 +10,7 @@ CONFIG    := signoff/lo_doubler.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
-.PHONY: all netlists test pending signoff check chain clean layout layout-plot
+.PHONY: all netlists test pending signoff check chain crossings clean layout layout-plot
 
 all: netlists
 
@@ -39,8 +39,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-chain: netlists
+chain: netlists layout
 	signoff sim $(CONFIG) chain --corner typ
+
+# Once-only runs of each block's shortest bench at the corner crossings
+CROSSINGS := fast_hot_low,ff_wcs,ss_bcs
+BLOCKS    := core_block buffer13_block buffer26_trim bias_block powerdown
+
+crossings: netlists layout
+	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings
 
 # ------------------------------------------------------------------------------
 # Drawn doubler core
