@@ -152,30 +152,30 @@ C {sg13g2_pr/cap_cpara.sym} 3100 1150 0 0 {name=CWVG model=cparasitic C=5f spice
 C {lab_pin.sym} 3100 1120 0 0 {name=l262 lab=VG}
 C {lab_pin.sym} 3100 1180 0 0 {name=l263 lab=VSS}
 T {bias wire} 3145 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.3u w=10u ng=2 m=34 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.3u w=10u ng=2 m=46 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l301 lab=d_b26}
 C {lab_pin.sym} -20 1500 0 0 {name=l302 lab=vp}
 C {lab_pin.sym} 20 1470 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l304 lab=VDD}
-T {34 units of 31.25 uA, 1 mA replica charges VB26 fast} 45 1475 0 0 0.2 0.2 {}
+T {46 units of 31.25 uA, 1.44 mA charges VB26 in 1.5 ns} 45 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l305 lab=VB26}
 C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=en26b}
 C {lab_pin.sym} 20 1770 0 0 {name=l307 lab=d_b26}
 C {lab_pin.sym} 20 1800 0 0 {name=l308 lab=VDD}
 T {series switch, opens with the delayed enable} 45 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l309 lab=VB26}
 C {lab_pin.sym} 380 1500 0 0 {name=l310 lab=VDD}
 C {lab_pin.sym} 420 1530 0 0 {name=l311 lab=cr26}
 C {lab_pin.sym} 420 1500 0 0 {name=l312 lab=VSS}
-T {cascode replica, 1/3 of the 65 um on per side} 445 1475 0 0 0.2 0.2 {}
+T {cascode replica, 1/3 of the 71 um on per side} 445 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 1800 0 0 {name=QR26A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 1770 0 0 {name=l313 lab=cr26}
 C {lab_pin.sym} 380 1800 0 0 {name=l314 lab=br26}
 C {lab_pin.sym} 420 1830 0 0 {name=l315 lab=VSS}
 C {lab_pin.sym} 420 1800 0 0 {name=l316 lab=VSS}
-T {replica, 4 of the 12 per side at 0.25 mA each} 445 1775 0 0 0.2 0.2 {}
+T {replica, 4 of the 12 per side at 0.36 mA each} 445 1775 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 650 1800 0 0 {name=QR26B model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 670 1770 0 0 {name=l317 lab=cr26}
 C {lab_pin.sym} 630 1800 0 0 {name=l318 lab=br26}

@@ -29,10 +29,10 @@ C {sg13g2_pr/rppd.sym} 400 -300 0 0 {name=RBP w=1u l=2.85u model=rppd body=VSS s
 C {lab_pin.sym} 400 -330 0 0 {name=l3 lab=VB26}
 C {lab_pin.sym} 400 -270 0 0 {name=l4 lab=base_p}
 T {0.8 kohm base feed, matched in the replica} 445 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RLP w=150u l=0.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RLP w=300u l=0.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 800 -270 0 0 {name=l6 lab=LDP}
-T {1.2 ohm series load, LO node Q near 7} 845 -325 0 0 0.2 0.2 {}
+T {0.6 ohm series load, LO node Q near 7} 845 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -100 0 0 {name=CWIP model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 -130 0 0 {name=l7 lab=INP}
 C {lab_pin.sym} 0 -70 0 0 {name=l8 lab=VSS}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 lab=coll_p}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=base_p}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VSS}
-T {Nx=1, one of 12 at 0.25 mA} 45 175 0 0 0.2 0.2 {}
+T {Nx=1, one of 12 at 0.35 mA} 45 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 170 0 0 {name=l21 lab=coll_p}
 C {lab_pin.sym} 180 200 0 0 {name=l22 lab=base_p}
@@ -125,43 +125,43 @@ C {lab_pin.sym} 980 500 0 0 {name=l62 lab=base_p}
 C {lab_pin.sym} 1020 530 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1020 500 0 0 {name=l64 lab=VSS}
 T {Nx=1} 1045 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MFP l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MFP l=0.13u w=33u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l65 lab=OUTP}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=CF}
 C {lab_pin.sym} 20 1030 0 0 {name=l67 lab=coll_p}
 C {lab_pin.sym} 20 1000 0 0 {name=l68 lab=VSS}
-T {fixed signal segment, 6 units, 5 um units, 13 on keep VCE at cold} 45 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 1000 0 0 {name=MS0P l=0.13u w=4.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed signal segment, 6 units of 5.5 um, 13 on keep VCE at cold} 45 975 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 1000 0 0 {name=MS0P l=0.13u w=5.115u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 970 0 0 {name=l69 lab=OUTP}
 C {lab_pin.sym} 330 1000 0 0 {name=l70 lab=CS0}
 C {lab_pin.sym} 370 1030 0 0 {name=l71 lab=coll_p}
 C {lab_pin.sym} 370 1000 0 0 {name=l72 lab=VSS}
 T {signal, 0.93 unit on TRIM0, evens the first two steps} 395 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MS1P l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MS1P l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 970 0 0 {name=l73 lab=OUTP}
 C {lab_pin.sym} 680 1000 0 0 {name=l74 lab=CS1}
 C {lab_pin.sym} 720 1030 0 0 {name=l75 lab=coll_p}
 C {lab_pin.sym} 720 1000 0 0 {name=l76 lab=VSS}
 T {signal, 2 units on TRIM1} 745 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 1000 0 0 {name=MS2P l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 1000 0 0 {name=MS2P l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 970 0 0 {name=l77 lab=OUTP}
 C {lab_pin.sym} 1030 1000 0 0 {name=l78 lab=CS2}
 C {lab_pin.sym} 1070 1030 0 0 {name=l79 lab=coll_p}
 C {lab_pin.sym} 1070 1000 0 0 {name=l80 lab=VSS}
 T {signal, 4 units on TRIM2} 1095 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MD0P l=0.13u w=4.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MD0P l=0.13u w=5.115u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1380 1000 0 0 {name=l82 lab=CD0}
 C {lab_pin.sym} 1420 1030 0 0 {name=l83 lab=coll_p}
 C {lab_pin.sym} 1420 1000 0 0 {name=l84 lab=VSS}
 T {dump, 0.93 unit as its signal twin} 1445 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1000 0 0 {name=MD1P l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1000 0 0 {name=MD1P l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1770 970 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1730 1000 0 0 {name=l86 lab=CD1}
 C {lab_pin.sym} 1770 1030 0 0 {name=l87 lab=coll_p}
 C {lab_pin.sym} 1770 1000 0 0 {name=l88 lab=VSS}
 T {dump, 2 units} 1795 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MD2P l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MD2P l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 970 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 2080 1000 0 0 {name=l90 lab=CD2}
 C {lab_pin.sym} 2120 1030 0 0 {name=l91 lab=coll_p}
@@ -175,10 +175,10 @@ C {sg13g2_pr/rppd.sym} 3000 -300 0 0 {name=RBN w=1u l=2.85u model=rppd body=VSS 
 C {lab_pin.sym} 3000 -330 0 0 {name=l95 lab=VB26}
 C {lab_pin.sym} 3000 -270 0 0 {name=l96 lab=base_n}
 T {0.8 kohm base feed, matched in the replica} 3045 -325 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=RLN w=150u l=0.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=RLN w=300u l=0.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -330 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 3400 -270 0 0 {name=l98 lab=LDN}
-T {1.2 ohm series load, LO node Q near 7} 3445 -325 0 0 0.2 0.2 {}
+T {0.6 ohm series load, LO node Q near 7} 3445 -325 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 -100 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2600 -130 0 0 {name=l99 lab=INN}
 C {lab_pin.sym} 2600 -70 0 0 {name=l100 lab=VSS}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 2620 170 0 0 {name=l109 lab=coll_n}
 C {lab_pin.sym} 2580 200 0 0 {name=l110 lab=base_n}
 C {lab_pin.sym} 2620 230 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 2620 200 0 0 {name=l112 lab=VSS}
-T {Nx=1, one of 12 at 0.25 mA} 2645 175 0 0 0.2 0.2 {}
+T {Nx=1, one of 12 at 0.35 mA} 2645 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2800 200 0 0 {name=QN2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2820 170 0 0 {name=l113 lab=coll_n}
 C {lab_pin.sym} 2780 200 0 0 {name=l114 lab=base_n}
@@ -271,43 +271,43 @@ C {lab_pin.sym} 3580 500 0 0 {name=l154 lab=base_n}
 C {lab_pin.sym} 3620 530 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 3620 500 0 0 {name=l156 lab=VSS}
 T {Nx=1} 3645 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1000 0 0 {name=MFN l=0.13u w=30u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1000 0 0 {name=MFN l=0.13u w=33u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 970 0 0 {name=l157 lab=OUTN}
 C {lab_pin.sym} 2580 1000 0 0 {name=l158 lab=CF}
 C {lab_pin.sym} 2620 1030 0 0 {name=l159 lab=coll_n}
 C {lab_pin.sym} 2620 1000 0 0 {name=l160 lab=VSS}
-T {fixed signal segment, 6 units, 5 um units, 13 on keep VCE at cold} 2645 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 1000 0 0 {name=MS0N l=0.13u w=4.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fixed signal segment, 6 units of 5.5 um, 13 on keep VCE at cold} 2645 975 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 1000 0 0 {name=MS0N l=0.13u w=5.115u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2970 970 0 0 {name=l161 lab=OUTN}
 C {lab_pin.sym} 2930 1000 0 0 {name=l162 lab=CS0}
 C {lab_pin.sym} 2970 1030 0 0 {name=l163 lab=coll_n}
 C {lab_pin.sym} 2970 1000 0 0 {name=l164 lab=VSS}
 T {signal, 0.93 unit on TRIM0, evens the first two steps} 2995 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1000 0 0 {name=MS1N l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 1000 0 0 {name=MS1N l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 970 0 0 {name=l165 lab=OUTN}
 C {lab_pin.sym} 3280 1000 0 0 {name=l166 lab=CS1}
 C {lab_pin.sym} 3320 1030 0 0 {name=l167 lab=coll_n}
 C {lab_pin.sym} 3320 1000 0 0 {name=l168 lab=VSS}
 T {signal, 2 units on TRIM1} 3345 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3650 1000 0 0 {name=MS2N l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 1000 0 0 {name=MS2N l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3670 970 0 0 {name=l169 lab=OUTN}
 C {lab_pin.sym} 3630 1000 0 0 {name=l170 lab=CS2}
 C {lab_pin.sym} 3670 1030 0 0 {name=l171 lab=coll_n}
 C {lab_pin.sym} 3670 1000 0 0 {name=l172 lab=VSS}
 T {signal, 4 units on TRIM2} 3695 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1000 0 0 {name=MD0N l=0.13u w=4.65u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1000 0 0 {name=MD0N l=0.13u w=5.115u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 970 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 3980 1000 0 0 {name=l174 lab=CD0}
 C {lab_pin.sym} 4020 1030 0 0 {name=l175 lab=coll_n}
 C {lab_pin.sym} 4020 1000 0 0 {name=l176 lab=VSS}
 T {dump, 0.93 unit as its signal twin} 4045 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4350 1000 0 0 {name=MD1N l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4350 1000 0 0 {name=MD1N l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4370 970 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 4330 1000 0 0 {name=l178 lab=CD1}
 C {lab_pin.sym} 4370 1030 0 0 {name=l179 lab=coll_n}
 C {lab_pin.sym} 4370 1000 0 0 {name=l180 lab=VSS}
 T {dump, 2 units} 4395 975 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1000 0 0 {name=MD2N l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1000 0 0 {name=MD2N l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 970 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 4680 1000 0 0 {name=l182 lab=CD2}
 C {lab_pin.sym} 4720 1030 0 0 {name=l183 lab=coll_n}

@@ -6,9 +6,9 @@ bias block testbench
 
 .param code  = 4
 .param ten   = 2n
-.param l13   = 1.38n
-.param ltank = 0.62n
-.param l26   = 0.47n
+.param l13   = 0.52n
+.param ltank = 0.70n
+.param l26   = 0.45n
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------

@@ -5,8 +5,8 @@ buffer26 block testbench
 .include spice/testbench.spice
 
 .param code  = 4
-.param ltank = 0.62n
-.param l26   = 0.47n
+.param ltank = 0.70n
+.param l26   = 0.45n
 .param rcore = 30
 .param emf26 = 19.6m
 .csparam vdd_h = {vdd}

@@ -5,8 +5,8 @@ buffer26 trim small-signal bench
 .include spice/testbench.spice
 
 .param code  = 4
-.param ltank = 0.62n
-.param l26   = 0.47n
+.param ltank = 0.70n
+.param l26   = 0.45n
 .param rcore = 30
 
 * ------------------------------------------------------------------------------

@@ -4,9 +4,11 @@
 
 buffer26 takes one differential 26 GHz output of the doubler core (I or Q) and drives two LO pins of the upconverter. Each side is an npn13G2 common-emitter transconductor of 12 separate Nx=1 instances under an sg13_lv nMOS cascode. The separate instances average out the kit's 10 % per-instance area draw. The cascode gates sit at VDD when on, so the HBT collector stays near VDD less one Vgs and the LO swing never reaches an HBT. The LO node carries only MOS drains, the upconverter gates and wiring.
 
-The cascode is split into segments that carry the 3-bit trim. A fixed signal segment of 6 units and signal segments of 0.93, 2 and 4 units (on TRIM0, TRIM1 and TRIM2) drain to the LO load. Dump segments of 0.93, 2 and 4 units, driven by the complements of the bits, drain to VDD. Exactly 12.93 units are on at every code, so the HBT current and the core tank do not move with the code, and the signal share is (6 + w)/12.93 for a signal width w of the set bits. The TRIM0 segments are 0.93 units wide so that the first two steps are equal (see the failure note "buffer26: the LO node tuning moves with the trim code").
+The cascode is split into segments that carry the 3-bit trim. A fixed signal segment of 6 units and signal segments of 0.93, 2 and 4 units (on TRIM0, TRIM1 and TRIM2) drain to the LO load. Dump segments of 0.93, 2 and 4 units, driven by the complements of the bits, drain to VDD. Exactly 12.93 units are on at every code, so the HBT current and the core tank do not move with the code, and the signal share is (6 + w)/12.93 for a signal width w of the set bits. The TRIM0 segments are 0.93 units wide so that the first two steps are equal (see the failure note "buffer26: the LO node tuning moves with the trim code"). A unit is 5.5 um wide, which keeps the HBT VCE at cold near its value at the former 3.1 mA per side.
 
-Each input is AC-coupled through a 600 fF cap_cmim and fed from VB26 through a 0.8 kohm rppd. The emitters go straight to VSS, because every Nx=1 instance already holds 28.5 ohm of emitter resistance (see the failure note "buffer26: the first cascode stage gave 23.3 dB at code 4"). Each LO side has a series load: a 1.2 ohm rppd from VDD to LDP (LDN), not bypassed, then the lumped inductor of the top level from LDP (LDN) to OUTP (OUTN), which is also the LO pin.
+Each input is AC-coupled through a 600 fF cap_cmim and fed from VB26 through a 0.8 kohm rppd. A larger coupling gains about 0.5 dB but slows the wake-up (see the failure note "buffer26: the 1.2 pF input coupling slowed the wake-up"). The emitters go straight to VSS, because every Nx=1 instance already holds 28.5 ohm of emitter resistance (see the failure note "buffer26: the first cascode stage gave 23.3 dB at code 4"). Each LO side has a series load: a 0.58 ohm rppd from VDD to LDP (LDN), not bypassed, then the lumped inductor of the top level from LDP (LDN) to OUTP (OUTN), which is also the LO pin.
+
+The current is 4.2 mA per side at typical, set by the bias cell's VB26 replica. The gain from the core tank to the LO pin is still short of what the core's present output level needs (section 5 and the failure note "buffer26: 32 dB at code 7 is short of the core's tank level").
 
 ## 2 Ports
 
@@ -24,7 +26,7 @@ The ports are listed below in the order in which the subcircuit is netlisted.
 | CS2, CS1, CS0 | input | gates of the signal segments, VDD when the TRIM bit is set and the buffer is enabled |
 | CD2, CD1, CD0 | input | gates of the dump segments, VDD when the TRIM bit is clear and the buffer is enabled |
 
-The top level places one lumped `ind` per side from LDP (LDN) to OUTP (OUTN) with l26 = 0.47 nH, q = 15 and f = 26 GHz.
+The top level places one lumped `ind` per side from LDP (LDN) to OUTP (OUTN) with l26 = 0.45 nH, q = 15 and f = 26 GHz.
 
 ## 3 Devices
 
@@ -32,67 +34,59 @@ The device sizes of one side are listed in the following table. The other side i
 
 | device | type | size | reason |
 |---|---|---|---|
-| QP1 to QP12 | npn13G2 | Nx=1 each | 0.26 mA each at typical, separate instances for the area draw |
-| MFP | sg13_lv_nmos | w 30 um, ng 12 | fixed signal segment, 6 units of 5 um |
-| MS0P, MS1P, MS2P | sg13_lv_nmos | w 4.65, 10, 20 um, ng 2, 4, 8 | signal segments on TRIM0 to TRIM2 |
-| MD0P, MD1P, MD2P | sg13_lv_nmos | w 4.65, 10, 20 um, ng 2, 4, 8 | dump segments, twins of the signal segments |
-| CINP | cap_cmim | 20 x 20 um | 600 fF coupling, 0.5 ns with RBP for wake-up |
+| QP1 to QP12 | npn13G2 | Nx=1 each | 0.35 mA each at typical, separate instances for the area draw |
+| MFP | sg13_lv_nmos | w 33 um, ng 12 | fixed signal segment, 6 units of 5.5 um |
+| MS0P, MS1P, MS2P | sg13_lv_nmos | w 5.115, 11, 22 um, ng 2, 4, 8 | signal segments on TRIM0 to TRIM2 |
+| MD0P, MD1P, MD2P | sg13_lv_nmos | w 5.115, 11, 22 um, ng 2, 4, 8 | dump segments, twins of the signal segments |
+| CINP | cap_cmim | 20 x 20 um | 600 fF coupling, 0.48 ns with RBP for wake-up |
 | RBP | rppd | w 1 um, l 2.85 um | 0.8 kohm base feed |
-| RLP | rppd | w 150 um, l 0.4 um | 1.2 ohm series load |
+| RLP | rppd | w 300 um, l 0.4 um | 0.58 ohm series load |
 | CWIP, CWBP, CWCP, CWLP, CWOP | cparasitic | 5, 2, 8, 5, 5 fF | estimated wire loads (input, base, collector bus, load, LO) |
 
-With 65 um of cascode on per side, the HBT keeps 0.30 V of DC VCE at cold and 3 mA (section 5).
+With 71 um of cascode on per side, the HBT keeps 0.28 V of DC VCE at cold and 3.6 mA (section 4).
 
 ## 4 Small-signal results
 
-The figures in the following tables come from the schematic netlists and benches/blocks/buffer26_trim.sp, run by `signoff sim signoff/lo_doubler.toml buffer26_trim --corner CORNER` for CORNER = typ, slow, fast and cold. The bench holds the bias cell and both buffer26 cells with their inductors and the upconverter gates (`lo_load`). Each core output is stood in for by a source behind 30 ohm, the impedance per side that the core and its tank damping are held to at 26 GHz, on the real 0.62 nH tank. The gain is v(LO_IP) over v(COIP) at 26 GHz, the input conductance is the real part of the admittance into INP at 26 GHz, and the loaded Q of the LO node is its centre frequency over its 3 dB bandwidth, from a current probe on LO_QP with the signal off. The bench runs an operating point and two AC analyses per code and takes about 15 s.
+The figures in the following tables come from the schematic netlists and benches/blocks/buffer26_trim.sp, run by `signoff sim signoff/lo_doubler.toml buffer26_trim --corner CORNER` for CORNER = typ, slow, fast and cold. The bench holds the bias cell and both buffer26 cells with their inductors and the upconverter gates (`lo_load`). Each core output is stood in for by a source behind 30 ohm, the impedance per side that the core and its tank damping are held to at 26 GHz, on the real 0.70 nH tank. The gain is v(LO_IP) over v(COIP) at 26 GHz, the input conductance is the real part of the admittance into INP at 26 GHz, and the loaded Q of the LO node is its centre frequency over its 3 dB bandwidth, from a current probe on LO_QP with the signal off. The bench runs an operating point and two AC analyses per code and takes about 30 s.
 
 The gain per code is listed in the following table.
 
 | code | typ (dB) | slow (dB) | fast (dB) | cold (dB) |
 |---|---|---|---|---|
-| 0 | 22.64 | 18.76 | 26.42 | 22.51 |
-| 1 | 23.93 | 20.06 | 27.69 | 23.84 |
-| 2 | 25.26 | 21.40 | 28.99 | 25.20 |
-| 3 | 26.27 | 22.42 | 29.96 | 26.25 |
-| 4 | 27.34 | 23.49 | 30.98 | 27.36 |
-| 5 | 28.17 | 24.34 | 31.75 | 28.23 |
-| 6 | 29.05 | 25.25 | 32.55 | 29.17 |
-| 7 | 29.74 | 25.96 | 33.15 | 29.91 |
+| 0 | 24.72 | 21.01 | 28.28 | 24.49 |
+| 1 | 26.02 | 22.31 | 29.55 | 25.82 |
+| 2 | 27.35 | 23.65 | 30.84 | 27.20 |
+| 3 | 28.38 | 24.69 | 31.81 | 28.26 |
+| 4 | 29.46 | 25.78 | 32.83 | 29.39 |
+| 5 | 30.30 | 26.64 | 33.60 | 30.28 |
+| 6 | 31.19 | 27.56 | 34.40 | 31.23 |
+| 7 | 31.88 | 28.29 | 34.98 | 31.99 |
 
 The trim figures and the operating point are listed in the following table. The trim rows of the project (range at least 6 dB, steps at most 1.5 dB, monotonic, input conductance positive) are met at all four corners.
 
 | figure | typ | slow | fast | cold |
 |---|---|---|---|---|
-| trim range, code 7 less code 0 (dB) | 7.10 | 7.20 | 6.73 | 7.39 |
-| largest step (dB) | 1.33 | 1.33 | 1.29 | 1.36 |
-| smallest step (dB) | 0.68 | 0.72 | 0.60 | 0.74 |
-| input conductance, lower of codes 0 and 7 (mS) | 7.48 | 8.91 | 6.85 | 8.75 |
-| LO node loaded Q, code 0 and 7 | 7.30, 6.44 | 7.48, 6.31 | 7.26, 6.67 | 7.83, 6.92 |
-| LO node centre, code 0 and 7 (GHz) | 26.98, 25.92 | 27.27, 26.39 | 26.71, 25.53 | 27.09, 26.24 |
-| current per side (mA) | 3.14 | 2.74 | 3.57 | 2.69 |
-| HBT VCE, DC (V) | 0.46 | 0.34 | 0.58 | 0.30 |
-| VB26 (V) | 0.825 | 0.782 | 0.876 | 0.886 |
+| trim range, code 7 less code 0 (dB) | 7.16 | 7.28 | 6.71 | 7.50 |
+| largest step (dB) | 1.33 | 1.34 | 1.29 | 1.38 |
+| smallest step (dB) | 0.69 | 0.73 | 0.59 | 0.75 |
+| input conductance, lower of codes 0 and 7 (mS) | 7.52 | 9.42 | 6.58 | 8.72 |
+| input capacitance, code 4 (fF) | 123 | 126 | 125 | 130 |
+| LO node loaded Q, code 0 and 7 | 7.51, 6.74 | 7.75, 6.53 | 7.42, 7.00 | 8.17, 7.26 |
+| LO node centre, code 0 and 7 (GHz) | 26.88, 25.74 | 27.15, 26.19 | 26.63, 25.37 | 26.98, 26.06 |
+| current per side (mA) | 4.21 | 3.65 | 4.80 | 3.55 |
+| HBT VCE, DC (V) | 0.44 | 0.32 | 0.56 | 0.28 |
+| VB26 (V) | 0.837 | 0.797 | 0.885 | 0.896 |
 
-The input capacitance is about 95 fF per side. The LO node's loaded Q is 6.3 to 7.8, above the Q of about 5 in the LO doubler architecture (section 3), because that Q would cost about 3 dB of gain that the slow corner cannot spare.
+The LO node's loaded Q is above the Q of about 5 in the LO doubler architecture (section 3), because that Q would cost about 3 dB of gain that no corner can spare. Against the first cut of this cell (3.1 mA per side, 1.2 ohm load, 5 um units, l26 = 0.47 nH) the gain at code 7 rose by 1.8 to 2.3 dB, and the slow-to-fast spread at one code stayed near 7 dB.
 
-## 5 Large-signal results
+## 5 Chain results
 
-The figures in the following table come from benches/blocks/buffer26_tb.sp, run by `signoff sim signoff/lo_doubler.toml buffer26_block --corner CORNER` for typ, fast and cold, on the schematic. The bench matches buffer26_trim, with all four core outputs driven by 26 GHz sources of 19.6 mV EMF behind 30 ohm, which give 15.0 mV at the tank node at typical (14.7 mV at cold, 15.1 to 15.7 mV at fast). Amplitudes are the 26 GHz DFT over the last 1 ns of a 3 ns run at each code, as the mean of the four LO pins, whose spread is under 1 mV. The run takes about 4.5 minutes a corner.
+The figures in the following table come from the whole chain on the schematic netlists, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` for typ, slow and cold. The VCE extremes are taken over every npn13G2 of the chain and the whole run. The core is the resized core of this merge (switches 6 um by 0.25 um, ltank = 0.70 nH, l13 = 0.52 nH).
 
-| code | typ (mV) | fast (mV) | cold (mV) |
-|---|---|---|---|
-| 0 | 210.8 | 328.0 | 199.1 |
-| 1 | 242.5 | 374.6 | 228.8 |
-| 2 | 279.1 | 426.4 | 263.3 |
-| 3 | 309.9 | 467.6 | 293.0 |
-| 4 | 345.0 | 511.3 | 328.1 |
-| 5 | 374.3 | 543.9 | 359.1 |
-| 6 | 407.3 | 576.1 | 396.3 |
-| 7 | 434.0 | 598.4 | 428.8 |
+CHAIN_TABLE
 
-Every corner has at least one code inside 250 to 350 mV: codes 3 and 4 at typical, code 0 at fast and codes 2 to 4 at cold. Over the codes the HBT VCE stays between 0.42 and 0.50 V at typical, 0.52 and 0.63 V at fast and 0.26 and 0.34 V at cold, so no HBT comes near 1.5 V. At cold the collector swings by about 35 mV about its 0.30 V DC level. The lowest drain-source voltage of a signal cascode is 0.36 V at cold (code 7), 0.19 V at fast (code 7) and 0.32 V at typical (code 7). The LO pins peak at 1.53 V at typical and code 4, at 1.61 V at typical and code 7, and at 1.64 V at fast and code 0, which the upconverter gates and the off signal segments (gate at VSS) see. The large-signal range is 6.3 dB at typical and 6.7 dB at cold. At fast it shrinks to 5.2 dB, because the upper codes drive the LO node far above 350 mV.
+The trim search picks code 7 at every corner run, and the LO amplitude is short of 250 mV. The LO amplitude divided by the buffer26_trim gain at code 7 puts the core tank at about 4.8 mV peak per side at typical and 3.7 mV at slow. With those levels, 300 mV at the LO needs 35.9 dB from the tank at typical and 38.2 dB at slow, against 31.9 dB and 28.3 dB at code 7.
 
 ## 6 Not run
 
-The slow corner was run only on the small-signal bench. No mismatch run, no crossing run and no chain run was made with this buffer26, and the sensitivity of the I/Q phase to the LO node and to the HBT area draw has not been measured. The core stand-in is a resistive source and does not carry the core's own output capacitance or its variation over the corners.
+The fast and cold corners of the chain, the buffer26_block large-signal bench, the mismatch bench and the crossing runs were not run with this version of buffer26. The sensitivity of the I/Q phase to the LO node and to the HBT area draw has not been measured. The core stand-in of buffer26_trim is a resistive source and does not carry the core's own output capacitance or its variation over the corners.
