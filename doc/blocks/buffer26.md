@@ -83,10 +83,21 @@ The LO node's loaded Q is above the Q of about 5 in the LO doubler architecture 
 
 The figures in the following table come from the whole chain on the schematic netlists, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` for typ, slow and cold. The VCE extremes are taken over every npn13G2 of the chain and the whole run. The core is the resized core of this merge (switches 6 um by 0.25 um, ltank = 0.70 nH, l13 = 0.52 nH).
 
-CHAIN_TABLE
+| figure | typ | slow | cold |
+|---|---|---|---|
+| trim code | 7 | 7 | 7 |
+| LO amplitude, four pins (mV) | 189.1 to 192.3 | 94.7 to 96.5 | 230.4 to 233.1 |
+| image ratio (dB) | -40.1 | -39.9 | -42.9 |
+| sequence error (deg) | 0.60 | 0.33 | 0.47 |
+| highest VCE (V) | 1.21 | 1.09 | 1.10 |
+| lowest VCE (V) | 0.40 | 0.29 | 0.25 |
+| wake-up (ns) | 6.42 | 8.27 | 9.04 |
+| wake-up overshoot (%) | 5.8 | 4.4 | 5.4 |
+| S11 (dB) | -24.4 | -22.0 | -21.9 |
+| power (mW) | 38.6 | 27.9 | 26.1 |
 
-The trim search picks code 7 at every corner run, and the LO amplitude is short of 250 mV. The LO amplitude divided by the buffer26_trim gain at code 7 puts the core tank at about 4.8 mV peak per side at typical and 3.7 mV at slow. With those levels, 300 mV at the LO needs 35.9 dB from the tank at typical and 38.2 dB at slow, against 31.9 dB and 28.3 dB at code 7.
+The trim search picks code 7 at every corner run, and the LO amplitude is short of 250 mV at all three. At cold the lowest VCE belongs to the buffer26 HBTs, which sit at 0.27 V DC in the chain, where VDD sags through its bondwires, and reach 0.25 V with the collector swing, below the 0.3 V that the headroom plan aims for. The wake-up at cold (9.04 ns) has less than 1 ns of margin to the specification's 10 ns. The LO amplitude divided by the buffer26_trim gain at code 7 puts the core tank at about 4.8 mV peak per side at typical and 3.7 mV at slow. With those levels, 300 mV at the LO needs 35.9 dB from the tank at typical and 38.2 dB at slow, against 31.9 dB and 28.3 dB at code 7.
 
 ## 6 Not run
 
-The fast and cold corners of the chain, the buffer26_block large-signal bench, the mismatch bench and the crossing runs were not run with this version of buffer26. The sensitivity of the I/Q phase to the LO node and to the HBT area draw has not been measured. The core stand-in of buffer26_trim is a resistive source and does not carry the core's own output capacitance or its variation over the corners.
+The fast corner of the chain, the buffer26_block large-signal bench, the mismatch bench, the powerdown bench and the crossing runs were not run with this version of buffer26. The sensitivity of the I/Q phase to the LO node and to the HBT area draw has not been measured. The core stand-in of buffer26_trim is a resistive source and does not carry the core's own output capacitance or its variation over the corners.
