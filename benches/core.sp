@@ -13,7 +13,7 @@ extracted doubler core between its drive and load
 * inductors as at the top level
 .param l13   = 0.52n
 .param ltank = 0.70n
-.param l26   = 0.47n
+.param l26   = 0.45n
 
 * ------------------------------------------------------------------------------
 * Supply, reference and logic pins
