@@ -230,23 +230,23 @@ C {lab_pin.sym} 880 250 0 0 {name=l226 lab=VSS}
 C {lab_pin.sym} 920 280 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 920 250 0 1 {name=l228 lab=VSS}
 T {dummy, as the end switch} 860 295 0 0 0.2 0.2 {}
-T {output damping} 0 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RDip w=10u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {output detuning} 0 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CTip model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 1 {name=l229 lab=OIP}
 C {lab_pin.sym} 0 630 0 1 {name=l230 lab=VSS}
-T {41 ohm, tank under 30 ohm} 30 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RDin w=10u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {75 fF, tank angle nulls HBT area draw} 30 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=CTin model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 570 0 1 {name=l231 lab=OIN}
 C {lab_pin.sym} 200 630 0 1 {name=l232 lab=VSS}
-T {41 ohm, tank under 30 ohm} 230 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RDqp w=10u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {75 fF, tank angle nulls HBT area draw} 230 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CTqp model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 1 {name=l233 lab=OQP}
 C {lab_pin.sym} 400 630 0 1 {name=l234 lab=VSS}
-T {41 ohm, tank under 30 ohm} 430 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RDqn w=10u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {75 fF, tank angle nulls HBT area draw} 430 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CTqn model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 1 {name=l235 lab=OQN}
 C {lab_pin.sym} 600 630 0 1 {name=l236 lab=VSS}
-T {41 ohm, tank under 30 ohm} 630 590 0 0 0.2 0.2 {}
+T {75 fF, tank angle nulls HBT area draw} 630 590 0 0 0.2 0.2 {}
 T {wire loads} 0 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l237 lab=gate_ip}

@@ -7,8 +7,8 @@ doubler_core block testbench
 .param code  = 4
 .param emf   = 0.2515
 .param l13   = 0.52n
-.param ltank = 0.70n
-.param cb26  = 80f
+.param ltank = 1.5n
+.param l26   = 0.47n
 
 * ------------------------------------------------------------------------------
 * Supply, reference and logic pins
@@ -34,7 +34,8 @@ xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN                    drive13 emf={emf} p
 * ------------------------------------------------------------------------------
 * Bias and 13 GHz buffers
 * ------------------------------------------------------------------------------
-xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VBS VBD           bias
+xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
 xbufi     VDD 0 IN_IP IN_IN C13IP C13IN L13IP L13IN VB13            buffer13
 xbufq     VDD 0 IN_QP IN_QN C13QP C13QN L13QP L13QN VB13            buffer13
 Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
@@ -49,11 +50,20 @@ xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 
-* Stand-in for the cascoded buffer26 input, which is not in this bench
-Xb26ip    COIP     0        cparasitic c={cb26}
-Xb26in    COIN     0        cparasitic c={cb26}
-Xb26qp    COQP     0        cparasitic c={cb26}
-Xb26qn    COQN     0        cparasitic c={cb26}
+* ------------------------------------------------------------------------------
+* buffer26 and the upconverter LO gates
+* ------------------------------------------------------------------------------
+* The tank's angle is set against buffer26's input admittance, so the real
+* buffer26 loads the tanks here rather than a capacitor.
+xb26i     VDD 0 COIP COIN LO_IP LO_IN L26IP L26IN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
+xb26q     VDD 0 COQP COQN LO_QP LO_QN L26QP L26QN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+xload     LO_IP LO_IN LO_QP LO_QN                                   lo_load
 
 * Differential probe of the I tank, idle in the transient
 Iprobe    COIN     COIP     dc 0 ac 1
