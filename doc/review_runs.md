@@ -130,3 +130,78 @@ In the whole chain (chain bench, `signoff sim signoff/lo_doubler.toml chain --co
 ## 6 Runs not made
 
 The review names runs at other corners that these benches have not made: R2 at fast and cold, and R4 at fast, cold and the passives crossing. R1 and R6 also ask for the chain at every corner, which the chain bench covers.
+
+## 7 Phase sigma under mismatch
+
+The runs in this section trace the I/Q phase sigma of the mismatch bench (findings R5, R11, R12 and R13) at typical, on the schematic netlists, with the cascoded buffer26 and the reworked core and buffer13. The starting point is `signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 4 -j 2`, which gave 0.99 deg over samples 1 to 4 (seeds 1 to 4), twice the specification's 0.5 deg.
+
+### 7.1 Method
+
+Every variant is the deck that signoff wrote for sample k (`.option seed=k`), copied with its cell netlist into a run folder, edited as stated, and run by `ngspice -b run.sp` in that folder. The figure is then taken by the project's own post-processing (`PYTHONPATH=src python3 -m lodoubler.mismatch`), as the bench does. A variant with seed k therefore draws the same numbers for every instance as sample k of the bench, and the variants compare sample by sample. Each run takes 80 to 110 s of one core.
+
+Mismatch is turned off per instance with `mm_ok=0`. In the kit's mismatch cards a switched-off instance takes no random draw at all, which shifts the draws of every later instance, so the runs use a copy of the kit's mismatch cards in which every draw is taken and multiplied by zero where `mm_ok=0`. With every instance on, that copy gave -2.01628 deg for seed 1, the same figure as signoff's sample 1. The nominal run (every draw off) gave -0.623 deg. In the runs of the new tank (section 7.5) each removed damping resistor stays in the copy on a node of its own, and the four new capacitors take no draw, so those runs keep the same draws too.
+
+### 7.2 Sigma by block
+
+The phase error with mismatch on in one block at a time is listed in the following table, in deg. The upconverter gates are the two sg13_lv nMOS per LO pin of the bench's load (`lo_load`), with the kit buffers that drive EN and TRIM.
+
+| mismatch on in | seed 1 | seed 2 | seed 3 | seed 4 | sigma |
+|---|---|---|---|---|---|
+| every instance (signoff run) | -2.016 | -1.095 | -1.163 | +0.367 | 0.99 |
+| buffer13 | -0.629 | -0.621 | -0.625 | -0.673 | 0.02 |
+| doubler_core | -0.659 | -0.560 | -0.721 | -0.438 | 0.12 |
+| buffer26 | -1.439 | +0.298 | -1.193 | -0.993 | 0.78 |
+| bias | -0.517 | -0.591 | -0.622 | -0.698 | 0.08 |
+| upconverter gates | -1.249 | -2.113 | -0.518 | +0.728 | 1.20 |
+| every instance but the upconverter gates | -1.390 | +0.412 | -1.269 | -0.968 | 0.83 |
+
+The deviations from the nominal run add up: for each seed the sum of the five blocks' deviations is within 0.06 deg of the deviation with every instance on. buffer26 and the upconverter gates carry almost all of it, and they happened to cancel in seeds 2 and 4.
+
+### 7.3 Sigma by device family
+
+The phase error with mismatch on in one device family at a time, over the whole chain and its load, is listed in the following table, in deg.
+
+| mismatch on in | seed 1 | seed 2 | seed 3 | seed 4 | sigma |
+|---|---|---|---|---|---|
+| npn13G2 | -1.284 | +0.386 | -1.229 | -1.204 | 0.81 |
+| sg13_lv_nmos and sg13_lv_pmos | -1.371 | -2.073 | -0.558 | +0.984 | 1.31 |
+| rppd | -0.626 | -0.636 | -0.629 | -0.637 | 0.005 |
+| cap_cmim | -0.621 | -0.623 | -0.625 | -0.628 | 0.003 |
+
+The HBT share follows buffer26 sample by sample, and the MOS share follows the upconverter gates, which leave about 0.16 deg to the switches, cascodes and bias devices. The resistors and capacitors add less than 0.01 deg.
+
+### 7.4 Sensitivities
+
+The sensitivities in the following table come from single nominal runs of the same deck (every draw off), against the nominal -0.623 deg (+0.087 deg with the new tank). The capacitors are cparasitic of 2 fF added in a copy of the top level, and the area run gives QP1 of the I buffer26 an Nx of 1.1, which scales its saturation current and capacitances as the kit's area factor does.
+
+| change | phase_error_deg | shift | per fF |
+|---|---|---|---|
+| 2 fF on COIP (core tank, one side) | -0.819 | -0.195 deg | 0.098 deg |
+| 2 fF on LO_IP (LO node, one pin) | -5.671 | -5.05 deg | 2.52 deg |
+| QP1 of the I buffer26 at area 1.1 (R12) | -0.679 | -0.056 deg | |
+| the same with the new core tank (section 7.5) | +0.089 | +0.002 deg | |
+
+The R12 run moves phase_error_deg by 0.056 deg with the first tank and by 0.002 deg with the new one, within the 0.1 deg that the review asks for. The LO node is 26 times as sensitive as the core tank, so the 1.5 % gate-length draw of the upconverter gates (about 0.24 fF per pin) outweighs the HBTs' 10 % area draw.
+
+The area draw of buffer26 acts through its input admittance. The 12 HBT instances of a side share one base voltage, so their admittance scales with the sum of their areas. A small-signal run at the chain's operating point gave buffer26's input 8.86 + j18.38 mS at 26 GHz, and 1.1 on QP1 changed it by 0.080 + j0.161 mS, 0.88 % along the same 64 deg angle. The core tank was 20.7 ohm at -9.6 deg per side, so most of that change turned into phase.
+
+### 7.5 Fix in the core tank
+
+The output damping resistors of the core were removed and a 75 fF cap_cmim was placed from each core output to VSS, with ltank raised from 0.70 to 1.5 nH. The tank is then 24.7 to 27.0 ohm per side at a capacitive angle of 47 to 56 deg over the four corners (core_block bench, block note "doubler_core", section 5), close to the angle at which a change along buffer26's input admittance moves only the amplitude. In the small-signal run, 1.1 on QP1 moves the LO phase by -0.001 deg and 1 fF on one tank side by 0.075 deg. The LO amplitude at code 4 rose from 123 to 159 mV in the nominal run.
+
+buffer13 was checked at the four corners with a copy of its block bench, run directly in ngspice, in which the bias cell has its present ports, ltank is 1.5 nH and each tank carries buffer26 and the upconverter gates. S11 was -24.4, -22.0, -25.4 and -21.9 dB at typ, slow, fast and cold, and the collector swing 146, 143, 142 and 128 mV, as the block note "buffer13: 13 GHz input buffer" (section 4) gives them.
+
+The same seeds with the new tank are listed in the following table, in deg. The nominal run of the new tank gave +0.087 deg.
+
+| variant | seed 1 | seed 2 | seed 3 | seed 4 | sigma |
+|---|---|---|---|---|---|
+| first tank, every instance | -2.016 | -1.095 | -1.163 | +0.367 | 0.99 |
+| new tank, every instance | -0.477 | -1.324 | +0.216 | +1.452 | 1.17 |
+| first tank, every instance but the upconverter gates | -1.390 | +0.412 | -1.269 | -0.968 | 0.83 |
+| new tank, every instance but the upconverter gates | +0.132 | +0.153 | +0.102 | +0.147 | 0.02 |
+
+With the upconverter gates' draws off, the new tank takes the sigma from 0.83 to 0.02 deg on the same draws. With them on, the deviations of the new tank from its nominal run (-0.56, -1.41, +0.13 and +1.37 deg) equal those of the upconverter gates alone within 0.08 deg, so the row now rests on the LO node (the failure note "chain: phase sigma of 1.17 deg from the upconverter gates on the LO node").
+
+### 7.6 Runs not made
+
+The 30-sample row was not run, because no variant with every instance's mismatch on came under 0.5 deg in the four-sample runs. The chain bench was not run with the new tank, so the trim code, S11, wake-up, power and feedthrough of the whole chain with it are not known. The core sweep, the buffer13 block bench and the bias bench hold their own tank values (0.70 and 0.62 nH) and have not been run again with the new core. The buffer13 block bench also still connects the bias cell by its former ports.

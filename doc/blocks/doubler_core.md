@@ -55,7 +55,7 @@ The VG branch of the bias cell is listed in the following table. Only MNG change
 
 One `ind_ct` of 1.5 nH (differential, Q 15 at 26 GHz, k 0.5) is placed across each output pair with its centre tap to VSS (ltank in the top level). The output nodes carry no damping resistor. Their loss is the input conductance of buffer26 (about 9 mS per side), the switches and the inductor, and the 75 fF cap_cmim puts the node on the capacitive side of resonance.
 
-The angle is chosen against the kit's area draw on buffer26's HBTs. The 12 instances of each side share one base voltage, so their input admittance scales with the sum of their areas and changes along its own angle of about 64 deg. A node whose impedance has the opposite angle turns such a change into amplitude only. One instance at area 1.1 changes the phase error at the LO pins by -0.056 deg with the first cut's nearly resistive tank (20.7 ohm at -9.6 deg) and by -0.001 deg with this tank, from small-signal runs at the chain's operating point. The same runs give 0.075 deg per fF of capacitance on one output node, against 0.096 deg per fF before.
+The angle is chosen against the kit's area draw on buffer26's HBTs. The 12 instances of each side share one base voltage, so their input admittance scales with the sum of their areas and changes along its own angle of about 64 deg. A node whose impedance has the opposite angle turns such a change into amplitude only. One buffer26 HBT instance at area 1.1 changes the chain's phase error by -0.056 deg with the first damped tank (20.7 ohm at -9.6 deg) and by +0.002 deg with this tank, in transient runs of the mismatch deck with every draw off. Small-signal runs at the same operating point give 0.075 deg per fF of capacitance on one output node, against 0.096 deg per fF before.
 
 A conductance on the node moves its phase more than it did with the damped tank, about 0.6 deg per mS on one side against 0.1 deg per mS. The switches' own mismatch is small enough that the whole IP apart from the upconverter gates gives 0.02 deg of phase sigma ("Design-review runs at typical", section 7).
 
