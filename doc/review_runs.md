@@ -204,4 +204,21 @@ With the upconverter gates' draws off, the new tank takes the sigma from 0.83 to
 
 ### 7.6 Runs not made
 
-The 30-sample row was not run, because no variant with every instance's mismatch on came under 0.5 deg in the four-sample runs. The chain bench was not run with the new tank, so the trim code, S11, wake-up, power and feedthrough of the whole chain with it are not known. The core sweep, the buffer13 block bench and the bias bench hold their own tank values (0.70 and 0.62 nH) and have not been run again with the new core. The buffer13 block bench also still connects the bias cell by its former ports.
+The chain bench was run once with the new tank (`signoff sim signoff/lo_doubler.toml chain --corner typ -j 1`). Its figures are listed in the following table against the run of the same command on the blocks as merged before this change.
+
+| figure | first tank | new tank |
+|---|---|---|
+| trim code | 7 | 7 |
+| LO amplitude, four pins | 152.9 to 155.4 mV | 202.8 to 205.5 mV |
+| image | -40.1 dB | -43.6 dB |
+| phase error | -0.63 deg | +0.04 deg |
+| S11 | -24.4 dB | -24.4 dB |
+| wake-up | 7.04 ns | 7.04 ns |
+| wake overshoot | 3.3 % | 1.7 % |
+| power | 33.2 mW | 33.3 mW |
+| VCE, lowest and highest | 0.425 and 1.210 V | 0.420 and 1.209 V |
+| 13 GHz feedthrough, worst pin | -92.9 dBc | -93.1 dBc |
+
+The amplitude still misses 250 mV at code 7, now by 1.8 dB rather than 4.3 dB.
+
+The 30-sample row was not run, because no variant with every instance's mismatch on came under 0.5 deg in the four-sample runs. The chain was not run at the other corners with the new tank. The core sweep, the buffer13 block bench and the bias bench hold their own tank values (0.70 and 0.62 nH) and have not been run again with the new core. The buffer13 block bench also still connects the bias cell by its former ports.

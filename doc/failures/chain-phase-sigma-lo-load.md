@@ -2,8 +2,10 @@
 
 With the detuned core tank the mismatch deck still gave a phase error sigma of 1.17 deg over 4 samples (seeds 1 to 4: -0.48, -1.32, +0.22 and +1.45 deg), against the 0.5 deg limit. The runs were copies of the signoff deck of each sample with the new core cell and ltank = 1.5 nH, run directly in ngspice ("Design-review runs at typical", section 7). They come from the schematic.
 
-Almost all of it is the mismatch of the upconverter gates on the LO pins. With only that mismatch on, the same seeds gave deviations from the nominal run of -0.63, -1.49, +0.11 and +1.35 deg, and with everything but that mismatch on, the sigma was 0.02 deg. The gates are two sg13_lv nMOS of 10 um by 0.13 um per pin, and the kit draws one gate length per instance with 2 nm sigma whatever its width, about 1.5 % of each gate's capacitance. The LO node turns that into phase at 2.5 deg per fF on one pin (2 fF of cparasitic on LO_IP moved phase_error_deg by -5.05 deg), because it is a tuned node of about 500 ohm (loaded Q near 7 on 0.47 nH). About 0.24 fF of sigma per pin gives the 1.2 deg.
+Almost all of it is the mismatch of the upconverter gates on the LO pins. With only that mismatch on, the same seeds gave deviations from the nominal run of -0.63, -1.49, +0.11 and +1.35 deg, and with everything but that mismatch on, the sigma was 0.02 deg. The gates are two sg13_lv nMOS of 10 um by 0.13 um per pin, with ten fingers each. The LO node turns a change of their capacitance into phase at 2.5 deg per fF on one pin (2 fF of cparasitic on LO_IP moved phase_error_deg by -5.05 deg), because it is a tuned node of about 500 ohm (loaded Q near 7 on 0.47 nH). The 1.2 deg corresponds to about 0.24 fF of sigma per pin.
 
-The fix lies outside the core. The LO node's sensitivity must fall by about three times, to about 0.85 deg per fF, for the load to take 0.4 deg. A node driven by a current I at a swing V moves by w·dC·V/I·cos(phi) for a tank angle phi, so the options are more signal current in buffer26 at the same swing, or an LO node that is detuned (about 60 deg, with a higher unloaded Q) and keeps its swing. A lower loaded Q alone would cost the gain that buffer26 lacks today. The load model also matters. Each pin's gate is two instances of ten fingers, so one length draw stands for ten fingers. If the upconverter is laid out so that its fingers vary independently, a model of one instance per finger would cut this share by about sqrt(10), but that must follow the upconverter's real layout and is not a change to the IP.
+The fix lies outside the core. The LO node's sensitivity must fall by about three times, to about 0.85 deg per fF, for the load to take 0.4 deg. A node driven by a current I at a swing V moves by w·dC·V/I·cos(phi) for a node angle phi, so the options are more signal current in buffer26 at the same swing, or a detuned LO node that keeps its swing. A 45 deg angle gives a factor of 0.71 but needs 1.4 times the node's parallel resistance (a loaded Q near 10 on an inductor of Q 15), and the rest would need about twice the signal current. A lower loaded Q alone would cost the gain that buffer26 lacks today. No buffer26 variant was run.
+
+The load model matters less than it might. The kit draws one gate length per instance (2 nm sigma, whatever the width), so each draw stands for ten fingers here. A copy of the load with each pin's gate as 20 one-finger instances gave 0.77 deg with mismatch on in the load alone (seeds 1 to 4, on other draws than the two-instance load), not the 0.38 deg that length draws alone would give. The threshold draw, which the kit scales with gate area, must carry much of it, likely because the gates swing close to threshold at the LO trough.
 
 Open.
