@@ -12,7 +12,7 @@ extracted doubler core between its drive and load
 
 * inductors as at the top level
 .param l13   = 0.52n
-.param ltank = 0.70n
+.param ltank = 1.5n
 .param l26   = 0.45n
 
 * ------------------------------------------------------------------------------

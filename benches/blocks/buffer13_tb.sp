@@ -7,7 +7,7 @@ buffer13 block testbench
 .param code  = 4
 .param emf   = 0.2515
 .param l13   = 0.52n
-.param ltank = 0.70n
+.param ltank = 1.5n
 .param cb26  = 80f
 .csparam vdd_h = {vdd}
 

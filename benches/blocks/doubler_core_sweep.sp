@@ -7,7 +7,7 @@ doubler_core overdrive and drive sweep
 .param code  = 4
 .param emf   = 0.2515
 .param l13   = 0.52n
-.param ltank = 0.70n
+.param ltank = 1.5n
 .param cb26  = 80f
 .param vgset = 0.8
 .csparam emf_h = {emf}
