@@ -4,17 +4,17 @@ furrow-octave turns differential I and Q at 13 GHz, from an off-chip synthesizer
 
 ## 1 Block diagram
 
-Each input pair is matched and buffered by a 13 GHz common-emitter stage, which drives both the gate and the signal ports of the core. The I·I and Q·Q outputs are joined with crossed polarity (cos 2wt), and the I·Q and Q·I outputs in phase (sin 2wt). Two 26 GHz common-emitter stages with a current-steering trim restore the level for the upconverter.
+Each input pair is matched and buffered by a 13 GHz common-emitter stage, which drives both the gate and the signal ports of the core. The I·I and Q·Q outputs are joined with crossed polarity (cos 2wt), and the I·Q and Q·I outputs in phase (sin 2wt). Two 26 GHz common-emitter stages restore the level for the upconverter. Each is an npn13G2 transconductor under an sg13_lv cascode whose segments steer its current between the LO load and the supply, which sets the 3-bit amplitude trim.
 
 ```
  IN_IP, IN_IN ─▶ buffer13 (I) ─┐ gate and signal   ┌─────────────────┐  tank  ┌─────────────┐
                                ├──────────────────▶│  doubler_core   │───────▶│ buffer26 (I)│──▶ LO_IP, LO_IN
  IN_QP, IN_QN ─▶ buffer13 (Q) ─┘                   │ II QQ  IQ QI    │───────▶│ buffer26 (Q)│──▶ LO_QP, LO_QN
                                                    └─────────────────┘  tank  └─────────────┘
- IREF, EN, TRIM[2:0] ─▶ bias ─▶ VB13, VG, VBS, VBD                   decap across VDD
+ IREF, EN, TRIM[2:0] ─▶ bias ─▶ VB13, VG, VB26, cascode gates      decap across VDD
 ```
 
-The leaves are xschem schematics in `xschem/` with the kit's devices only. The top level `spice/lo_doubler.spice` joins them with the lumped inductors of `spice/lumped.spice`, whose Q is stated at their frequency. Bondwires, pads, the supply network and the upconverter's LO gates are bench models in `spice/`.
+The leaves are xschem schematics in `xschem/` with the kit's devices only. The doubler core is also drawn, by the Magic script `layout/doubler_core.tcl`, and every bench simulates its extracted netlist. The top level `spice/lo_doubler.spice` joins them with the lumped inductors of `spice/lumped.spice`, whose Q is stated at their frequency. Bondwires, pads, the supply network and the upconverter's LO gates are bench models in `spice/`.
 
 ## 2 Results
 
@@ -44,17 +44,19 @@ The chain at typical runs and prints its figures with:
 make chain
 ```
 
-The tests run with the command below, which CI calls. It netlists every schematic, runs the measurement tests and runs `signoff run` on the configuration in `signoff/`.
+The tests run with the command below, which CI calls. It netlists every schematic, draws the core, runs the measurement tests and runs `signoff run` on both configurations in `signoff/`.
 
 ```
 make check
 ```
 
+The drawn core and its picture are built with `make layout` and `make layout-plot`. The once-only runs of each block's shortest bench at the corner crossings (fast and hot at 1.08 V, fast transistors with worst-case passives and HBT, slow transistors with best-case ones) run outside CI with `make crossings`.
+
 ## 4 Sign-off
 
-The project needs `signoff`, the machine's sign-off command, which judges every locked row of `signoff/lo_doubler.limits.toml` on the project's own benches at the four corners of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the machine's sign-off command, which judges every locked row on the project's own benches at the four corners of the specification. `signoff/lo_doubler.toml` (kind models) holds the whole chain, with the core as extracted from its layout. `signoff/doubler_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, extraction, the image ratio at the core outputs and the balance of its drawn nets. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The other tools that the project needs are ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and make. `.ci/run` installs the Python packages and any missing Debian package.
+The other tools that the project needs are ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and make. `.ci/run` installs the Python packages and any missing Debian package.
 
 ## 5 Files
 
@@ -63,11 +65,12 @@ The project's folders are listed in the following table.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: buffer13, doubler_core, buffer26, bias, decap |
-| spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load |
-| benches/ | chain fixture, power-down and mismatch decks, block testbenches |
-| src/lodoubler/ | measurement code, chain bench with its trim search |
-| tests/ | known-answer tests of the measurements |
-| signoff/ | sign-off configuration, the equal copy of the locked limits, the pending list |
-| doc/ | design review table, block notes, review runs, design failures |
+| layout/ | Magic script of the drawn core, EXTBlock post-step, layout picture script |
+| spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load, shared drive and load of the benches |
+| benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners |
+| src/lodoubler/ | measurement code, chain bench with its trim search, core bench figures |
+| tests/ | known-answer tests of the measurements, test cases, planted faults |
+| signoff/ | sign-off configurations, the equal copies of the locked limits, the pending list |
+| doc/ | design review table, block notes, review runs, design failures, layout picture |
 
 The IP holds no logic, because EN and TRIM act directly on the bias switches, so there is no logic bench or OpenROAD flow.
