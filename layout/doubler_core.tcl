@@ -17,8 +17,8 @@ set signal_cap_w    25.6
 set signal_cap_l    25.6
 set signal_res_w    1.0
 set signal_res_l    7.5
-set damp_res_w      10.0
-set damp_res_l      1.3
+set out_cap_w       7.0
+set out_cap_l       7.0
 
 # ------------------------------------------------------------------------------
 # Drawing rules (um)
@@ -35,7 +35,7 @@ set out             doubler_core.gds
 # The narrower switches leave the Q outputs with less drain wiring than the
 # I outputs, so each Q exit carries a Metal2 pad (w, h) over the substrate
 # to bring the four outputs within 0.2 fF.
-set q_exit_pad      {3.8 3.0}
+set q_exit_pad      {3.8 1.4}
 
 # ------------------------------------------------------------------------------
 # Row order
@@ -55,7 +55,7 @@ set row {
 # next to the row match its end switches, which drive I outputs.
 set end_dummies     {q q i i}
 
-# switches whose drains run on to the damping resistors and the ports
+# switches whose drains run on to the detuning caps and the ports
 set exits           {1 OIN 5 OQN 10 OQP 14 OIP}
 
 set out_tracks      {OIP OQP OIN OQN}
@@ -168,12 +168,12 @@ foreach kind {i q} {
 }
 
 set resistor_params {bar 0 guard 0 m 1 nx 1}
-foreach {kind w l} [list gate $gate_res_w $gate_res_l signal $signal_res_w $signal_res_l \
-                         damp $damp_res_w $damp_res_l] {
+foreach {kind w l} [list gate $gate_res_w $gate_res_l signal $signal_res_w $signal_res_l] {
     set res_def($kind)  [device_def sg13g2::rppd [list w $w l $l {*}$resistor_params]]
     set res_info($kind) [def_info $res_def($kind) {R1 R2}]
 }
-foreach {kind w l} [list gate $gate_cap_w $gate_cap_l signal $signal_cap_w $signal_cap_l] {
+foreach {kind w l} [list gate $gate_cap_w $gate_cap_l signal $signal_cap_w $signal_cap_l \
+                         out $out_cap_w $out_cap_l] {
     set cap_def($kind)  [device_def sg13g2::cap_cmim [list w $w l $l]]
     set cap_info($kind) [def_info $cap_def($kind) {}]
 }
@@ -290,16 +290,6 @@ foreach net $lower {
 set lower_top    [expr {$lower_y0 + $wire}]
 set lower_bottom [expr {$lower_y0 - ([llength $lower] - 1) * $track_pitch}]
 
-# ------------------------------------------------------------------------------
-# VSS columns at both ends of the stacks
-# ------------------------------------------------------------------------------
-set upper_rail_y [expr {$upper_top + 12.0}]
-foreach x [list $left_end $right_end] {
-    rect m2 [expr {$x - 0.405}] $lower_bottom [expr {$x + 0.405}] $upper_rail_y
-    foreach y [concat $shield_y(up) $shield_y(low)] { via via2 $x $y }
-    via via1 $x [expr {$tie_y + 0.18}]
-}
-
 # ==============================================================================
 # Taps
 # ==============================================================================
@@ -376,26 +366,89 @@ for {set lane 0} {$lane < $count - 1} {incr lane} {
 }
 
 # ==============================================================================
-# Output exits and damping resistors
+# Output exits and detuning caps
 # ==============================================================================
-lassign [dict get $res_info(damp) R1] r1_dx r1_dy
-lassign [dict get $res_info(damp) R2] r2_dx r2_dy
-set damp_y [expr {$upper_top + 4.0 - $r2_dy}]
+# Each exit climbs one halo clear of the drain ends, jogs out to its cap and
+# lands on TopMetal1. The MIM top plate is then on the output and the Metal5
+# plate, which faces the substrate, is on VSS. The caps stand one halo apart,
+# mirrored about the exits' centre, and a cap whose jog falls short of the
+# longest is raised by the difference, so every exit route has one length.
+lassign [dict get $cap_info(out) bbox] o_x1 o_y1 o_x2 o_y2
+set cap_span    [expr {$o_x2 - $o_x1 + $halo}]
+set jog_y       [expr {$upper_top + $halo}]
+set exit_count  [expr {[llength $exits] / 2}]
+
+# the generator insets the top plate 0.2 um inside the MIM
+set plate_half  [expr {$out_cap_l / 2.0 - 0.2}]
+
+set axis 0.0
 foreach {position net} $exits {
-    set k [expr {$position + $dummies_per_end}]
-    set xd [expr {[device_x $k] + $drain_dx}]
-    place $res_def(damp) $res_info(damp) [expr {$xd - $r2_dx}] $damp_y
-    rect m2 [expr {$xd - $half}] [expr {$upper_top - $half}] [expr {$xd + $half}] [expr {$damp_y + $r2_dy}]
-    rect m2 [expr {$xd - $half}] [expr {$damp_y + $r1_dy}] [expr {$xd + $half}] $upper_rail_y
+    set exit_x($net) [expr {[device_x [expr {$position + $dummies_per_end}]] + $drain_dx}]
+    set axis [expr {$axis + $exit_x($net) / $exit_count}]
+}
+set index 0
+set longest_jog 0.0
+foreach {position net} $exits {
+    set out_x($net) [expr {$axis + ($index - ($exit_count - 1) / 2.0) * $cap_span}]
+    set longest_jog [expr {max($longest_jog, abs($out_x($net) - $exit_x($net)))}]
+    incr index
+}
+
+foreach {position net} $exits {
+    set xd $exit_x($net)
+    set xc $out_x($net)
+    set land_y  [expr {$jog_y + 1.5 + $longest_jog - abs($xc - $xd)}]
+    set stack_y [expr {$land_y - 1.2}]
+    set cap_y   [expr {$land_y + 1.85 + $plate_half}]
+
+    # exit, jog and climb on Metal2
+    rect m2 [expr {$xd - $half}] [expr {$upper_top - $half}] [expr {$xd + $half}] [expr {$jog_y + $half}]
+    rect m2 [expr {min($xd, $xc) - $half}] [expr {$jog_y - $half}] [expr {max($xd, $xc) + $half}] [expr {$jog_y + $half}]
+    rect m2 [expr {$xc - $half}] [expr {$jog_y - $half}] [expr {$xc + $half}] [expr {$stack_y + 0.2}]
     pin $net metal2 $xd [expr {$upper_top + 2.0}]
     if {[string match OQ* $net]} {
         lassign $q_exit_pad pad_w pad_h
         rect m2 [expr {$xd - $pad_w / 2.0}] [expr {$upper_top + 2.0 - $pad_h / 2.0}] \
             [expr {$xd + $pad_w / 2.0}] [expr {$upper_top + 2.0 + $pad_h / 2.0}]
     }
+
+    # via stack to Metal5, TopVia1 beside it, TopMetal1 into the top plate
+    via via2 $xc $stack_y 0.4
+    via via3 $xc $stack_y 0.4
+    via via4 $xc $stack_y
+    rect m5 [expr {$xc - 0.5}] [expr {$stack_y - 0.4}] [expr {$xc + 0.5}] [expr {$land_y + 0.5}]
+    via via5 $xc $land_y 0.7
+    rect m6 [expr {$xc - 0.82}] [expr {$land_y - 0.8}] [expr {$xc + 0.82}] $cap_y
+    place $cap_def(out) $cap_info(out) $xc $cap_y
+
+    # Metal5 plate up to VSS
+    set plate_top [expr {$cap_y + $o_y2}]
+    set tail_y    [expr {$plate_top + 1.0}]
+    rect m5 [expr {$xc - 0.5}] [expr {$plate_top - 0.05}] [expr {$xc + 0.5}] [expr {$tail_y + 0.4}]
+    via via4 $xc $tail_y
+    via via3 $xc $tail_y 0.4
+    via via2 $xc $tail_y 0.4
+    set tail_bottom($net) [expr {$tail_y - 0.2}]
+    set top_plate_y($net) [expr {$cap_y + $plate_half}]
+}
+
+# VSS rail one halo above the highest top plate
+set upper_rail_y [expr {[tcl::mathfunc::max {*}[lmap {position net} $exits {set top_plate_y($net)}]] + $halo + 0.6}]
+foreach {position net} $exits {
+    set xc $out_x($net)
+    rect m2 [expr {$xc - $half}] $tail_bottom($net) [expr {$xc + $half}] $upper_rail_y
 }
 rect m2 $stack_x1 [expr {$upper_rail_y - 0.6}] $stack_x2 $upper_rail_y
 pin VSS metal2 [expr {($stack_x1 + $stack_x2) / 2.0}] [expr {$upper_rail_y - 0.3}]
+
+# ------------------------------------------------------------------------------
+# VSS columns at both ends of the stacks
+# ------------------------------------------------------------------------------
+foreach x [list $left_end $right_end] {
+    rect m2 [expr {$x - 0.405}] $lower_bottom [expr {$x + 0.405}] $upper_rail_y
+    foreach y [concat $shield_y(up) $shield_y(low)] { via via2 $x $y }
+    via via1 $x [expr {$tie_y + 0.18}]
+}
 
 # ==============================================================================
 # Branch columns
