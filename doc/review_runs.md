@@ -127,9 +127,9 @@ The reference diode keeps v(IREF) at 0.407 V while EN is low, so the reference n
 
 In the whole chain (chain bench, `signoff sim signoff/lo_doubler.toml chain --corner typ`, then `--corner slow,fast,cold`), with IREF on from t = 0 and EN rising at 2 ns, v(IREF) stays between 0.404 and 0.407 V at typical, 0.437 and 0.439 V at slow, 0.375 and 0.379 V at fast and 0.465 and 0.467 V at cold, within the rails at every corner. The chain wakes in 6.2 ns at typical, 8.3 ns at slow, 4.5 ns at fast and 8.4 ns at cold.
 
-## 6 Runs not made
+## 6 Runs not made on the first cut
 
-The review names runs at other corners that these benches have not made: R2 at fast and cold, and R4 at fast, cold and the passives crossing. R1 and R6 also ask for the chain at every corner, which the chain bench covers.
+Sections 2 to 5 were run on the first cut, before buffer26, the bias cell, buffer13 and the core were reworked, and are kept as its record. The runs that the first cut did not make (R2 at fast and cold, R4 at fast, cold and the passives crossing) were made on the reworked blocks and are recorded in the block notes (buffer13, section on the corners; buffer26, sections on the trim) and in the sections below.
 
 ## 7 Phase sigma under mismatch
 
