@@ -222,3 +222,14 @@ The chain bench was run once with the new tank (`signoff sim signoff/lo_doubler.
 The amplitude still misses 250 mV at code 7, now by 1.8 dB rather than 4.3 dB.
 
 The 30-sample row was not run, because no variant with every instance's mismatch on came under 0.5 deg in the four-sample runs. The chain was not run at the other corners with the new tank. The core sweep, the buffer13 block bench and the bias bench hold their own tank values (0.70 and 0.62 nH) and have not been run again with the new core. The buffer13 block bench also still connects the bias cell by its former ports.
+
+## 8 Falling enable on the first cut
+
+The chain bench was changed to let EN fall at 20 ns with the inputs still driven, and to take the highest VCE over the whole run. It was then run on the first cut (commit 7436915, schematic) with `signoff sim signoff/lo_doubler.toml chain --corner typ -j 1` and `--corner fast`. The figures are listed in the following table against the first cut's rising-edge-only run.
+
+| corner | highest VCE, EN rising only (V) | highest VCE, EN rising and falling (V) | wake overshoot (%) | CPU time |
+|---|---|---|---|---|
+| typ | 1.31 | 1.334 | 45.6 | 8.3 min |
+| fast | 1.40 | 1.497 | 43.1 | 8.4 min |
+
+The falling edge took the first cut to within 3 mV of the 1.5 V limit at fast, which the second review of the plan had predicted. The cascoded buffer26 keeps the LO swing off every HBT, and the chain at every corner now reads its highest VCE over both edges.
