@@ -34,23 +34,23 @@ C {lab_pin.sym} 280 -600 0 0 {name=l17 lab=IREF}
 C {lab_pin.sym} 320 -570 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 320 -600 0 0 {name=l19 lab=VSS}
 T {10x the diode, 250 uA rail, short recovery at wake} 345 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MPRAIL l=0.3u w=10u ng=2 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MPRAIL l=0.6u w=20u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -870 0 0 {name=l20 lab=vp}
 C {lab_pin.sym} 280 -900 0 0 {name=l21 lab=vp}
 C {lab_pin.sym} 320 -930 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 320 -900 0 0 {name=l23 lab=VDD}
-T {rail diode, eight units} 345 -925 0 0 0.2 0.2 {}
+T {rail diode, eight units, 0.6 um for output resistance at low VSD} 345 -925 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -900 0 0 {name=CWVP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -930 0 0 {name=l24 lab=vp}
 C {lab_pin.sym} 600 -870 0 0 {name=l25 lab=VSS}
 T {rail wire} 645 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MPEN l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MPEN l=0.13u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -870 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 880 -900 0 0 {name=l27 lab=EN}
 C {lab_pin.sym} 920 -930 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 920 -900 0 0 {name=l29 lab=VDD}
-T {EN inverter, drives 190 um of gates} 945 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=MNEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {EN inverter, drives 600 um of switch gates} 945 -925 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -600 0 0 {name=MNEN l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l30 lab=enb}
 C {lab_pin.sym} 880 -600 0 0 {name=l31 lab=EN}
 C {lab_pin.sym} 920 -570 0 0 {name=l32 lab=VSS}
@@ -92,25 +92,25 @@ C {lab_pin.sym} 3080 -600 0 0 {name=l119 lab=TRIM2}
 C {lab_pin.sym} 3120 -570 0 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 3120 -600 0 0 {name=l121 lab=VSS}
 T {trim inverter, minimum} 3145 -625 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPOB13 l=0.3u w=10u ng=2 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MPOB13 l=0.6u w=20u ng=4 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l154 lab=d_b13}
 C {lab_pin.sym} -20 200 0 0 {name=l155 lab=vp}
 C {lab_pin.sym} 20 170 0 0 {name=l156 lab=VDD}
 C {lab_pin.sym} 20 200 0 0 {name=l157 lab=VDD}
-T {21 units of 31.25 uA, 656 uA, 5 % over for low VSD} 45 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPSB13 l=0.13u w=80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 units of 31.25 uA, 625 uA} 45 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPSB13 l=0.13u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l158 lab=VB13}
 C {lab_pin.sym} -20 500 0 0 {name=l159 lab=enb}
 C {lab_pin.sym} 20 470 0 0 {name=l160 lab=d_b13}
 C {lab_pin.sym} 20 500 0 0 {name=l161 lab=VDD}
-T {series switch, about 30 mV drop} 45 475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 0 {name=MPOG l=0.3u w=10u ng=2 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {series switch, 20 to 30 mV drop, 20 um fingers} 45 475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 0 {name=MPOG l=0.6u w=20u ng=4 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 230 0 0 {name=l162 lab=d_g}
 C {lab_pin.sym} 430 200 0 0 {name=l163 lab=vp}
 C {lab_pin.sym} 470 170 0 0 {name=l164 lab=VDD}
 C {lab_pin.sym} 470 200 0 0 {name=l165 lab=VDD}
 T {16 units of 31.25 uA, 0.5 mA replica} 495 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 500 0 0 {name=MPSG l=0.13u w=64u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 500 0 0 {name=MPSG l=0.13u w=256u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 530 0 0 {name=l166 lab=VG}
 C {lab_pin.sym} 430 500 0 0 {name=l167 lab=enb}
 C {lab_pin.sym} 470 470 0 0 {name=l168 lab=d_g}
@@ -152,18 +152,18 @@ C {sg13g2_pr/cap_cpara.sym} 3100 1150 0 0 {name=CWVG model=cparasitic C=5f spice
 C {lab_pin.sym} 3100 1120 0 0 {name=l262 lab=VG}
 C {lab_pin.sym} 3100 1180 0 0 {name=l263 lab=VSS}
 T {bias wire} 3145 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.3u w=10u ng=2 m=46 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.6u w=20u ng=4 m=45 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l301 lab=d_b26}
 C {lab_pin.sym} -20 1500 0 0 {name=l302 lab=vp}
 C {lab_pin.sym} 20 1470 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l304 lab=VDD}
-T {46 units of 31.25 uA, 1.44 mA charges VB26 in 1.5 ns} 45 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {45 units of 31.25 uA, 1.41 mA charges VB26 in 1.5 ns} 45 1475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l305 lab=VB26}
 C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=en26b}
 C {lab_pin.sym} 20 1770 0 0 {name=l307 lab=d_b26}
 C {lab_pin.sym} 20 1800 0 0 {name=l308 lab=VDD}
-T {series switch, opens with the delayed enable} 45 1775 0 0 0.2 0.2 {}
+T {series switch, 12.5 um fingers, wider ones drop twice as much} 45 1775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l309 lab=VB26}
 C {lab_pin.sym} 380 1500 0 0 {name=l310 lab=VDD}
@@ -208,7 +208,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1800 0 0 {name=CWVB26 model=cparasitic C=5f spi
 C {lab_pin.sym} 1400 1770 0 0 {name=l335 lab=VB26}
 C {lab_pin.sym} 1400 1830 0 0 {name=l336 lab=VSS}
 T {bias wire} 1445 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MPDB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MPDB26 l=0.13u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 0 {name=l337 lab=dum26}
 C {lab_pin.sym} 1780 1500 0 0 {name=l338 lab=gdum}
 C {lab_pin.sym} 1820 1470 0 0 {name=l339 lab=d_b26}
