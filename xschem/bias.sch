@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 530 0 0 {name=l158 lab=VB13}
 C {lab_pin.sym} -20 500 0 0 {name=l159 lab=enb}
 C {lab_pin.sym} 20 470 0 0 {name=l160 lab=d_b13}
 C {lab_pin.sym} 20 500 0 0 {name=l161 lab=VDD}
-T {series switch, 20 to 30 mV drop, 20 um fingers} 45 475 0 0 0.2 0.2 {}
+T {series switch, about 10 mV drop, 20 um fingers} 45 475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 200 0 0 {name=MPOG l=0.6u w=20u ng=4 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 230 0 0 {name=l162 lab=d_g}
 C {lab_pin.sym} 430 200 0 0 {name=l163 lab=vp}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 20 1830 0 0 {name=l305 lab=VB26}
 C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=en26b}
 C {lab_pin.sym} 20 1770 0 0 {name=l307 lab=d_b26}
 C {lab_pin.sym} 20 1800 0 0 {name=l308 lab=VDD}
-T {series switch, 12.5 um fingers, wider ones drop twice as much} 45 1775 0 0 0.2 0.2 {}
+T {series switch on the delayed enable, narrow fingers for a low drop} 45 1775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l309 lab=VB26}
 C {lab_pin.sym} 380 1500 0 0 {name=l310 lab=VDD}
