@@ -158,12 +158,12 @@ C {lab_pin.sym} -20 1500 0 0 {name=l302 lab=vp}
 C {lab_pin.sym} 20 1470 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l304 lab=VDD}
 T {45 units of 31.25 uA, 1.41 mA charges VB26 in 1.5 ns} 45 1475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l305 lab=VB26}
 C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=en26b}
 C {lab_pin.sym} 20 1770 0 0 {name=l307 lab=d_b26}
 C {lab_pin.sym} 20 1800 0 0 {name=l308 lab=VDD}
-T {series switch on the delayed enable, narrow fingers for a low drop} 45 1775 0 0 0.2 0.2 {}
+T {series switch on the delayed enable, 8 fingers to hold power-down leakage} 45 1775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l309 lab=VB26}
 C {lab_pin.sym} 380 1500 0 0 {name=l310 lab=VDD}
@@ -208,7 +208,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1800 0 0 {name=CWVB26 model=cparasitic C=5f spi
 C {lab_pin.sym} 1400 1770 0 0 {name=l335 lab=VB26}
 C {lab_pin.sym} 1400 1830 0 0 {name=l336 lab=VSS}
 T {bias wire} 1445 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MPDB26 l=0.13u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MPDB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 0 {name=l337 lab=dum26}
 C {lab_pin.sym} 1780 1500 0 0 {name=l338 lab=gdum}
 C {lab_pin.sym} 1820 1470 0 0 {name=l339 lab=d_b26}

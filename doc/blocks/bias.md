@@ -12,7 +12,7 @@ Each bias output is a diode-connected replica fed by its own group of PMOS units
 | VG | sg13_lv nMOS, w 5 um, l 0.13 um | 0.5 mA, 16 units |
 | VB26 | four npn13G2 Nx=1 under a 24 um sg13_lv cascode with its gate at VDD, base fed through 2.4 kohm | 1.41 mA, 45 units |
 
-At 1.08 V the replicas leave little room above them (VB13 sits at 0.95 V at cold), so the mirror is built for a low VSD. Every PMOS unit of the rail and the outputs is 20 um by 0.6 um in four fingers, which holds the same overdrive as a 10 um by 0.3 um unit with a higher output resistance. The series switches are 320 um (VB13, 16 fingers), 256 um (VG, 8 fingers) and 200 um (VB26, 16 fingers) wide and drop 8 to 38 mV at every corner. Fingers wider than about 25 um must be avoided here, because the kit's model gives them a markedly higher on-resistance (a 200 um switch in 8 fingers dropped 59 mV where the same width in 16 fingers drops 30 mV). The EN inverter is 24 um and 12 um wide to drive the 600 um of switch gates.
+At 1.08 V the replicas leave little room above them (VB13 sits at 0.95 V at cold), so the mirror is built for a low VSD. Every PMOS unit of the rail and the outputs is 20 um by 0.6 um in four fingers, which holds the same overdrive as a 10 um by 0.3 um unit with a higher output resistance. The series switches of VB13 and VG are 320 um in 16 fingers and 256 um in 8 fingers wide and drop 7 to 38 mV at every corner. The VB26 switch stays at 200 um in 8 fingers and drops 40 to 68 mV. Narrow fingers have a lower on-resistance in the kit's model but leak more, and with the VB26 switch and its steering twin in 16 fingers the power-down current with the fast models at 85 C rose to 2.39 uA, against 2 uA. They are left in 8 fingers, which costs about 0.1 dB of buffer26 gain. The EN inverter is 24 um and 12 um wide to drive the 600 um of switch gates.
 
 The VB26 replica is one third of a buffer26 side, with the same current per instance (0.35 mA), the same cascode width per unit current (so the same HBT VCE), and three times the 0.8 kohm base feed (so the same base-current drop). Its 1.41 mA is all that charges the four 600 fF input couplings of buffer26 after the delayed enable, about 2 pC, so it also sets about 1.4 ns of the wake-up (see the failure note "buffer26: the 1.2 pF input coupling slowed the wake-up").
 
@@ -46,12 +46,12 @@ The replica currents over the corners come from an operating point of the buffer
 |---|---|---|---|---|
 | rail vp (V) | 0.696 | 0.559 | 0.840 | 0.514 |
 | VB13 replica (mA) | 0.636 | 0.574 | 0.709 | 0.552 |
-| VB26 replica (mA) | 1.423 | 1.259 | 1.602 | 1.282 |
+| VB26 replica (mA) | 1.415 | 1.243 | 1.597 | 1.257 |
 | VB13 switch drop (mV) | 9 | 12 | 7 | 8 |
 | VG switch drop (mV) | 34 | 30 | 38 | 32 |
-| VB26 switch drop (mV) | 30 | 37 | 23 | 26 |
+| VB26 switch drop (mV) | 53 | 68 | 40 | 45 |
 
-Against the former switches (see the failure note "bias: the series switches took the mirror's headroom at 1.08 V") the VB13 replica gained 18 % at slow and 32 % at cold, and the VB26 replica 4 % and 8 %. The rest of the spread follows the rail current, which is 7 % lower at slow than at typical.
+Against the former switches (see the failure note "bias: the series switches took the mirror's headroom at 1.08 V") the VB13 replica gained 18 % at slow and 32 % at cold, and the VB26 replica 2 % and 6 %. The rest of the spread follows the rail current, which is 7 % lower at slow than at typical.
 
 The wake-up figures come from the schematic netlists and benches/blocks/bias_tb.sp, run by `signoff sim signoff/lo_doubler.toml bias_block --corner CORNER` (code 4). The bias cell has its own supply source, so its current reads alone. Its loads are the real neighbours: two buffer13 cells driven from `drive13` at -5 dBm per differential port from t = 0 with their 0.52 nH inductors, the doubler core with its 0.70 nH tanks, and two buffer26 cells with their 0.45 nH inductors and `lo_load`. EN and TRIM come from kit buffers (sg13g2_buf_1) on the bench's own rail, and EN rises at 2 ns. IREF is on from t = 0. Levels and currents are means over the last 2 ns of a 20 ns run. A settling time is the last time, after EN crosses half VDD on the cell's pin, at which the running mean of the node over one 13 GHz period is more than 1 % from its final value. The LO envelope is the 26 GHz amplitude of LO_IP over one 13 GHz period, and its settling uses 1 dB. The figures are listed in the following table.
 

@@ -53,55 +53,55 @@ The gain per code is listed in the following table.
 
 | code | typ (dB) | slow (dB) | fast (dB) | cold (dB) |
 |---|---|---|---|---|
-| 0 | 24.81 | 21.26 | 28.30 | 24.96 |
-| 1 | 26.11 | 22.56 | 29.56 | 26.29 |
-| 2 | 27.44 | 23.90 | 30.86 | 27.67 |
-| 3 | 28.47 | 24.94 | 31.83 | 28.73 |
-| 4 | 29.55 | 26.03 | 32.84 | 29.86 |
-| 5 | 30.39 | 26.90 | 33.62 | 30.76 |
-| 6 | 31.29 | 27.82 | 34.42 | 31.73 |
-| 7 | 31.98 | 28.55 | 35.01 | 32.49 |
+| 0 | 24.78 | 21.17 | 28.28 | 24.84 |
+| 1 | 26.08 | 22.48 | 29.55 | 26.18 |
+| 2 | 27.41 | 23.82 | 30.84 | 27.56 |
+| 3 | 28.44 | 24.85 | 31.81 | 28.62 |
+| 4 | 29.52 | 25.94 | 32.83 | 29.75 |
+| 5 | 30.36 | 26.81 | 33.60 | 30.64 |
+| 6 | 31.26 | 27.73 | 34.40 | 31.60 |
+| 7 | 31.94 | 28.46 | 34.99 | 32.37 |
 
 The trim figures and the operating point are listed in the following table. The trim rows of the project (range at least 6 dB, steps at most 1.5 dB, monotonic, input conductance positive) are met at all four corners.
 
 | figure | typ | slow | fast | cold |
 |---|---|---|---|---|
-| trim range, code 7 less code 0 (dB) | 7.17 | 7.30 | 6.71 | 7.53 |
+| trim range, code 7 less code 0 (dB) | 7.17 | 7.29 | 6.71 | 7.53 |
 | largest step (dB) | 1.33 | 1.34 | 1.29 | 1.38 |
 | smallest step (dB) | 0.69 | 0.73 | 0.59 | 0.76 |
-| input conductance, lower of codes 0 and 7 (mS) | 7.53 | 9.53 | 6.57 | 8.75 |
-| input capacitance, code 4 (fF) | 124 | 128 | 125 | 133 |
-| LO node loaded Q, code 0 and 7 | 7.50, 6.73 | 7.72, 6.52 | 7.42, 7.00 | 8.10, 7.24 |
-| LO node centre, code 0 and 7 (GHz) | 26.87, 25.74 | 27.14, 26.18 | 26.63, 25.37 | 26.97, 26.04 |
-| current per side (mA) | 4.27 | 3.79 | 4.81 | 3.85 |
-| HBT VCE, DC (V) | 0.44 | 0.31 | 0.56 | 0.28 |
-| VB26 (V) | 0.837 | 0.799 | 0.885 | 0.899 |
+| input conductance, lower of codes 0 and 7 (mS) | 7.53 | 9.49 | 6.58 | 8.75 |
+| input capacitance, code 4 (fF) | 124 | 127 | 125 | 132 |
+| LO node loaded Q, code 0 and 7 | 7.50, 6.73 | 7.73, 6.52 | 7.43, 7.00 | 8.12, 7.25 |
+| LO node centre, code 0 and 7 (GHz) | 26.87, 25.74 | 27.14, 26.19 | 26.63, 25.37 | 26.97, 26.04 |
+| current per side (mA) | 4.25 | 3.74 | 4.80 | 3.77 |
+| HBT VCE, DC (V) | 0.44 | 0.32 | 0.56 | 0.28 |
+| VB26 (V) | 0.837 | 0.799 | 0.885 | 0.898 |
 
-The bias cell's wider switches raised the current per side at slow from 3.65 to 3.79 mA and at cold from 3.55 to 3.85 mA, which adds 0.26 dB at code 7 at slow and 0.50 dB at cold. The gain still falls by 6.5 dB from fast to slow at every code. About 1.5 dB of that is VT itself, and a current that rises with temperature could not be built from IREF without a loop (see the failure note "bias: a Widlar current did not rise enough with temperature"). A larger l26 favours slow by only 0.1 dB and costs the trim range at fast (see the failure note "buffer26: a larger l26 cost the trim range at fast").
+The bias cell's wider switches raised the current per side at slow from 3.65 to 3.74 mA and at cold from 3.55 to 3.77 mA, which adds 0.17 dB at code 7 at slow and 0.38 dB at cold. The gain still falls by 6.5 dB from fast to slow at every code. About 1.5 dB of that is VT itself, and a current that rises with temperature could not be built from IREF without a loop (see the failure note "bias: a Widlar current did not rise enough with temperature"). A larger l26 favours slow by only 0.1 dB and costs the trim range at fast (see the failure note "buffer26: a larger l26 cost the trim range at fast").
 
 The LO node's loaded Q is above the Q of about 5 in the LO doubler architecture (section 3), because that Q would cost about 3 dB of gain that no corner can spare. Against the first cut of this cell (3.1 mA per side, 1.2 ohm load, 5 um units, l26 = 0.47 nH) the gain at code 7 rose by 1.8 to 2.3 dB, and the slow-to-fast spread at one code stayed near 7 dB.
 
 ## 5 Chain results
 
-The figures in the following table come from the whole chain, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` after `make netlists layout`, on the schematic netlists of buffer13, buffer26 and the bias cell and the extracted layout of the core (ltank = 0.70 nH, l13 = 0.52 nH). The VCE extremes are taken over every npn13G2 of the chain and the whole run.
+The figures in the following table come from the whole chain, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` after `make netlists layout`, on the schematic netlists of buffer13, buffer26 and the bias cell and the extracted layout of the core (ltank = 0.70 nH, l13 = 0.52 nH). These runs had the VB26 switch of the bias cell in 16 fingers, which was then put back to 8 fingers for the power-down current (see the bias block note). That change lowers the current per side by 0.02 to 0.08 mA and the buffer26_trim gain by 0.01 to 0.12 dB. The VCE extremes are taken over every npn13G2 of the chain and the whole run.
 
-| figure | typ | slow | cold |
-|---|---|---|---|
-| trim code | 7 | 7 | 7 |
-| LO amplitude, four pins (mV) | 175.4 to 178.0 | 89.9 to 91.5 | 181.1 to 181.7 |
-| image ratio (dB) | -43.2 | -41.7 | -46.7 |
-| sequence error (deg) | 0.55 | 0.47 | 0.63 |
-| feedthrough, worst pin (dBc) | -54 | -51 | -56 |
-| highest VCE (V) | 1.21 | 1.09 | 1.09 |
-| lowest VCE (V) | 0.40 | 0.28 | 0.24 |
-| wake-up (ns) | 6.00 | 7.73 | 8.92 |
-| wake-up overshoot (%) | 3.7 | 3.2 | 0.3 |
-| S11 (dB) | -24.4 | -21.9 | -21.8 |
-| power (mW) | 39.8 | 31.1 | 30.7 |
+| figure | typ | slow | fast | cold |
+|---|---|---|---|---|
+| trim code | 7 | 7 | 7 | 7 |
+| LO amplitude, four pins (mV) | 175.4 to 178.0 | 89.9 to 91.5 | 274.7 to 279.5 | 181.1 to 181.7 |
+| image ratio (dB) | -43.2 | -41.7 | -41.2 | -46.7 |
+| sequence error (deg) | 0.55 | 0.47 | 0.66 | 0.63 |
+| feedthrough, worst pin (dBc) | -54 | -51 | -56 | -56 |
+| highest VCE (V) | 1.21 | 1.09 | 1.33 | 1.09 |
+| lowest VCE (V) | 0.40 | 0.28 | 0.50 | 0.24 |
+| wake-up (ns) | 6.00 | 7.73 | 4.81 | 8.92 |
+| wake-up overshoot (%) | 3.7 | 3.2 | 2.4 | 0.3 |
+| S11 (dB) | -24.4 | -21.9 | -25.4 | -21.8 |
+| power (mW) | 39.8 | 31.1 | 49.9 | 30.7 |
 
-The trim search picks code 7 at every corner run, and the LO amplitude is short of 250 mV at every one. The slow corner is 8.8 dB short. A 4 ns run of the same chain deck at slow and code 7, made directly in ngspice, read 3.48 mV peak per side at the core tank, where 250 mV at the pin needs 37.1 dB from the tank against the 28.55 dB of buffer26_trim at code 7. The same 4 ns run with the former bias cell gave 84.2 mV against 90.1 mV now, so the bias cell's headroom is worth about 0.6 dB at slow (see the failure note "bias: the series switches took the mirror's headroom at 1.08 V"). The figures of the former chain runs (190, 96 and 231 mV at typical, slow and cold) were taken on the schematic core and cannot be compared with these.
+The trim search picks code 7 at every corner. The fast corner lies inside 250 to 350 mV, and typical, slow and cold are short of 250 mV. The slow corner is 8.8 dB short, and the spread from slow to fast at code 7 is 9.7 dB. A 4 ns run of the same chain deck at slow and code 7, made directly in ngspice, read 3.48 mV peak per side at the core tank, where 250 mV at the pin needs 37.1 dB from the tank against about 28.5 dB of buffer26_trim at code 7. The same 4 ns run with the former bias cell gave 84.2 mV against 90.1 mV now, so the bias cell's headroom is worth about 0.6 dB at slow (see the failure note "bias: the series switches took the mirror's headroom at 1.08 V"). The figures of the former chain runs (190, 96 and 231 mV at typical, slow and cold) were taken on the schematic core and cannot be compared with these.
 
-At cold the lowest VCE belongs to the buffer26 HBTs, which reach 0.24 V with the collector swing, below the 0.3 V that the headroom plan aims for, because the cascode now carries 3.85 mA per side at cold in place of 3.55 mA and needs more VGS (DC VCE 0.275 V in buffer26_trim, against 0.284 V before). The power at typical is 39.8 mW, within the specification's 40 mW with little margin.
+At cold the lowest VCE belongs to the buffer26 HBTs, which reach 0.24 V with the collector swing, below the 0.3 V that the headroom plan aims for, because the cascode now carries 3.85 mA per side at cold in place of 3.55 mA and needs more VGS (DC VCE 0.275 V in buffer26_trim, against 0.284 V before). The power at typical is 39.8 mW, within the specification's 40 mW with little margin. The specification gives the power at typical only, so the 49.9 mW at fast is not held to it.
 
 ## 6 Not run
 
