@@ -55,27 +55,27 @@ Against the former switches (see the failure note "bias: the series switches too
 
 The wake-up figures come from the schematic netlists and benches/blocks/bias_tb.sp, run by `signoff sim signoff/lo_doubler.toml bias_block --corner CORNER` (code 4). The bias cell has its own supply source, so its current reads alone. Its loads are the real neighbours: two buffer13 cells driven from `drive13` at -5 dBm per differential port from t = 0 with their 0.52 nH inductors, the doubler core with its 0.70 nH tanks, and two buffer26 cells with their 0.45 nH inductors and `lo_load`. EN and TRIM come from kit buffers (sg13g2_buf_1) on the bench's own rail, and EN rises at 2 ns. IREF is on from t = 0. Levels and currents are means over the last 2 ns of a 20 ns run. A settling time is the last time, after EN crosses half VDD on the cell's pin, at which the running mean of the node over one 13 GHz period is more than 1 % from its final value. The LO envelope is the 26 GHz amplitude of LO_IP over one 13 GHz period, and its settling uses 1 dB. The figures are listed in the following table.
 
-| figure | typ | slow | cold |
-|---|---|---|---|
-| VB13 (V) | 0.895 | 0.851 | 0.951 |
-| VG (V) | 0.783 | 0.811 | 0.842 |
-| VB26 (V) | 0.838 | 0.800 | 0.899 |
-| IDD of the bias cell, EN high (mA) | 2.88 | 2.62 | 2.60 |
-| IDD of the four buffers, EN high (mA) | 30.9 | 26.8 | 27.3 |
-| delayed enable (CF) after EN (ns) | 2.99 | 4.31 | 4.64 |
-| settling of the rail vp (ns) | 6.78 | 8.78 | 6.26 |
-| dip of vp at wake-up, running mean (mV) | 48 | 35 | 27 |
-| settling of VB13 (ns) | 7.43 | 8.50 | 5.61 |
-| settling of VG (ns) | 9.37 | 10.16 | 6.84 |
-| settling of VB26 (ns) | 4.48 | 6.31 | 6.89 |
-| settling of the LO envelope (LO_IP, 1 dB) (ns) | 5.98 | 7.70 | 8.83 |
-| LO overshoot above its final value (%) | 3.0 | 3.2 | 0.3 |
-| LO level at code 4 (mV) | 140 | 73 | 146 |
+| figure | typ | slow | fast | cold |
+|---|---|---|---|---|
+| VB13 (V) | 0.895 | 0.851 | 0.944 | 0.951 |
+| VG (V) | 0.783 | 0.811 | 0.767 | 0.842 |
+| VB26 (V) | 0.838 | 0.800 | 0.886 | 0.899 |
+| IDD of the bias cell, EN high (mA) | 2.88 | 2.62 | 3.19 | 2.60 |
+| IDD of the four buffers, EN high (mA) | 30.9 | 26.8 | 35.2 | 27.3 |
+| delayed enable (CF) after EN (ns) | 2.99 | 4.31 | 2.20 | 4.64 |
+| settling of the rail vp (ns) | 6.78 | 8.78 | 5.41 | 6.26 |
+| dip of vp at wake-up, running mean (mV) | 48 | 35 | 53 | 27 |
+| settling of VB13 (ns) | 7.43 | 8.50 | 6.57 | 5.61 |
+| settling of VG (ns) | 9.37 | 10.16 | 8.56 | 6.84 |
+| settling of VB26 (ns) | 4.48 | 6.31 | 3.37 | 6.89 |
+| settling of the LO envelope (LO_IP, 1 dB) (ns) | 5.98 | 7.70 | 4.90 | 8.83 |
+| LO overshoot above its final value (%) | 3.0 | 3.2 | 1.1 | 0.3 |
+| LO level at code 4 (mV) | 140 | 73 | 222 | 146 |
 
 The 0.6 um units put about four times the gate area on vp, so the rail now dips further and settles more slowly than with the former 0.3 um units (28 mV and 3.6 ns at typical). VB13 and VG now reach 1 % after the LO envelope is within 1 dB, because an error of 1 % in a bias current moves the LO level by far less than 1 dB. The wake-up row is taken on the LO envelope and the I/Q phase. A run of the former bias cell at slow, made directly in ngspice from the same deck, gave 69.7 mV at code 4 and a wake-up of 8.33 ns, against 72.9 mV and 7.70 ns now.
 
-The same bench runs a second 20 ns transient at 85 C with the corner's models, IREF off, EN low and the inputs still driven. The bias cell and all four buffers then draw 0.53 uA with the typical models and 0.11 uA with the slow ones, against the specification's 2 uA for the whole IP.
+The same bench runs a second 20 ns transient at 85 C with the corner's models, IREF off, EN low and the inputs still driven. The bias cell and all four buffers then draw 0.53 uA with the typical models, 0.11 uA with the slow ones and 1.54 uA with the fast ones, against the specification's 2 uA for the whole IP.
 
 ## 4 Not run
 
-The bias_block bench was not run at fast, so the power-down current with the fast models at 85 C, the worst case for leakage, was not taken with this bias cell. The powerdown bench was not run. The chain bench's wake-up row was run at all four corners (see the buffer26 block note). The delay of the enable follows the rppd and cap_cmim corners and the inverter threshold, and reads 3.0 to 4.6 ns over typical, slow and cold. The current units use m copies, which share one mismatch draw. The bias cell draws 2.88 mA, over the 1.5 mA of the power budget, because of the 1.41 mA VB26 replica and the 265 uA rail. A smaller VB26 replica lengthens the wake-up, because its current alone charges the input couplings of buffer26 (see the failure note "buffer26: the 1.2 pF input coupling slowed the wake-up"), so the budget is left exceeded. The whole IP draws 39.8 mW at typical in the chain bench, within the specification's 40 mW, which leaves no room for more buffer13 current at typical.
+The typical, slow and cold columns of the bias_block table were run with the VB26 switch in 16 fingers, and only the fast column with the final 8 fingers. The powerdown bench was not run. The chain bench's wake-up row was run at all four corners (see the buffer26 block note). The delay of the enable follows the rppd and cap_cmim corners and the inverter threshold, and reads 2.2 to 4.6 ns over the four corners. The current units use m copies, which share one mismatch draw. The bias cell draws 2.88 mA, over the 1.5 mA of the power budget, because of the 1.41 mA VB26 replica and the 265 uA rail. A smaller VB26 replica lengthens the wake-up, because its current alone charges the input couplings of buffer26 (see the failure note "buffer26: the 1.2 pF input coupling slowed the wake-up"), so the budget is left exceeded. The whole IP draws 39.8 mW at typical in the chain bench, within the specification's 40 mW, which leaves no room for more buffer13 current at typical.
