@@ -5,7 +5,7 @@ buffer26 block testbench
 .include spice/testbench.spice
 
 .param code  = 4
-.param ltank = 0.70n
+.param ltank = 1.5n
 .param l26   = 0.45n
 .param rcore = 30
 .param emf26 = 19.6m
@@ -32,8 +32,8 @@ xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
 * ------------------------------------------------------------------------------
 * Core stand-in on the real tanks
 * ------------------------------------------------------------------------------
-* Each core output is a 26 GHz source behind 30 ohm, the impedance per side
-* that the core and its tank damping are held to. The EMF gives about 15 mV
+* Each core output is a 26 GHz source behind 30 ohm, about the impedance per side
+* of the core and its detuned tank. The EMF gives about 15 mV
 * peak at the tank node, the level that the core is sized for.
 Vsip      sip      0        sin(0 {emf26} 26g 0 0 90)
 Vsin      sin      0        sin(0 {emf26} 26g 0 0 -90)
@@ -45,6 +45,10 @@ Rsqp      sqp      COQP     {rcore}
 Rsqn      sqn      COQN     {rcore}
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+Xctip     COIP     0        cap_cmim w=7u l=7u m=1
+Xctin     COIN     0        cap_cmim w=7u l=7u m=1
+Xctqp     COQP     0        cap_cmim w=7u l=7u m=1
+Xctqn     COQN     0        cap_cmim w=7u l=7u m=1
 
 * ------------------------------------------------------------------------------
 * Devices under test, inductors and upconverter gates

@@ -5,7 +5,7 @@ buffer26 trim small-signal bench
 .include spice/testbench.spice
 
 .param code  = 4
-.param ltank = 0.70n
+.param ltank = 1.5n
 .param l26   = 0.45n
 .param rcore = 30
 
@@ -31,8 +31,8 @@ xbias     VDD 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
 * ------------------------------------------------------------------------------
 * Core stand-in on the real tanks
 * ------------------------------------------------------------------------------
-* Each core output is a source behind 30 ohm, the impedance per side that the
-* core and its tank damping are held to at 26 GHz. Only the I path is driven.
+* Each core output is a source behind 30 ohm, about the impedance per side of
+* the core and its detuned tank at 26 GHz. Only the I path is driven.
 * The Q path is left quiet and its LO node is probed in a second AC run,
 * because the probe reaches the I path through the shared cascode gates.
 Vsip      sip      0        dc 0 ac 1
@@ -43,6 +43,10 @@ Rsqp      COQP     0        {rcore}
 Rsqn      COQN     0        {rcore}
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+Xctip     COIP     0        cap_cmim w=7u l=7u m=1
+Xctin     COIN     0        cap_cmim w=7u l=7u m=1
+Xctqp     COQP     0        cap_cmim w=7u l=7u m=1
+Xctqn     COQN     0        cap_cmim w=7u l=7u m=1
 
 * ------------------------------------------------------------------------------
 * Devices under test, inductors and upconverter gates
