@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
      - The kit gives each npn13G2 instance a 10 % sigma area factor, which detunes the tuned nodes after the core by several degrees.
      - blocks phase_sigma
      - Every buffer26 signal and dump transistor is eight Nx = 1 instances. The core's output padding was removed at integration for gain, so buffer26 is most of the tank node's capacitance, against the plan.
-     - Mismatch bench: 9.2 deg sigma over 30 samples at typ, unmet. Runs with mismatch in one family at a time put it on the buffer26 HBTs (12.0 deg). Open, in the pending list.
+     - Mismatch bench on the first cut: 9.2 deg sigma over 30 samples at typ, with 12.0 deg from the buffer26 HBTs alone. On the reworked chain: 1.38 deg over 30 samples, with 0.02 deg from buffer26 and 1.2 deg from the upconverter gates on the LO node (second round, R11 and R13). Open, in the pending list.
    * - R6
      - The reference rail and the bias nodes must be rebuilt at each wake-up, and IREF has no path with EN low.
      - blocks wake, risks powerdown
@@ -84,23 +84,23 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
    * - R11
      - buffer26's negative input conductance lifted the core tank's loaded Q to 13.4, and its bypassed load resistor left the LO node at the inductor's Q of 15, so 1 fF on a tank moved dtheta by 2 deg.
      - blocks phase_sigma
-     - Each core output carries a 41 ohm rppd to VSS, so the tank is 22 to 29 ohm per side at 26 GHz over the corners. buffer26's input conductance is now positive, and its load resistor is not bypassed.
-     - core_block (tank_z26_ohm) at the four corners; buffer26_trim rows input_conductance at every corner; the phase_sigma row.
+     - The core tank is detuned to a capacitive angle of 47 to 56 deg (1.5 nH, a 75 fF cap_cmim on each output, no damping resistor), where a change in buffer26's input admittance moves mostly the amplitude. buffer26's input conductance is positive, and its load resistor is not bypassed.
+     - Mismatch runs with one block at a time (design-review runs note, section 7): buffer26's share fell from 0.78 to 0.02 deg. Row input_conductance of buffer26_trim at every corner. The phase_sigma row reads 1.38 deg over 30 samples, open in the pending list, because the upconverter gates on the LO node give 1.2 deg.
    * - R12
      - The random part of a CE stage's base-collector capacitance lets the LO swing move the core tank by about 7 deg, whatever the tank's Q.
      - blocks phase_sigma
      - buffer26 is an npn13G2 transconductor under an sg13_lv cascode with its gates at VDD, so no HBT sits on the LO node.
-     - The single-instance area run and the phase_sigma row (design-review runs note).
+     - One buffer26 HBT instance at area 1.1 moved phase_error_deg by -0.056 deg with the damped tank and by +0.002 deg with the detuned one, against 0.1 deg (design-review runs note, section 7).
    * - R13
      - The LO node is about five times as sensitive to capacitance as the core tank, and HBT capacitance on it gives about 1.4 deg.
      - risks phase_sigma
      - The LO node carries only MOS drains, the upconverter gates and wiring.
-     - The sensitivity run at the LO node (design-review runs note).
+     - The sensitivity runs (design-review runs note, section 7): 2.52 deg per fF at the LO node against 0.098 deg per fF at the core tank. The LO node's own MOS load, the upconverter gates, dominates the phase sigma.
    * - R14
      - The core behaves as a 0.25 mA source per side, so a low-Q tank gives only about 13 mV.
      - risks amplitude
-     - The core gives 198 to 309 uA per side (core_block), 3.7 to 5.6 mV per side on the extracted core with buffer26 as its load (core bench). buffer26 is sized for that level.
-     - Chain amplitude after the trim search at every corner.
+     - The core gives 0.2 to 0.3 mA per side, about 3.5 to 5 mV at its tank in the chain. buffer26 runs at 4.2 mA per side with its gain at code 7 between 28.5 dB (slow) and 35 dB (fast).
+     - Chain amplitude after the trim search at every corner: met at fast (294 to 299 mV at code 4), unmet at typ (215 to 219 mV), slow (102 to 104 mV) and cold (204 to 205 mV) at code 7. Open, in the pending list, with the failure note on the chain amplitude.
    * - R15
      - An emitter drop of 4 VT leaves the buffer26 bias no headroom at cold.
      - risks amplitude, wake

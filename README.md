@@ -18,23 +18,27 @@ The leaves are xschem schematics in `xschem/` with the kit's devices only. The d
 
 ## 2 Results
 
-The figures below come from the schematic (leaf netlists written by xschem, with estimated wire loads and the lumped inductors), simulated by the chain, powerdown and mismatch benches of `signoff/lo_doubler.toml`. No layout has been drawn, so none comes from an extracted core. The typical column is the run `signoff sim signoff/lo_doubler.toml chain --corner typ`; the other corners are `signoff sim signoff/lo_doubler.toml chain --corner slow,fast,cold`. The limits are the specification's.
+The figures below come from `signoff run signoff/lo_doubler.toml` at commit 501e6cb, in which every bench simulates the doubler core as extracted from its layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors. The limits are the specification's.
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| trim code chosen | 4 | 7 | 3 | 1 | |
-| LO amplitude, single-ended peak (mV) | 283.0 to 283.4 | 285.6 to 288.0 | 297.7 to 301.0 | 279.7 to 281.7 | 250 to 350 |
-| image ratio (dB) | -35.0 | -28.7 | -37.3 | -31.0 | at most -32 |
-| I/Q phase error (deg) | -2.03 | -4.20 | -1.44 | -3.21 | |
-| I/Q gain error (%) | -0.14 | 0.83 | -1.10 | -0.69 | |
-| sequence error (deg) | 2.03 | 4.20 | 1.44 | 3.21 | at most 10 |
-| highest VCE (V) | 1.31 | 1.21 | 1.40 | 1.16 | at most 1.5 |
-| S11 at 13 GHz (dB) | -24.0 | -21.5 | -25.3 | -21.3 | at most -10 |
-| wake-up (ns) | 6.2 | 8.3 | 4.5 | 8.4 | at most 10 |
-| active power (mW) | 28.0 | 19.0 | 36.4 | 19.6 | at most 40 at typ |
-| 13 GHz feedthrough (dBc) | -92.2 | -91.7 | -98.2 | -98.4 | at most -25 (stretch) |
+| trim code chosen | 7 | 7 | 4 | 7 | |
+| LO amplitude, single-ended peak (mV) | 215.4 to 218.7 | 101.6 to 103.6 | 293.9 to 298.6 | 203.9 to 204.6 | 250 to 350 |
+| image ratio (dB) | -44.3 | -41.9 | -43.3 | -62.6 | at most -32 |
+| I/Q phase error (deg) | 0.20 | 0.20 | 0.20 | 0.08 | |
+| I/Q gain error (%) | -1.16 | -1.55 | -1.30 | 0.01 | |
+| sequence error (deg) | 0.39 | 0.40 | 0.35 | 0.22 | at most 10 |
+| highest VCE, whole run with both EN edges (V) | 1.21 | 1.09 | 1.33 | 1.09 | at most 1.5 |
+| lowest VCE, settled (V) | 0.39 | 0.28 | 0.50 | 0.24 | |
+| S11 at 13 GHz (dB) | -24.4 | -21.9 | -25.4 | -21.8 | at most -10 |
+| wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 |
+| wake overshoot (%) | 3.5 | 3.0 | 2.2 | 0.2 | |
+| active power (mW) | 39.7 | 30.8 | 49.8 | 30.2 | at most 40 at typ |
+| 13 GHz feedthrough (dBc) | -48.4 | -45.3 | -51.5 | -49.6 | at most -25 (stretch) |
 
-The power-down current at 85 C with the reference off is 0.107 uA at typical, 0.026 uA at slow and cold (the same process and supply at 85 C) and 0.437 uA at fast, against 2 uA (`signoff run signoff/lo_doubler.toml`). The I/Q phase sigma under mismatch is 9.2 deg over 30 samples at typical (`signoff run signoff/lo_doubler.toml`), against 0.5 deg. Every row that is not met, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The power-down current at 85 C with the reference off is 0.388 uA at typical, 0.096 uA at slow and cold (the same process and supply at 85 C) and 1.536 uA at fast, against 2 uA. The I/Q phase sigma under mismatch is 1.38 deg over 30 samples at typical, against 0.5 deg. The amplitude misses 250 mV at typ, slow and cold, and the phase sigma misses its limit. Both are listed with their causes in `signoff/pending`, which CI prints, with every part of the specification that is not built yet.
+
+The drawn core alone (`signoff run signoff/doubler_core.toml`, extracted layout) has zero DRC errors and an LVS match, and gives an image ratio at its outputs of -43.8, -41.7, -42.7 and -72.2 dB at typ, slow, fast and cold, against -32 dB (the same run as above, at 501e6cb). Its four output nets carry 20.68 to 20.71 fF of wiring each, within 0.03 fF of one another. The project's own rows on buffer26's small-signal bench (trim range at least 6 dB, every step at most 1.5 dB and positive, input conductance positive) hold at every corner, with a range of 6.7 to 7.5 dB and steps of 0.59 to 1.38 dB.
 
 ## 3 Use
 
