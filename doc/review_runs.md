@@ -233,3 +233,24 @@ The chain bench was changed to let EN fall at 20 ns with the inputs still driven
 | fast | 1.40 | 1.497 | 43.1 | 8.4 min |
 
 The falling edge took the first cut to within 3 mV of the 1.5 V limit at fast, which the second review of the plan had predicted. The cascoded buffer26 keeps the LO swing off every HBT, and the chain at every corner now reads its highest VCE over both edges.
+
+## 9 Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, on the schematic leaves with the extracted core, with `make crossings` (`signoff sim benches/crossings.toml core_block buffer13_block buffer26_trim bias_block powerdown --corner fast_hot_low,ff_wcs,ss_bcs`, 37 CPU-minutes, at commit 501e6cb). The crossings are fast_hot_low (ff, bcs passives and HBT, 1.08 V, 85 C), ff_wcs (ff transistors with wcs passives and HBT, 1.2 V, 27 C) and ss_bcs (ss transistors with bcs passives and HBT, 1.2 V, 27 C). The slow and cold crossing is the cold corner of every CI run. The figures are listed in the following table.
+
+| figure | fast_hot_low | ff_wcs | ss_bcs | limit or target |
+|---|---|---|---|---|
+| core image at its outputs, code 4 (dB) | -38.9 | -40.6 | -48.7 | at most -32 |
+| core dtheta (deg) | 0.28 | 0.28 | -0.01 | |
+| core output per side (mV) | 5.1 to 5.3 | 4.7 to 4.8 | 6.4 to 6.5 | |
+| triode margin (mV) | 177 | 175 | 147 | at least 0 |
+| S11 (dB) | -25.0 | -22.0 | -25.2 | at most -10 |
+| buffer13 VCE, lowest and highest (V) | 0.68, 1.04 | 0.78, 1.11 | 0.79, 1.16 | 0.4 to 1.5 |
+| 39 GHz at the core's gate and signal ports (%) | 0.11, 0.11 | 0.08, 0.10 | 0.12, 0.15 | |
+| buffer26 trim range (dB) | 7.94 | 6.13 | 7.69 | at least 6 |
+| buffer26 largest and smallest step (dB) | 1.20, 0.84 | 1.27, 0.52 | 1.42, 0.67 | at most 1.5, above 0 |
+| buffer26 input conductance (mS) | 7.02 | 8.29 | 6.85 | above 0 |
+| LO wake-up in bias_block (ns) | 5.2 | 6.5 | 5.7 | at most 10 |
+| power-down current at 85 C (uA) | 1.33 | 1.43 | 0.10 | at most 2 |
+
+No block stopped working at a crossing, and every row that these benches carry was met. The trim range at ff_wcs (6.13 dB) has the least margin.
