@@ -254,3 +254,18 @@ Each block's shortest bench was run once at the crossings of the specification's
 | power-down current at 85 C (uA) | 1.33 | 1.43 | 0.10 | at most 2 |
 
 No block stopped working at a crossing, and every row that these benches carry was met. The trim range at ff_wcs (6.13 dB) has the least margin.
+
+## 10 Self-heating off
+
+The chain was run once at typical with the self-heating of every npn13G2 turned off (instance parameter selft=0 added to each npn13G2 line of the buffer13, buffer26 and bias netlists in a copy of the project at commit 501e6cb, then `signoff sim signoff/lo_doubler.toml chain --corner typ -j 1`, 13 CPU-minutes, extracted core). The figures are listed in the following table against the same commit's run with self-heating on, from `signoff run signoff/lo_doubler.toml`.
+
+| figure | self-heating on | self-heating off |
+|---|---|---|
+| trim code | 7 | 7 |
+| amplitude (mV) | 215.4 to 218.7 | 215.3 to 218.5 |
+| wake-up (ns) | 6.12 | 6.12 |
+| wake overshoot (%) | 3.46 | 2.76 |
+| image (dB) | -44.28 | -44.19 |
+| power (mW) | 39.70 | 39.33 |
+
+The thermal part of the wake-up at typical is under one step of the wake measurement (one 26 GHz period), because the replicas run at the buffers' current density and heat with them. It adds 0.7 % of overshoot and 0.4 mW. The run was not repeated at slow or cold.
