@@ -39,9 +39,8 @@ The device sizes are listed in the following table. The layout draws each switch
 | signal coupling (CSip, CSin, CSqp, CSqn) | 4 | cap_cmim 25.6 x 25.6 um (0.99 pF) | 12 ohm at 13 GHz against the port load |
 | signal feed (RSip, RSin, RSqp, RSqn) | 4 | rppd w 1 um, l 7.5 um (about 2 kohm) | holds the signal ports at VSS |
 | output detuning (CTip, CTin, CTqp, CTqn) | 4 | cap_cmim 7 x 7 um (75 fF) | tank angle near 53 deg capacitive, where buffer26's area draw moves only the amplitude |
-| wire load (CW1 to CW12) | 12 | cparasitic 5 fF | gate, signal and output nets |
 
-The VG branch of the bias cell is listed in the following table. Only MNG changed from the first cut.
+The schematic carries no wire-load capacitors, because the core is drawn and every bench simulates its extracted netlist (the layout note of the doubler core gives its floorplan and extracted net capacitances). The VG branch of the bias cell is listed in the following table. Only MNG changed from the first cut.
 
 | device | size | reason |
 |---|---|---|
