@@ -83,7 +83,7 @@ The LO node's loaded Q is above the Q of about 5 in the LO doubler architecture 
 
 ## 5 Chain results
 
-The figures in the following table come from the whole chain, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` after `make netlists layout`, on the schematic netlists of buffer13, buffer26 and the bias cell and the extracted layout of the core (ltank = 0.70 nH, l13 = 0.52 nH). These runs had the VB26 switch of the bias cell in 16 fingers, which was then put back to 8 fingers for the power-down current (see the bias block note). That change lowers the current per side by 0.02 to 0.08 mA and the buffer26_trim gain by 0.01 to 0.12 dB. The chain at slow with the final cell (same command) again picks code 7 and gives 88.9 to 90.6 mV, with a wake-up of 8.08 ns and 30.8 mW. The VCE extremes are taken over every npn13G2 of the chain and the whole run.
+The figures in the following table come from the whole chain, run by `signoff sim signoff/lo_doubler.toml chain --corner CORNER -j 1` after `make netlists layout`, on the schematic netlists of buffer13, buffer26 and the bias cell and the extracted layout of the core (ltank = 0.70 nH, l13 = 0.52 nH). These runs had the VB26 switch of the bias cell in 16 fingers, which was then put back to 8 fingers for the power-down current (see the bias block note). That change lowers the current per side by 0.02 to 0.08 mA and the buffer26_trim gain by 0.01 to 0.12 dB. The chain at slow with the final cell (same command) again picks code 7 and gives 88.9 to 90.6 mV, with a wake-up of 8.08 ns and 30.8 mW. The VCE extremes are taken over every npn13G2 of the chain and the whole run. These runs predate the detuned 1.5 nH core tank, which raised the core's output by about 2 dB; the chain with it, from `signoff run signoff/lo_doubler.toml` at commit 501e6cb, is tabled in the README.
 
 | figure | typ | slow | fast | cold |
 |---|---|---|---|---|
