@@ -10,9 +10,9 @@ CONFIG    := signoff/lo_doubler.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
-.PHONY: all netlists test pending signoff check chain crossings clean layout layout-plot
+.PHONY: all netlists model test pending signoff check chain records crossings clean layout layout-plot
 
-all: netlists
+all: netlists model
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
@@ -25,12 +25,23 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+OSDI := build/model/lo_doubler.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/lo_doubler.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 test:
 	$(PYTEST)
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test pending signoff
@@ -41,6 +52,10 @@ pending:
 
 chain: netlists layout
 	signoff sim $(CONFIG) chain --corner typ
+
+# Model records over codes, input levels and EN bursts, outside CI
+records: netlists layout model
+	signoff sim $(CONFIG) records --corner typ,slow,fast,cold -j 4 --out build/records
 
 # Once-only runs of each block's shortest bench at the corner crossings
 CROSSINGS := fast_hot_low,ff_wcs,ss_bcs

@@ -1,13 +1,14 @@
 * ==============================================================================
 * fixture.spice      chain testbench around lo_doubler
 * ==============================================================================
-* trim, ten, toff, en_start, en_on and iref_on are set by the deck before it includes this file
+* trim, ten, toff, en_start, en_on and iref_on are set by the deck before it
+* includes this file, and the deck places the device under test.
 .include spice/testbench.spice
 .include spice/supply.spice
 .include spice/lo_doubler.spice
 
 .param trim2={floor(trim/4)} trim1={floor(trim/2)-2*floor(trim/4)} trim0={trim-2*floor(trim/2)}
-.param emf=0.2515
+.param emf=0.2515 en_period=2
 
 * ------------------------------------------------------------------------------
 * Supply through two bondwires
@@ -27,7 +28,7 @@ xdrvq   s_qp  s_qn  b_qp  b_qn  in_qp in_qn  drive13 emf={emf} phase=0
 * ------------------------------------------------------------------------------
 * The logic rail is the bench's own, so its buffers' current stays out of IDD.
 vlog    vlog  0     {vdd}
-ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)
+ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} {en_period})
 vt2     t2_s  0     {vdd*trim2}
 vt1     t1_s  0     {vdd*trim1}
 vt0     t0_s  0     {vdd*trim0}
@@ -43,8 +44,3 @@ rref    iref  0     1meg
 * Upconverter LO gates
 * ------------------------------------------------------------------------------
 xload   lo_ip lo_in lo_qp lo_qn  lo_load
-
-* ------------------------------------------------------------------------------
-* Device under test
-* ------------------------------------------------------------------------------
-xdut    vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref lo_doubler

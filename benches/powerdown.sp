@@ -2,6 +2,9 @@
 
 .param trim=4 ten=1 toff=2 en_start=0 en_on=0 iref_on=0
 .include benches/fixture.spice
+
+xdut    vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref lo_doubler
+
 .option method=gear reltol=1e-4
 
 .tran 2p 20n

@@ -24,6 +24,7 @@ SETTLE_PERIODS = 26
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 PORTS = ("ip", "in", "qp", "qn")
 TOP_NODES = "vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref".split()
+TRANSISTORS = "xdut " + " ".join(TOP_NODES) + " lo_doubler"
 
 
 class SimulationError(RuntimeError):
@@ -33,7 +34,7 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None):
+def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None, dut=TRANSISTORS, emf=None):
     en_start, ten = (1, "0") if enable_ns is None else (0, f"{enable_ns}n")
     toff = "1" if disable_ns is None else f"{disable_ns}n"
     lines = [
@@ -42,6 +43,8 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
         f".include {netlist}",
         f".param trim={code} ten={ten} toff={toff} en_start={en_start} en_on=1 iref_on=1",
         f".include {root}/benches/fixture.spice",
+        *([] if emf is None else [f".param emf={emf}"]),
+        dut,
         ".option method=gear reltol=1e-4",
         f".tran 0.5p {stop_ns}n 0 0.5p",
         ".save " + " ".join(f"v({node})" for node in probes) + " i(vsup)",
@@ -57,16 +60,23 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
     return "\n".join(lines) + "\n"
 
 
+def run_ngspice(path, log):
+    with open(log, "w") as stream:
+        return subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+
+
+def check_log(name, done, output):
+    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+
+
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    done = run_ngspice(path, log)
+    check_log(name, done, log.read_text(errors="replace"))
     return read_table(folder / f"{name}.txt")
 
 
@@ -84,13 +94,12 @@ def amplitudes_mv(table):
     return {out: 1000 * abs(p) for out, p in phasors(table, F26, start).items()}
 
 
-def search(folder, root, header, netlist, probes):
+def binary_search(amplitude_of):
     """Three runs of a binary search for the code nearest the target amplitude."""
     tested, low, high = {}, 0, 7
     code = 4
     for _ in range(3):
-        table = simulate(folder, f"search{code}", deck(f"search{code}", root, header, netlist, code, SEARCH_NS, None, probes))
-        tested[code] = float(np.mean(list(amplitudes_mv(table).values())))
+        tested[code] = amplitude_of(code)
         print(f"# search code {code}: mean amplitude {tested[code]:.1f} mV", file=sys.stderr)
         if tested[code] < TARGET_MV:
             low = code + 1
@@ -100,6 +109,13 @@ def search(folder, root, header, netlist, probes):
             break
         code = (low + high + 1) // 2
     return min(tested, key=lambda c: abs(math.log(tested[c] / TARGET_MV)))
+
+
+def search(folder, root, header, netlist, probes):
+    def run(code):
+        table = simulate(folder, f"search{code}", deck(f"search{code}", root, header, netlist, code, SEARCH_NS, None, probes))
+        return float(np.mean(list(amplitudes_mv(table).values())))
+    return binary_search(run)
 
 
 def differential(table):
@@ -137,22 +153,29 @@ def enable_edges(table, vdd):
     return rising[0], falling[0]
 
 
+def burst(table, vdd):
+    """The record up to the falling edge of EN."""
+    _, t_disable = enable_edges(table, vdd)
+    full_time = column(table, "time")
+    return {name: wave[full_time <= t_disable] for name, wave in table.items()}
+
+
 def final_figures(table, transistors, vdd):
     t_enable, t_disable = enable_edges(table, vdd)
 
     # Steady-state figures over the last periods before EN falls
     full_time = column(table, "time")
-    burst = {name: wave[full_time <= t_disable] for name, wave in table.items()}
-    time = column(burst, "time")
+    burst_table = burst(table, vdd)
+    time = column(burst_table, "time")
     end = time[-1]
     start = end - SETTLE_PERIODS / F13
-    ones = phasors(burst, F26, start)
-    values = quadrature_figures(burst, ones)
-    lo_i, lo_q = differential(burst)
+    ones = phasors(burst_table, F26, start)
+    values = quadrature_figures(burst_table, ones)
+    lo_i, lo_q = differential(burst_table)
 
-    feed = phasors(burst, F13, start)
+    feed = phasors(burst_table, F13, start)
     values["feedthrough_dbc"] = [20 * math.log10(abs(feed[out]) / abs(ones[out])) for out in OUTPUTS]
-    values["lo_dc_v"] = [measure.mean(time, column(burst, f"v({out})"), start, end) for out in OUTPUTS]
+    values["lo_dc_v"] = [measure.mean(time, column(burst_table, f"v({out})"), start, end) for out in OUTPUTS]
 
     # VCE over the whole run, wake-up and the falling edge included
     vce = [column(table, f"v({c})") - (0 if is_ground(e) else column(table, f"v({e})")) for c, e in transistors]
@@ -161,17 +184,17 @@ def final_figures(table, transistors, vdd):
     values["vce_min_v"] = [measure.worst_low([np.min(v[settled]) for v in vce])]
 
     for path in ("i", "q"):
-        v_plus = measure.tone(time, column(burst, f"v(b_{path}p)"), F13, start, SETTLE_PERIODS)
-        v_minus = measure.tone(time, column(burst, f"v(b_{path}n)"), F13, start, SETTLE_PERIODS)
-        s_plus = measure.tone(time, column(burst, f"v(s_{path}p)"), F13, start, SETTLE_PERIODS)
-        s_minus = measure.tone(time, column(burst, f"v(s_{path}n)"), F13, start, SETTLE_PERIODS)
+        v_plus = measure.tone(time, column(burst_table, f"v(b_{path}p)"), F13, start, SETTLE_PERIODS)
+        v_minus = measure.tone(time, column(burst_table, f"v(b_{path}n)"), F13, start, SETTLE_PERIODS)
+        s_plus = measure.tone(time, column(burst_table, f"v(s_{path}p)"), F13, start, SETTLE_PERIODS)
+        s_minus = measure.tone(time, column(burst_table, f"v(s_{path}n)"), F13, start, SETTLE_PERIODS)
         values.setdefault("s11_db", []).append(measure.s11_db(v_plus, v_minus, (s_plus - v_plus) / 50, (s_minus - v_minus) / 50))
 
     values["wake_ns"] = [1e9 * measure.wake_time(time, lo_i, lo_q, t_enable)]
-    peaks = [measure.peak_amplitude(time, column(burst, f"v({out})"), t_enable, end) / abs(ones[out]) for out in OUTPUTS]
+    peaks = [measure.peak_amplitude(time, column(burst_table, f"v({out})"), t_enable, end) / abs(ones[out]) for out in OUTPUTS]
     values["wake_overshoot_pct"] = [100 * (measure.worst_high(peaks) - 1)]
 
-    supply = column(burst, "i(vsup)")
+    supply = column(burst_table, "i(vsup)")
     values["power_mw"] = [-1000 * vdd * measure.mean(time, supply, start, end)]
     reference = column(table, "v(iref)")
     values["iref_min_v"] = [float(np.min(reference))]

@@ -1,0 +1,581 @@
+# ==============================================================================
+# model.py      block fits, model runs and agreement with the chain
+# ==============================================================================
+import cmath
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import chain, measure
+from .chain import OUTPUTS, SimulationError
+from .measure import F13, F26, MeasureError
+from .waves import column
+
+CODES = range(8)
+BLOCK_NS = 4.0
+WAKE_NS = 16.0
+WAKE_ENABLE_NS = 1.0
+MODEL_SEARCH_NS = 4.0
+MODEL_WAKE_NS = 23.0
+STAGES = 4
+FIXED = {"v_edge": 0.02, "r_iref": 20.5e3}
+
+
+# ------------------------------------------------------------------------------
+# Shared deck parts
+# ------------------------------------------------------------------------------
+def top_parameters(root):
+    """Inductor values from the .subckt line of the top level."""
+    text = (root / "spice/lo_doubler.spice").read_text()
+    match = re.search(r"^\.subckt\s+lo_doubler\b(.*?)\n(?!\+)", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError("spice/lo_doubler.spice holds no .subckt lo_doubler")
+    found = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+    for name in ("l13", "ltank", "l26"):
+        if name not in found:
+            raise MeasureError(f"the top level gives no {name}")
+    return found
+
+
+def preamble(title, root, header, netlist, inductors, code=4):
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/testbench.spice
+.param l13={inductors['l13']} ltank={inductors['ltank']} l26={inductors['l26']} code={code}
+.option method=gear reltol=1e-4
+
+* reference and trim
+Vrefrail  refrail  0        {{vdd}}
+Iref      refrail  IREF     20u
+Rleak     IREF     0        1meg
+Vtrim2    TRIM2    0        {{vdd*floor(code/4)}}
+Vtrim1    TRIM1    0        {{vdd*(floor(code/2) - 2*floor(code/4))}}
+Vtrim0    TRIM0    0        {{vdd*(code - 2*floor(code/2))}}
+"""
+
+
+BIAS = """
+xbias     VDDB 0 IREF EN TRIM2 TRIM1 TRIM0 VB13 VG VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                bias
+"""
+
+BUFFER13 = """
+xbufi     VDD13 0 XIP XIN C13IP C13IN L13IP L13IN VB13              buffer13
+xbufq     VDD13 0 XQP XQN C13QP C13QN L13QP L13QN VB13              buffer13
+Xl13ip    L13IP    C13IP    ind l={l13} q=12 f=13e9
+Xl13in    L13IN    C13IN    ind l={l13} q=12 f=13e9
+Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
+Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
+"""
+
+CORE = """
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+"""
+
+BUFFER26 = """
+xb26i     VDD26 0 BIP COIN LO_IP LO_IN L26IP L26IN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
+xb26q     VDD26 0 COQP COQN LO_QP LO_QN L26QP L26QN VB26
++         CF CS2 CS1 CS0 CD2 CD1 CD0                                buffer26
+Xl26ip    L26IP    LO_IP    ind l={l26} q=15 f=26e9
+Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
+Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
+Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
+Xload     LO_IP LO_IN LO_QP LO_QN  lo_load
+"""
+
+
+def drive(emf):
+    """Both 13 GHz ports with a zero-volt sense source into each input."""
+    return f"""
+xdrvi     s_ip s_in b_ip b_in IN_IP IN_IN  drive13 emf={emf} phase=90
+xdrvq     s_qp s_qn b_qp b_qn IN_QP IN_QN  drive13 emf={emf} phase=0
+Vmip      IN_IP    XIP      0
+Vmin      IN_IN    XIN      0
+Vmqp      IN_QP    XQP      0
+Vmqn      IN_QN    XQN      0
+"""
+
+
+# ------------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------------
+SUPPLY_STEP = 0.05
+
+
+def buffer26_deck(root, header, netlist, inductors, vdd):
+    """buffer26 gain and input admittance at each code, small signal."""
+    text = preamble("buffer26 gain and input admittance per code", root, header, netlist, inductors)
+    text += f"""
+Vddb      VDDB     0        {{vdd}}
+Vdd26     VDD26    0        {{vdd}}
+Ven       EN       0        {{vdd}}
+""" + BIAS + """
+* Each core output is a source behind 30 ohm on the real tanks
+Vsip      sip      0        dc 0 ac 1
+Vsin      sin      0        dc 0 ac 1 180
+Rsip      sip      COIP     30
+Rsin      sin      COIN     30
+Rsqp      COQP     0        30
+Rsqn      COQN     0        30
+Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
+Vinp      COIP     BIP      0
+""" + BUFFER26 + f"""
+.control
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code = $code
+  reset
+  op
+  let lo_drop = v(VDDB) - v(LO_IP)
+  let i26 = -i(Vdd26)
+  echo "lo_drop_code$code = $&lo_drop"
+  echo "i26_code$code = $&i26"
+  ac lin 1 13e9 13e9
+  let g13 = mag(v(LO_IP)/v(COIP))
+  echo "gain13_code$code = $&g13"
+  ac lin 1 26e9 26e9
+  let g26 = mag(v(LO_IP)/v(COIP))
+  let yr = real(i(Vinp)/v(BIP))
+  let yc = imag(i(Vinp)/v(BIP))/(2*pi*26e9)
+  echo "gain26_code$code = $&g26"
+  echo "g26_code$code = $&yr"
+  echo "c26_code$code = $&yc"
+end
+
+* gain at code 7 with the supply lowered
+alterparam code = 7
+alterparam vdd = {vdd - SUPPLY_STEP:.6g}
+reset
+ac lin 1 26e9 26e9
+let g26 = mag(v(LO_IP)/v(COIP))
+echo "gain26_low_supply = $&g26"
+.endc
+.end
+"""
+    return text
+
+
+def compression_deck(root, header, netlist, inductors, emf):
+    """buffer26 at code 7 driven at the tank level of the chain."""
+    text = preamble("buffer26 at code 7, large signal", root, header, netlist, inductors, code=7)
+    text += f"""
+Vddb      VDDB     0        {{vdd}}
+Vdd26     VDD26    0        {{vdd}}
+Ven       EN       0        {{vdd}}
+""" + BIAS + f"""
+* Each core output is a 26 GHz source behind 30 ohm on the real tanks
+Vsip      sip      0        sin(0 {emf:.6g} 26g 0 0 90)
+Vsin      sin      0        sin(0 {emf:.6g} 26g 0 0 -90)
+Vsqp      sqp      0        sin(0 {emf:.6g} 26g 0 0 0)
+Vsqn      sqn      0        sin(0 {emf:.6g} 26g 0 0 180)
+Rsip      sip      COIP     30
+Rsin      sin      COIN     30
+Rsqp      sqp      COQP     30
+Rsqn      sqn      COQN     30
+Xtanki    COIP     COIN     0        ind_ct l={{ltank}} q=15 f=26e9
+Xtankq    COQP     COQN     0        ind_ct l={{ltank}} q=15 f=26e9
+Vinp      COIP     BIP      0
+""" + BUFFER26
+    saved = "v(COIP) v(COIN) v(COQP) v(COQN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)"
+    text += f"""
+.tran 0.5p {BLOCK_NS}n 0 0.5p
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata compression.txt {saved}
+.endc
+.end
+"""
+    return text
+
+
+def front_deck(root, header, netlist, inductors, load, emf):
+    """buffer13 and core in steady state, loaded by buffer26's input admittance."""
+    text = preamble("buffer13 and core with buffer26's input admittance", root, header, netlist, inductors)
+    text += """
+Vddb      VDDB     0        {vdd}
+Vdd13     VDD13    0        {vdd}
+Ven       EN       0        {vdd}
+""" + drive(emf) + BIAS + BUFFER13 + CORE
+    text += "\n* buffer26 input admittance at code 4\n"
+    for node in ("COIP", "COIN", "COQP", "COQN"):
+        text += f"R26{node.lower()}  {node}  0  {1 / load['g']:.6g}\n"
+        text += f"C26{node.lower()}  {node}  0  {load['c']:.6g}\n"
+    probes = ("IN_IP IN_IN IN_QP IN_QN C13IP C13IN C13QP C13QN COIP COIN COQP COQN").split()
+    currents = ("Vmip", "Vmin", "Vmqp", "Vmqn", "Vdd13", "Vddb")
+    saved = " ".join(f"v({p})" for p in probes) + " " + " ".join(f"i({c})" for c in currents)
+    text += f"""
+.tran 0.5p {BLOCK_NS}n 0 0.5p
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata front.txt {saved}
+.endc
+.end
+"""
+    return text
+
+
+def impedance_deck(root, header, netlist, inductors):
+    """Source impedance of the core and tank at 26 GHz, inputs quiet."""
+    text = preamble("core and tank source impedance", root, header, netlist, inductors)
+    text += """
+Vddb      VDDB     0        {vdd}
+Vdd13     VDD13    0        {vdd}
+Ven       EN       0        {vdd}
+""" + drive(0) + BIAS + BUFFER13 + CORE + """
+Iinji     COIN     COIP     dc 0 ac 1
+Iinjq     COQN     COQP     dc 0 ac 0
+
+.control
+ac lin 1 26e9 26e9
+let zi = v(COIP) - v(COIN)
+let zir = real(zi)/2
+let zix = imag(zi)/2
+echo "r_core_i = $&zir"
+echo "x_core_i = $&zix"
+alter Iinji acmag = 0
+alter Iinjq acmag = 1
+ac lin 1 26e9 26e9
+let zq = v(COQP) - v(COQN)
+let zqr = real(zq)/2
+let zqx = imag(zq)/2
+echo "r_core_q = $&zqr"
+echo "x_core_q = $&zqx"
+.endc
+.end
+"""
+    return text
+
+
+def wake_deck(root, header, netlist, inductors):
+    """Supply currents and core gate bias after EN, inputs quiet."""
+    text = preamble("wake-up of the bias, inputs quiet", root, header, netlist, inductors)
+    text += f"""
+Vddb      VDDB     0        {{vdd}}
+Vdd13     VDD13    0        {{vdd}}
+Vdd26     VDD26    0        {{vdd}}
+Vlog      vlog     0        {{vdd}}
+Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p 1 2)
+xdrven    EN       en_s     vlog     0        sg13g2_buf_1
+Vshort    COIP     BIP      0
+""" + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
+    saved = "v(EN) i(Vddb) i(Vdd13) i(Vdd26)"
+    text += f"""
+.tran 5p {WAKE_NS}n 0 5p
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata wake.txt {saved}
+.endc
+.end
+"""
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def echoed(folder, name, text):
+    """Run a deck and read its 'name = value' lines."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    done = chain.run_ngspice(path, log)
+    output = log.read_text(errors="replace")
+    chain.check_log(name, done, output)
+    found = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{name}: {match.group(1)} is not a number") from None
+    return found
+
+
+def pick(values, name):
+    if name not in values or not math.isfinite(values[name]):
+        raise MeasureError(f"no figure {name}")
+    return values[name]
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def window(table):
+    time = column(table, "time")
+    return time, time[-1] - chain.SETTLE_PERIODS / F13
+
+
+def differential_tone(table, plus, minus, freq):
+    time, start = window(table)
+    wave = column(table, f"v({plus})") - column(table, f"v({minus})")
+    return measure.tone(time, wave, freq, start, chain.SETTLE_PERIODS) / 2
+
+
+def fit_input(table):
+    """Input admittance per side at 13 GHz, mean of the four inputs."""
+    time, start = window(table)
+    admittance = []
+    for node, source in (("in_ip", "vmip"), ("in_in", "vmin"), ("in_qp", "vmqp"), ("in_qn", "vmqn")):
+        voltage = measure.tone(time, column(table, f"v({node})"), F13, start, chain.SETTLE_PERIODS)
+        current = measure.tone(time, column(table, f"i({source})"), F13, start, chain.SETTLE_PERIODS)
+        admittance.append(current / voltage)
+    mean = sum(admittance) / len(admittance)
+    if mean.real <= 1e-3 * abs(mean):
+        raise MeasureError("the inputs show no conductance")
+    return {"r_in": 1 / mean.real, "c_in": mean.imag / (2 * math.pi * F13)}
+
+
+def fit_front(table, impedance, load):
+    """buffer13 gain, core conversion, I/Q error and feedthrough at the tank."""
+    pad_i = differential_tone(table, "in_ip", "in_in", F13)
+    pad_q = differential_tone(table, "in_qp", "in_qn", F13)
+    col_i = differential_tone(table, "c13ip", "c13in", F13)
+    col_q = differential_tone(table, "c13qp", "c13qn", F13)
+    tank_i = differential_tone(table, "coip", "coin", F26)
+    tank_q = differential_tone(table, "coqp", "coqn", F26)
+    gain, theta = measure.quadrature(tank_i, tank_q)
+
+    # Open-circuit tank level from the loaded one
+    z_core = complex(impedance["r_core"], impedance["x_core"])
+    y_load = complex(load["g"], 2 * math.pi * F26 * load["c"])
+    loading = abs(1 + z_core * y_load)
+    pad = (abs(pad_i) + abs(pad_q)) / 2
+    collector = (abs(col_i) + abs(col_q)) / 2
+    tank = (abs(tank_i) + abs(tank_q)) / 2
+
+    # 13 GHz left at each tank node, against the collector swing
+    time, start = window(table)
+    leak = []
+    for node, swing in (("coip", col_i), ("coin", col_i), ("coqp", col_q), ("coqn", col_q)):
+        level = measure.tone(time, column(table, f"v({node})"), F13, start, chain.SETTLE_PERIODS)
+        leak.append(abs(level) / abs(swing))
+    return {
+        "gain13": collector / pad,
+        "conversion": tank * loading / collector ** 2,
+        "gain_error": gain - 1,
+        "phase_error": theta,
+        "tank_leak": measure.worst_high(leak),
+        "pad_mv": 1000 * pad,
+        "tank_mv": 1000 * tank,
+    }
+
+
+def levels(time, value, enable_time):
+    """Mean before enable and over the last nanosecond."""
+    final = measure.mean(time, value, time[-1] - 1e-9, time[-1])
+    start = measure.mean(time, value, time[0] + 0.1e-9, enable_time - 0.1e-9)
+    return start, final
+
+
+def fit_compression(table, small_signal_gain):
+    """Output amplitude at which the large-signal gain falls 3 dB below the AC gain."""
+    tank = (abs(differential_tone(table, "coip", "coin", F26)) + abs(differential_tone(table, "coqp", "coqn", F26))) / 2
+    out = (abs(differential_tone(table, "lo_ip", "lo_in", F26)) + abs(differential_tone(table, "lo_qp", "lo_qn", F26))) / 2
+    if tank <= 0 or out <= 0:
+        raise MeasureError("the large-signal buffer26 run shows no 26 GHz level")
+    ratio = out / (tank * small_signal_gain)
+    linear = small_signal_gain * tank
+
+    # No compression seen: a saturation level far above any output
+    a_sat = linear / math.sqrt(1 / ratio ** 2 - 1) if ratio < 0.9999 else 100.0
+    return {"a_sat": a_sat, "ratio": ratio, "tank_mv": 1000 * tank, "lo_mv": 1000 * out}
+
+
+def settling(time, value, enable_time):
+    """Levels and the times after enable at which a step reaches 10, 50 and 90 %."""
+    start, final = levels(time, value, enable_time)
+    if abs(final - start) <= 1e-12 * max(abs(final), 1):
+        raise MeasureError("a settling record does not move")
+    share = (value - start) / (final - start)
+    found = []
+    for level in (0.1, 0.5, 0.9):
+        crossing = measure.crossings(time, share, level)
+        after = [t for t in crossing if t > enable_time]
+        if not after:
+            raise MeasureError(f"a settling record never reaches {100 * level:.0f} %")
+        found.append(after[-1] - enable_time)
+    return start, final, found
+
+
+def delay_and_lag(times):
+    """Delay and first-order lag that pass through the 50 and 90 % times."""
+    _, t50, t90 = times
+    tau = (t90 - t50) / math.log(5)
+    return max(t50 - tau * math.log(2), 0.05e-9), tau
+
+
+def fit_wake(table, vdd):
+    """Delays and lags of the front path and of buffer26, and the supply currents."""
+    time = column(table, "time")
+    enable_time = measure.crossings(time, column(table, "v(en)"), vdd / 2)
+    if len(enable_time) != 1:
+        raise MeasureError("EN does not rise once in the wake record")
+    enable_time = enable_time[0]
+    bias_off, bias_on = levels(time, -column(table, "i(vddb)"), enable_time)
+    front_off, front_on, front = settling(time, -column(table, "i(vdd13)"), enable_time)
+    late_off, late_on, late = settling(time, -column(table, "i(vdd26)"), enable_time)
+    t_front, tau_front = delay_and_lag(front)
+    t_late, tau_late = delay_and_lag(late)
+    return {
+        "t_front": t_front,
+        "tau_front": tau_front,
+        "t_late": t_late,
+        "tau_late": tau_late,
+        "i_off": bias_off + front_off + late_off,
+        "i_bias": bias_on - bias_off,
+        "i_front": front_on - front_off,
+        "i_late": late_on - late_off,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+def model_card(parameters):
+    names = sorted(parameters)
+    lines = [".model lo_doubler_fit lo_doubler"]
+    lines += [f"+ {name}={parameters[name]:.8g}" for name in names]
+    return "\n".join(lines)
+
+
+MODEL_DUT = "Ndut " + " ".join(chain.TOP_NODES) + " lo_doubler_fit"
+
+
+def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns, disable_ns=None, emf=None):
+    dut = model_card(parameters) + "\n" + MODEL_DUT
+    probes = sorted({*OUTPUTS, "en"})
+    return chain.deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns, dut=dut, emf=emf)
+
+
+def model_search(folder, root, header, netlist, parameters):
+    """The chain's trim search, run on the model."""
+    def run(code):
+        text = model_deck(f"model_search{code}", root, header, netlist, parameters, code, MODEL_SEARCH_NS, None)
+        table = chain.simulate(folder, f"model_search{code}", text)
+        return float(np.mean(list(chain.amplitudes_mv(table).values())))
+    return chain.binary_search(run)
+
+
+def fit(folder, root, header, netlist, vdd):
+    inductors = top_parameters(root)
+    parameters = dict(FIXED, v_logic=vdd / 2)
+
+    b26 = echoed(folder, "buffer26_ac", buffer26_deck(root, header, netlist, inductors, vdd))
+    for code in CODES:
+        parameters[f"gain26_{code}"] = pick(b26, f"gain26_code{code}")
+        parameters[f"g26_{code}"] = pick(b26, f"g26_code{code}")
+        parameters[f"c26_{code}"] = pick(b26, f"c26_code{code}")
+    parameters["lo_drop"] = pick(b26, "lo_drop_code4")
+    parameters["v_fit"] = vdd
+    parameters["supply_gain"] = (1 - pick(b26, "gain26_low_supply") / parameters["gain26_7"]) / SUPPLY_STEP
+    load = {"g": parameters["g26_4"], "c": parameters["c26_4"]}
+    if load["g"] <= 0 or load["c"] <= 0:
+        raise MeasureError("buffer26's input admittance at code 4 is not a positive R and C")
+
+    z = echoed(folder, "impedance", impedance_deck(root, header, netlist, inductors))
+    impedance = {
+        "r_core": (pick(z, "r_core_i") + pick(z, "r_core_q")) / 2,
+        "x_core": (pick(z, "x_core_i") + pick(z, "x_core_q")) / 2,
+    }
+    parameters.update(impedance)
+
+    front = chain.simulate(folder, "front", front_deck(root, header, netlist, inductors, load, 0.2515))
+    parameters.update(fit_input(front))
+    figures = fit_front(front, impedance, load)
+    for name in ("gain13", "conversion", "gain_error", "phase_error"):
+        parameters[name] = figures[name]
+    parameters["feedthrough"] = figures["tank_leak"] * pick(b26, "gain13_code4")
+
+    # Large-signal buffer26 at the tank level that code 7 will see
+    z_core = complex(parameters["r_core"], parameters["x_core"])
+    loading = {code: abs(1 + z_core * complex(parameters[f"g26_{code}"], 2 * math.pi * F26 * parameters[f"c26_{code}"])) for code in (4, 7)}
+    tank7 = figures["tank_mv"] / 1000 * loading[4] / loading[7]
+    table = chain.simulate(folder, "compression", compression_deck(root, header, netlist, inductors, 1.3 * tank7))
+    compression = fit_compression(table, parameters["gain26_7"])
+    parameters["a_sat"] = compression["a_sat"]
+    figures.update({f"compression_{name}": value for name, value in compression.items()})
+
+    wake = chain.simulate(folder, "wake", wake_deck(root, header, netlist, inductors))
+    parameters.update(fit_wake(wake, vdd))
+    return parameters, figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def agreement(model_mv, chain_mv):
+    """Largest |model - chain| of the four LO amplitudes, in dB."""
+    errors = []
+    for out in OUTPUTS:
+        if model_mv[out] <= 0 or chain_mv[out] <= 0:
+            raise MeasureError(f"{out} has no 26 GHz amplitude")
+        errors.append(abs(20 * math.log10(model_mv[out] / chain_mv[out])))
+    return measure.worst_high(errors)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+
+    parameters, figures = fit(folder, root, header, netlist, vdd)
+    code = model_search(folder, root, header, netlist, parameters)
+
+    # Model and transistors at the same code
+    text = model_deck("model", root, header, netlist, parameters, code, MODEL_WAKE_NS, chain.ENABLE_NS, chain.DISABLE_NS)
+    model_table = chain.simulate(folder, "model", text)
+    probes = sorted(OUTPUTS)
+    text = chain.deck("transistors", root, header, netlist, code, chain.SEARCH_NS, None, probes)
+    chain_table = chain.simulate(folder, "transistors", text)
+
+    burst = chain.burst(model_table, vdd)
+    model_mv = chain.amplitudes_mv(burst)
+    chain_mv = chain.amplitudes_mv(chain_table)
+    print(f"trim_code = {code}")
+    print(f"amplitude_error_db = {agreement(model_mv, chain_mv):.6g}")
+    for out in OUTPUTS:
+        print(f"model_{out}_mv = {model_mv[out]:.6g}")
+        print(f"chain_{out}_mv = {chain_mv[out]:.6g}")
+    quadrature = chain.quadrature_figures(burst)
+    print(f"model_image_db = {quadrature['image_db'][0]:.6g}")
+    t_enable, _ = chain.enable_edges(model_table, vdd)
+    lo_i, lo_q = chain.differential(burst)
+    print(f"model_wake_ns = {1e9 * measure.wake_time(column(burst, 'time'), lo_i, lo_q, t_enable):.6g}")
+    for name, value in figures.items():
+        print(f"front_{name} = {value:.6g}")
+    for name in sorted(parameters):
+        print(f"{name} = {parameters[name]:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# model cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, SimulationError, KeyError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,207 @@
+# ==============================================================================
+# test_model.py      model fits and agreement figures
+# ==============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lodoubler import model, records
+from lodoubler.measure import F13, F26, MeasureError
+
+ROOT = Path(__file__).parent.parent
+
+
+def sine(time, amplitude, freq, degrees=0.0):
+    return amplitude * np.cos(2 * math.pi * freq * time + math.radians(degrees))
+
+
+def record(**waves):
+    time = np.arange(0, 3e-9, 0.25e-12)
+    return {"time": time, **{name: wave(time) for name, wave in waves.items()}}
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+def test_agreement_is_the_largest_error_in_db():
+    chain_mv = {"lo_ip": 200.0, "lo_qp": 200.0, "lo_in": 200.0, "lo_qn": 200.0}
+    model_mv = {"lo_ip": 200.0, "lo_qp": 2 * 200.0, "lo_in": 200.0, "lo_qn": 200.0}
+    assert model.agreement(model_mv, chain_mv) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("high, low", [(1.1, 0.95), (0.95, 1.1)])
+def test_agreement_picks_the_worst_in_either_order(high, low):
+    chain_mv = dict.fromkeys(("lo_ip", "lo_qp", "lo_in", "lo_qn"), 100.0)
+    model_mv = {"lo_ip": 100 * high, "lo_qp": 100.0, "lo_in": 100 * low, "lo_qn": 100.0}
+    expected = max(abs(20 * math.log10(high)), abs(20 * math.log10(low)))
+    assert model.agreement(model_mv, chain_mv) == pytest.approx(expected)
+
+
+def test_agreement_of_a_silent_output_fails():
+    chain_mv = dict.fromkeys(("lo_ip", "lo_qp", "lo_in", "lo_qn"), 100.0)
+    model_mv = dict(chain_mv, lo_qn=0.0)
+    with pytest.raises(MeasureError):
+        model.agreement(model_mv, chain_mv)
+
+
+def test_agreement_of_a_missing_output_fails():
+    chain_mv = dict.fromkeys(("lo_ip", "lo_qp", "lo_in"), 100.0)
+    with pytest.raises(KeyError):
+        model.agreement(dict(chain_mv, lo_qn=100.0), chain_mv)
+
+
+# ------------------------------------------------------------------------------
+# Input admittance
+# ------------------------------------------------------------------------------
+def test_input_fit_returns_the_parallel_r_and_c():
+    conductance, capacitance = 1 / 80.0, 50e-15
+    admittance = complex(conductance, 2 * math.pi * F13 * capacitance)
+    waves = {}
+    for node, source, degrees in (("in_ip", "vmip", 90), ("in_in", "vmin", -90), ("in_qp", "vmqp", 0), ("in_qn", "vmqn", 180)):
+        waves[f"v({node})"] = lambda t, d=degrees: sine(t, 0.15, F13, d)
+        waves[f"i({source})"] = lambda t, d=degrees: sine(t, 0.15 * abs(admittance), F13, d + math.degrees(np.angle(admittance)))
+    fitted = model.fit_input(record(**waves))
+    assert fitted["r_in"] == pytest.approx(80.0, rel=1e-3)
+    assert fitted["c_in"] == pytest.approx(50e-15, rel=1e-3)
+
+
+def test_input_fit_without_conductance_fails():
+    waves = {}
+    for node, source in (("in_ip", "vmip"), ("in_in", "vmin"), ("in_qp", "vmqp"), ("in_qn", "vmqn")):
+        waves[f"v({node})"] = lambda t: sine(t, 0.15, F13)
+        waves[f"i({source})"] = lambda t: sine(t, 1e-3, F13, 90)
+    with pytest.raises(MeasureError):
+        model.fit_input(record(**waves))
+
+
+# ------------------------------------------------------------------------------
+# Front path
+# ------------------------------------------------------------------------------
+def front_record(tank_q_degrees=-90.0, tank_q_scale=1.0):
+    pad, collector, tank = 0.16, 0.15, 5e-3
+    return record(**{
+        "v(in_ip)": lambda t: sine(t, pad, F13), "v(in_in)": lambda t: sine(t, pad, F13, 180),
+        "v(in_qp)": lambda t: sine(t, pad, F13, -90), "v(in_qn)": lambda t: sine(t, pad, F13, 90),
+        "v(c13ip)": lambda t: sine(t, collector, F13), "v(c13in)": lambda t: sine(t, collector, F13, 180),
+        "v(c13qp)": lambda t: sine(t, collector, F13, -90), "v(c13qn)": lambda t: sine(t, collector, F13, 90),
+        "v(coip)": lambda t: sine(t, tank, F26) + sine(t, 1e-5, F13),
+        "v(coin)": lambda t: sine(t, tank, F26, 180),
+        "v(coqp)": lambda t: sine(t, tank * tank_q_scale, F26, tank_q_degrees),
+        "v(coqn)": lambda t: sine(t, tank * tank_q_scale, F26, tank_q_degrees + 180),
+    })
+
+
+def test_front_fit_gives_gain_conversion_and_leak():
+    impedance = {"r_core": 30.0, "x_core": 0.0}
+    load = {"g": 1 / 30.0, "c": 0.0}
+    figures = model.fit_front(front_record(), impedance, load)
+    assert figures["gain13"] == pytest.approx(0.15 / 0.16, rel=1e-3)
+    # 30 ohm into 30 ohm halves the open-circuit level
+    assert figures["conversion"] == pytest.approx(2 * 5e-3 / 0.15 ** 2, rel=1e-3)
+    assert figures["tank_leak"] == pytest.approx(1e-5 / 0.15, rel=1e-3)
+    assert figures["phase_error"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("degrees, error", [(-92.0, 2.0), (-88.0, -2.0)])
+def test_front_fit_keeps_the_sign_of_the_phase_error(degrees, error):
+    figures = model.fit_front(front_record(tank_q_degrees=degrees, tank_q_scale=1.02), {"r_core": 0, "x_core": 0}, {"g": 1e-3, "c": 0})
+    assert figures["phase_error"] == pytest.approx(error, abs=1e-3)
+    assert figures["gain_error"] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_front_fit_of_a_missing_node_fails():
+    table = front_record()
+    del table["v(coqn)"]
+    with pytest.raises(MeasureError):
+        model.fit_front(table, {"r_core": 0, "x_core": 0}, {"g": 1e-3, "c": 0})
+
+
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+def step(time, start, delay, tau, low, high):
+    rise = np.clip(time - start - delay, 0, None)
+    return low + (high - low) * (1 - np.exp(-rise / tau))
+
+
+def test_delay_and_lag_recovers_a_delayed_first_order_step():
+    time = np.arange(0, 16e-9, 5e-12)
+    wave = step(time, 1e-9, 3e-9, 0.4e-9, 0.0, 2.0)
+    _, _, times = model.settling(time, wave, 1e-9)
+    delay, tau = model.delay_and_lag(times)
+    assert delay == pytest.approx(3e-9, abs=10e-12)
+    assert tau == pytest.approx(0.4e-9, rel=0.02)
+
+
+def test_settling_of_a_falling_supply_current_reads_as_a_rise():
+    time = np.arange(0, 16e-9, 5e-12)
+    wave = step(time, 1e-9, 2e-9, 0.3e-9, -1e-6, -15e-3)
+    start, final, times = model.settling(time, wave, 1e-9)
+    assert start == pytest.approx(-1e-6, rel=1e-3)
+    assert final == pytest.approx(-15e-3, rel=1e-3)
+    assert times[1] == pytest.approx(2e-9 + 0.3e-9 * math.log(2), abs=10e-12)
+
+
+def test_settling_that_never_moves_fails():
+    time = np.arange(0, 16e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        model.settling(time, np.full_like(time, 3e-3), 1e-9)
+
+
+def test_settling_that_never_arrives_fails():
+    time = np.arange(0, 16e-9, 5e-12)
+    wave = step(time, 1e-9, 14.8e-9, 2e-9, 0.0, 1.0)
+    wave[-100:] = 0.0
+    with pytest.raises(MeasureError):
+        model.settling(time, wave, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Decks and levels
+# ------------------------------------------------------------------------------
+def test_top_parameters_are_read_from_the_top_level():
+    found = model.top_parameters(ROOT)
+    assert found["l13"] == "0.52n"
+    assert found["ltank"] == "1.5n"
+    assert found["l26"] == "0.45n"
+
+
+def test_model_card_holds_every_parameter():
+    card = model.model_card({"gain13": 0.9, "t_late": 5.3e-9})
+    assert card.splitlines() == [".model lo_doubler_fit lo_doubler", "+ gain13=0.9", "+ t_late=5.3e-09"]
+
+
+@pytest.mark.parametrize("level, ratio", [(-5, 1.0), (-2, 10 ** (3 / 20)), (-8, 10 ** (-3 / 20))])
+def test_source_emf_follows_the_level(level, ratio):
+    assert records.emf(level) == pytest.approx(0.2515 * ratio)
+
+
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+def compression_record(tank, out):
+    return record(**{
+        "v(coip)": lambda t: sine(t, tank, F26), "v(coin)": lambda t: sine(t, tank, F26, 180),
+        "v(coqp)": lambda t: sine(t, tank, F26, -90), "v(coqn)": lambda t: sine(t, tank, F26, 90),
+        "v(lo_ip)": lambda t: sine(t, out, F26, 30), "v(lo_in)": lambda t: sine(t, out, F26, 210),
+        "v(lo_qp)": lambda t: sine(t, out, F26, -60), "v(lo_qn)": lambda t: sine(t, out, F26, 120),
+    })
+
+
+def test_compression_gives_the_3_db_level():
+    # 5 mV at a gain of 40 would be 200 mV; 141.4 mV is 3 dB down
+    fitted = model.fit_compression(compression_record(5e-3, 0.2 / math.sqrt(2)), 40.0)
+    assert fitted["a_sat"] == pytest.approx(0.2, rel=1e-3)
+    assert fitted["ratio"] == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+
+
+def test_no_compression_gives_a_level_far_above_the_output():
+    fitted = model.fit_compression(compression_record(5e-3, 0.2), 40.0)
+    assert fitted["a_sat"] >= 100.0
+
+
+def test_compression_of_a_silent_output_fails():
+    with pytest.raises(MeasureError):
+        model.fit_compression(compression_record(5e-3, 0.0), 40.0)
