@@ -1,14 +1,14 @@
 * ==============================================================================
 * fixture.spice      chain testbench around lo_doubler
 * ==============================================================================
-* trim, ten, toff, en_start, en_on and iref_on are set by the deck before it
-* includes this file, and the deck places the device under test.
+* trim and iref_on are set by the deck before it includes this file. The deck
+* places the device under test and drives en_s, the input of the EN buffer.
 .include spice/testbench.spice
 .include spice/supply.spice
 .include spice/lo_doubler.spice
 
 .param trim2={floor(trim/4)} trim1={floor(trim/2)-2*floor(trim/4)} trim0={trim-2*floor(trim/2)}
-.param emf=0.2515 en_period=2
+.param emf=0.2515
 
 * ------------------------------------------------------------------------------
 * Supply through two bondwires
@@ -28,7 +28,6 @@ xdrvq   s_qp  s_qn  b_qp  b_qn  in_qp in_qn  drive13 emf={emf} phase=0
 * ------------------------------------------------------------------------------
 * The logic rail is the bench's own, so its buffers' current stays out of IDD.
 vlog    vlog  0     {vdd}
-ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} {en_period})
 vt2     t2_s  0     {vdd*trim2}
 vt1     t1_s  0     {vdd*trim1}
 vt0     t0_s  0     {vdd*trim0}

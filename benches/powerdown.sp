@@ -4,6 +4,7 @@
 .include benches/fixture.spice
 
 xdut    vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref lo_doubler
+ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)
 
 .option method=gear reltol=1e-4
 

@@ -74,11 +74,14 @@ module lo_doubler(VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_
     parameter real i_late      = 0       from [0:inf);
     parameter real r_iref      = 20e3    from (0:inf);
 
-    // Wake-up: buffer13 and core, then buffer26, each a delay and a lag
+    // Wake-up: buffer13 and core, then buffer26, each a delay and a lag,
+    // and the time constant at which each delay is undone with EN low
     parameter real t_front     = 3e-9    from (0:inf);
     parameter real tau_front   = 0.5e-9  from (0:inf);
+    parameter real reset_front = 1e-9    from (0:inf);
     parameter real t_late      = 5e-9    from (0:inf);
     parameter real tau_late    = 0.5e-9  from (0:inf);
+    parameter real reset_late  = 1e-9    from (0:inf);
     parameter real v_logic     = 0.6     from (0:inf);
     parameter real v_edge      = 0.02    from (0:inf);
 
@@ -120,15 +123,16 @@ module lo_doubler(VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_
         load_im = r_core * b26 + x_core * g26;
         load = sqrt(load_re * load_re + load_im * load_im);
 
-        // Settling. Each delay is an RC timer that crosses half way after
-        // t_front or t_late and is gated by EN, so it ends at once with EN.
-        I(front_timer) <+ V(front_timer) - enable;
-        I(front_timer) <+ ddt(t_front / ln(2) * V(front_timer));
+        // Settling. Each delay is an RC timer that charges with EN high and
+        // crosses half way after t_front or t_late. The lag follows the
+        // timer's crossing gated by EN, so it ends at once with EN.
+        I(front_timer) <+ ddt(t_front / ln(2) * V(front_timer)) - enable * (1 - V(front_timer))
+                          + (1 - enable) * V(front_timer) * t_front / ln(2) / reset_front;
         front_on = enable * 0.5 * (1 + tanh((V(front_timer) - 0.5) / 0.02));
         I(front) <+ V(front) - front_on;
         I(front) <+ ddt(tau_front * V(front));
-        I(late_timer) <+ V(late_timer) - enable;
-        I(late_timer) <+ ddt(t_late / ln(2) * V(late_timer));
+        I(late_timer) <+ ddt(t_late / ln(2) * V(late_timer)) - enable * (1 - V(late_timer))
+                         + (1 - enable) * V(late_timer) * t_late / ln(2) / reset_late;
         late_on = enable * 0.5 * (1 + tanh((V(late_timer) - 0.5) / 0.02));
         I(late) <+ V(late) - late_on;
         I(late) <+ ddt(tau_late * V(late));

@@ -205,3 +205,32 @@ def test_no_compression_gives_a_level_far_above_the_output():
 def test_compression_of_a_silent_output_fails():
     with pytest.raises(MeasureError):
         model.fit_compression(compression_record(5e-3, 0.0), 40.0)
+
+
+# ------------------------------------------------------------------------------
+# Delay reset and burst trains
+# ------------------------------------------------------------------------------
+def second_delay(delay, tau, on_time, gap, reset):
+    at_rise = (1 - 2 ** (-on_time / delay)) * math.exp(-gap / reset)
+    return delay * math.log2((1 - at_rise) / 0.5) + tau * math.log(2)
+
+
+def test_reset_time_recovers_the_discharge():
+    t50 = second_delay(4e-9, 0.4e-9, 16e-9, 3e-9, 2e-9)
+    assert model.reset_time(4e-9, 0.4e-9, 16e-9, 3e-9, t50) == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_reset_time_of_a_full_discharge_is_short():
+    assert model.reset_time(4e-9, 0.4e-9, 16e-9, 3e-9, 4.4e-9) == pytest.approx(3e-9 / 5)
+
+
+def test_reset_time_of_an_immediate_second_rise_is_the_bound():
+    # Still above half way when EN rises again: only a lower bound is known
+    bound = -3e-9 / math.log(0.5 / (1 - 2 ** -4))
+    assert model.reset_time(4e-9, 0.4e-9, 16e-9, 3e-9, 0.2e-9) == pytest.approx(bound)
+
+
+def test_enable_train_steps_at_the_burst_edges():
+    source, stop = records.enable_train(((12, 3), (12, 0)))
+    assert source == "ven en_s 0 pwl(0 0 2.0n 0 2.03n {vdd} 14.0n {vdd} 14.03n 0 17.0n 0 17.03n {vdd})"
+    assert stop == pytest.approx(29.0)

@@ -25,6 +25,7 @@ OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 PORTS = ("ip", "in", "qp", "qn")
 TOP_NODES = "vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref".split()
 TRANSISTORS = "xdut " + " ".join(TOP_NODES) + " lo_doubler"
+PULSE = "ven en_s 0 pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)"
 
 
 class SimulationError(RuntimeError):
@@ -34,7 +35,7 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None, dut=TRANSISTORS, emf=None):
+def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None, dut=TRANSISTORS, emf=None, enable=PULSE):
     en_start, ten = (1, "0") if enable_ns is None else (0, f"{enable_ns}n")
     toff = "1" if disable_ns is None else f"{disable_ns}n"
     lines = [
@@ -45,6 +46,7 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
         f".include {root}/benches/fixture.spice",
         *([] if emf is None else [f".param emf={emf}"]),
         dut,
+        enable,
         ".option method=gear reltol=1e-4",
         f".tran 0.5p {stop_ns}n 0 0.5p",
         ".save " + " ".join(f"v({node})" for node in probes) + " i(vsup)",

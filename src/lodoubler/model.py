@@ -18,8 +18,10 @@ from .waves import column
 
 CODES = range(8)
 BLOCK_NS = 4.0
-WAKE_NS = 16.0
+WAKE_NS = 36.0
 WAKE_ENABLE_NS = 1.0
+WAKE_ON_NS = 16.0
+WAKE_GAP_NS = 3.0
 MODEL_SEARCH_NS = 4.0
 MODEL_WAKE_NS = 23.0
 STAGES = 4
@@ -264,20 +266,20 @@ echo "x_core_q = $&zqx"
 
 
 def wake_deck(root, header, netlist, inductors):
-    """Supply currents and core gate bias after EN, inputs quiet."""
-    text = preamble("wake-up of the bias, inputs quiet", root, header, netlist, inductors)
+    """Supply currents after EN rises, falls and rises again, inputs quiet."""
+    text = preamble("wake-up with the inputs quiet", root, header, netlist, inductors)
     text += f"""
 Vddb      VDDB     0        {{vdd}}
 Vdd13     VDD13    0        {{vdd}}
 Vdd26     VDD26    0        {{vdd}}
 Vlog      vlog     0        {{vdd}}
-Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p 1 2)
+Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_NS}n {WAKE_ON_NS + WAKE_GAP_NS}n)
 xdrven    EN       en_s     vlog     0        sg13g2_buf_1
 Vshort    COIP     BIP      0
 """ + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
     saved = "v(EN) i(Vddb) i(Vdd13) i(Vdd26)"
     text += f"""
-.tran 5p {WAKE_NS}n 0 5p
+.tran 10p {WAKE_NS}n 0 10p
 .save {saved}
 .control
 set wr_singlescale
@@ -382,13 +384,6 @@ def fit_front(table, impedance, load):
     }
 
 
-def levels(time, value, enable_time):
-    """Mean before enable and over the last nanosecond."""
-    final = measure.mean(time, value, time[-1] - 1e-9, time[-1])
-    start = measure.mean(time, value, time[0] + 0.1e-9, enable_time - 0.1e-9)
-    return start, final
-
-
 def fit_compression(table, small_signal_gain):
     """Output amplitude at which the large-signal gain falls 3 dB below the AC gain."""
     tank = (abs(differential_tone(table, "coip", "coin", F26)) + abs(differential_tone(table, "coqp", "coqn", F26))) / 2
@@ -403,20 +398,31 @@ def fit_compression(table, small_signal_gain):
     return {"a_sat": a_sat, "ratio": ratio, "tank_mv": 1000 * tank, "lo_mv": 1000 * out}
 
 
-def settling(time, value, enable_time):
+def levels(time, value, enable_time, end_time):
+    """Mean before enable and over the last nanosecond before end_time."""
+    final = measure.mean(time, value, end_time - 1e-9, end_time)
+    start = measure.mean(time, value, time[0] + 0.1e-9, enable_time - 0.1e-9)
+    return start, final
+
+
+def rise_times(time, share, enable_time, end_time, marks=(0.1, 0.5, 0.9)):
+    """Times after enable at which a normalised rise last crosses each mark before end_time."""
+    found = []
+    for mark in marks:
+        after = [t for t in measure.crossings(time, share, mark) if enable_time < t < end_time]
+        if not after:
+            raise MeasureError(f"a settling record never reaches {100 * mark:.0f} %")
+        found.append(after[-1] - enable_time)
+    return found
+
+
+def settling(time, value, enable_time, end_time=None):
     """Levels and the times after enable at which a step reaches 10, 50 and 90 %."""
-    start, final = levels(time, value, enable_time)
+    end_time = time[-1] if end_time is None else end_time
+    start, final = levels(time, value, enable_time, end_time)
     if abs(final - start) <= 1e-12 * max(abs(final), 1):
         raise MeasureError("a settling record does not move")
-    share = (value - start) / (final - start)
-    found = []
-    for level in (0.1, 0.5, 0.9):
-        crossing = measure.crossings(time, share, level)
-        after = [t for t in crossing if t > enable_time]
-        if not after:
-            raise MeasureError(f"a settling record never reaches {100 * level:.0f} %")
-        found.append(after[-1] - enable_time)
-    return start, final, found
+    return start, final, rise_times(time, (value - start) / (final - start), enable_time, end_time)
 
 
 def delay_and_lag(times):
@@ -426,23 +432,51 @@ def delay_and_lag(times):
     return max(t50 - tau * math.log(2), 0.05e-9), tau
 
 
+def reset_time(delay, tau, on_time, gap, second_t50):
+    """Discharge time constant of a delay timer from a second, shorter delay.
+
+    The timer charges as 1 - 2^(-t/delay), so it stands at that level when
+    EN falls after on_time, and at 1 - 0.5 * 2^(t2/delay) when EN rises again
+    if it then takes t2 to cross half way.
+    """
+    at_fall = 1 - 2 ** (-on_time / delay)
+    at_rise = 1 - 0.5 * 2 ** (max(second_t50 - tau * math.log(2), 0) / delay)
+    if at_rise <= 0.01 * at_fall:
+        return gap / 5
+    if at_rise >= 0.99 * at_fall:
+        return 1.0
+    return -gap / math.log(at_rise / at_fall)
+
+
+def fit_path(time, value, edges):
+    """Delay, lag and reset of one path from its first and second rise."""
+    first, fall, second = edges
+    start, final, times = settling(time, value, first, fall)
+    delay, tau = delay_and_lag(times)
+    share = (value - start) / (final - start)
+    (second_t50,) = rise_times(time, share, second, time[-1], marks=(0.5,))
+    return start, final, delay, tau, reset_time(delay, tau, fall - first, second - fall, second_t50)
+
+
 def fit_wake(table, vdd):
-    """Delays and lags of the front path and of buffer26, and the supply currents."""
+    """Delays, lags and resets of the front path and of buffer26, and the supply currents."""
     time = column(table, "time")
-    enable_time = measure.crossings(time, column(table, "v(en)"), vdd / 2)
-    if len(enable_time) != 1:
-        raise MeasureError("EN does not rise once in the wake record")
-    enable_time = enable_time[0]
-    bias_off, bias_on = levels(time, -column(table, "i(vddb)"), enable_time)
-    front_off, front_on, front = settling(time, -column(table, "i(vdd13)"), enable_time)
-    late_off, late_on, late = settling(time, -column(table, "i(vdd26)"), enable_time)
-    t_front, tau_front = delay_and_lag(front)
-    t_late, tau_late = delay_and_lag(late)
+    enable = column(table, "v(en)")
+    rising = measure.crossings(time, enable, vdd / 2)
+    falling = measure.crossings(time, enable, vdd / 2, rising=False)
+    if len(rising) != 2 or len(falling) != 1 or not rising[0] < falling[0] < rising[1]:
+        raise MeasureError("EN does not rise, fall and rise again in the wake record")
+    edges = (rising[0], falling[0], rising[1])
+    bias_off, bias_on = levels(time, -column(table, "i(vddb)"), edges[0], edges[1])
+    front_off, front_on, t_front, tau_front, reset_front = fit_path(time, -column(table, "i(vdd13)"), edges)
+    late_off, late_on, t_late, tau_late, reset_late = fit_path(time, -column(table, "i(vdd26)"), edges)
     return {
         "t_front": t_front,
         "tau_front": tau_front,
+        "reset_front": reset_front,
         "t_late": t_late,
         "tau_late": tau_late,
+        "reset_late": reset_late,
         "i_off": bias_off + front_off + late_off,
         "i_bias": bias_on - bias_off,
         "i_front": front_on - front_off,
@@ -463,10 +497,10 @@ def model_card(parameters):
 MODEL_DUT = "Ndut " + " ".join(chain.TOP_NODES) + " lo_doubler_fit"
 
 
-def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns, disable_ns=None, emf=None):
+def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns, disable_ns=None, emf=None, enable=chain.PULSE):
     dut = model_card(parameters) + "\n" + MODEL_DUT
     probes = sorted({*OUTPUTS, "en"})
-    return chain.deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns, dut=dut, emf=emf)
+    return chain.deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns, dut=dut, emf=emf, enable=enable)
 
 
 def model_search(folder, root, header, netlist, parameters):

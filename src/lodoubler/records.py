@@ -19,9 +19,12 @@ NOMINAL_DBM = -5.0
 NOMINAL_EMF = 0.2515
 LEVELS_DBM = (-8, -7, -6, -5, -4, -3, -2)
 CHECKED_DBM = (-8, -2)
-BURSTS = 4
-BURST_ON_NS = 20.0
-GAPS_NS = (10.0, 3.0)
+TRAINS = {
+    # name: (on, off) pairs in ns; the last burst runs to the end
+    "check": ((12, 3), (12, 10), (12, 0)),
+    "gaps": ((20, 1), (20, 2), (20, 5), (20, 10), (20, 20), (20, 0)),
+}
+CHECKED_TRAIN = "check"
 
 
 def emf(level_dbm):
@@ -68,32 +71,48 @@ def levels(folder, root, header, netlist, parameters, code):
     return rows
 
 
-def burst_deck(name, root, header, netlist, parameters, code, gap_ns):
-    period = BURST_ON_NS + gap_ns
-    stop = chain.ENABLE_NS + BURSTS * period
-    text = model.model_deck(name, root, header, netlist, parameters, code, stop, chain.ENABLE_NS, chain.ENABLE_NS + BURST_ON_NS)
-    return text.replace(".option method=gear", f".param en_period={period}n\n.option method=gear", 1)
+def enable_train(train):
+    """PWL source on the EN buffer's input for a train of bursts after ENABLE_NS."""
+    points, now = ["0 0"], chain.ENABLE_NS
+    for on, off in train:
+        points += [f"{now}n 0", f"{now + 0.03}n {{vdd}}"]
+        now += on
+        if off:
+            points += [f"{now}n {{vdd}}", f"{now + 0.03}n 0"]
+            now += off
+    return "ven en_s 0 pwl(" + " ".join(points) + ")", now
 
 
-def bursts(folder, root, header, netlist, parameters, code, vdd):
-    """Wake-up and final amplitude of each burst of a train of EN pulses."""
+def train_figures(table, vdd):
+    """Wake-up and final amplitude of each burst."""
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    rising = measure.crossings(time, enable, vdd / 2)
+    falling = measure.crossings(time, enable, vdd / 2, rising=False) + [time[-1]]
+    if len(rising) != len(falling):
+        raise MeasureError(f"EN rises {len(rising)} times and falls {len(falling) - 1} times")
     rows = []
-    for gap in GAPS_NS:
-        name = f"record_burst{gap:g}"
-        table = chain.simulate(folder, name, burst_deck(name, root, header, netlist, parameters, code, gap))
-        time = column(table, "time")
-        enable = column(table, "v(en)")
-        rising = measure.crossings(time, enable, vdd / 2)
-        falling = measure.crossings(time, enable, vdd / 2, rising=False)
-        if len(rising) != BURSTS or len(falling) < BURSTS - 1:
-            raise MeasureError(f"{name}: EN rises {len(rising)} times, not {BURSTS}")
-        falling = (falling + [time[-1]])[:BURSTS]
-        for number, (start, stop) in enumerate(zip(rising, falling), start=1):
-            keep = time <= stop
-            piece = {key: wave[keep] for key, wave in table.items()}
-            lo_i, lo_q = chain.differential(piece)
-            wake = measure.wake_time(column(piece, "time"), lo_i, lo_q, start)
-            rows.append((gap, number, 1e9 * wake, mean_mv(piece)))
+    for number, (start, stop) in enumerate(zip(rising, falling), start=1):
+        keep = time <= stop
+        piece = {key: wave[keep] for key, wave in table.items()}
+        lo_i, lo_q = chain.differential(piece)
+        wake = measure.wake_time(column(piece, "time"), lo_i, lo_q, start)
+        rows.append((number, 1e9 * wake, mean_mv(piece)))
+    return rows
+
+
+def trains(folder, root, header, netlist, parameters, code, vdd):
+    rows = []
+    for name, train in TRAINS.items():
+        source, stop = enable_train(train)
+        text = model.model_deck(f"record_{name}", root, header, netlist, parameters, code, stop, chain.ENABLE_NS, enable=source)
+        for number, wake, amplitude in train_figures(chain.simulate(folder, f"record_{name}", text), vdd):
+            rows.append((name, "model", number, wake, amplitude))
+        if name == CHECKED_TRAIN:
+            probes = sorted({*OUTPUTS, "en"})
+            text = chain.deck(f"record_{name}_transistors", root, header, netlist, code, stop, chain.ENABLE_NS, probes, enable=source)
+            for number, wake, amplitude in train_figures(chain.simulate(folder, f"record_{name}_transistors", text), vdd):
+                rows.append((name, "transistors", number, wake, amplitude))
     return rows
 
 
@@ -125,11 +144,11 @@ def main():
             print(f"record_level_{tag}_transistors_mv = {chain_mv:.6g}")
             print(f"record_level_{tag}_error_db = {20 * math.log10(model_mv / chain_mv):.6g}")
 
-    burst_rows = bursts(folder, root, header, netlist, parameters, code, vdd)
-    write_csv(folder / "record_bursts.csv", ("gap_ns", "burst", "wake_ns", "model_mv"), burst_rows)
-    for gap, number, wake, amplitude in burst_rows:
-        print(f"record_gap{gap:g}_burst{number}_wake_ns = {wake:.6g}")
-        print(f"record_gap{gap:g}_burst{number}_mv = {amplitude:.6g}")
+    train_rows = trains(folder, root, header, netlist, parameters, code, vdd)
+    write_csv(folder / "record_trains.csv", ("train", "netlist", "burst", "wake_ns", "amplitude_mv"), train_rows)
+    for name, kind, number, wake, amplitude in train_rows:
+        print(f"record_{name}_{kind}_burst{number}_wake_ns = {wake:.6g}")
+        print(f"record_{name}_{kind}_burst{number}_mv = {amplitude:.6g}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# records cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
