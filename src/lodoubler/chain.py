@@ -2,15 +2,13 @@
 # chain.py      trim search and final run of the whole chain
 # ==============================================================================
 import math
-import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
+from .bench import SimulationError, check_log, entry, environment, run_ngspice
 from .measure import F13, F26, MeasureError
 from .netlist import device_terminals, is_ground, read_subcircuits
 from .waves import column, read_table
@@ -26,10 +24,6 @@ PORTS = ("ip", "in", "qp", "qn")
 TOP_NODES = "vdd 0 in_ip in_in in_qp in_qn lo_ip lo_in lo_qp lo_qn en trim2 trim1 trim0 iref".split()
 TRANSISTORS = "xdut " + " ".join(TOP_NODES) + " lo_doubler"
 PULSE = "ven en_s 0 pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -60,17 +54,6 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(path, log):
-    with open(log, "w") as stream:
-        return subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
-
-
-def check_log(name, done, output):
-    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "timestep too small" in line]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
 
 def simulate(folder, name, text):
@@ -208,10 +191,7 @@ def final_figures(table, transistors, vdd):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = environment()
     root = Path.cwd()
 
     cells = read_subcircuits([netlist, root / "spice/lo_doubler.spice"])
@@ -230,13 +210,7 @@ def main():
     for name, numbers in values.items():
         for number in numbers:
             print(f"{name} = {number:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# chain cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError, KeyError) as error:
-        print(f"chain failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "chain")

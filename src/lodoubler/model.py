@@ -1,18 +1,15 @@
 # ==============================================================================
 # model.py      block fits, model runs and agreement with the chain
 # ==============================================================================
-import cmath
 import math
-import os
 import re
-import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import chain, measure
-from .chain import OUTPUTS, SimulationError
+from .bench import check_log, entry, environment, run_ngspice
+from .chain import OUTPUTS
 from .measure import F13, F26, MeasureError
 from .waves import column
 
@@ -92,6 +89,22 @@ Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
 Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
 Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
 Xload     LO_IP LO_IN LO_QP LO_QN  lo_load
+"""
+
+
+def transient(name, stop_ns, step, saved):
+    """Transient that writes the saved vectors to NAME.txt."""
+    return f"""
+.tran {step} {stop_ns}n 0 {step}
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata {name}.txt {saved}
+.endc
+.end
 """
 
 
@@ -188,19 +201,7 @@ Xtankq    COQP     COQN     0        ind_ct l={{ltank}} q=15 f=26e9
 Vinp      COIP     BIP      0
 """ + BUFFER26
     saved = "v(COIP) v(COIN) v(COQP) v(COQN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)"
-    text += f"""
-.tran 0.5p {BLOCK_NS}n 0 0.5p
-.save {saved}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-linearize
-wrdata compression.txt {saved}
-.endc
-.end
-"""
-    return text
+    return text + transient("compression", BLOCK_NS, "0.5p", saved)
 
 
 def front_deck(root, header, netlist, inductors, load, emf):
@@ -218,19 +219,7 @@ Ven       EN       0        {vdd}
     probes = ("IN_IP IN_IN IN_QP IN_QN C13IP C13IN C13QP C13QN COIP COIN COQP COQN").split()
     currents = ("Vmip", "Vmin", "Vmqp", "Vmqn", "Vdd13", "Vddb")
     saved = " ".join(f"v({p})" for p in probes) + " " + " ".join(f"i({c})" for c in currents)
-    text += f"""
-.tran 0.5p {BLOCK_NS}n 0 0.5p
-.save {saved}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-linearize
-wrdata front.txt {saved}
-.endc
-.end
-"""
-    return text
+    return text + transient("front", BLOCK_NS, "0.5p", saved)
 
 
 def impedance_deck(root, header, netlist, inductors):
@@ -277,20 +266,7 @@ Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_N
 xdrven    EN       en_s     vlog     0        sg13g2_buf_1
 Vshort    COIP     BIP      0
 """ + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
-    saved = "v(EN) i(Vddb) i(Vdd13) i(Vdd26)"
-    text += f"""
-.tran 10p {WAKE_NS}n 0 10p
-.save {saved}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-linearize
-wrdata wake.txt {saved}
-.endc
-.end
-"""
-    return text
+    return text + transient("wake", WAKE_NS, "10p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
 
 
 # ------------------------------------------------------------------------------
@@ -301,9 +277,9 @@ def echoed(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
-    done = chain.run_ngspice(path, log)
+    done = run_ngspice(path, log)
     output = log.read_text(errors="replace")
-    chain.check_log(name, done, output)
+    check_log(name, done, output)
     found = {}
     for line in output.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
@@ -570,10 +546,7 @@ def agreement(model_mv, chain_mv):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = environment()
     root = Path.cwd()
 
     parameters, figures = fit(folder, root, header, netlist, vdd)
@@ -603,13 +576,7 @@ def main():
         print(f"front_{name} = {value:.6g}")
     for name in sorted(parameters):
         print(f"{name} = {parameters[name]:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# model cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError, KeyError) as error:
-        print(f"model failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "model")

@@ -3,15 +3,13 @@
 # ==============================================================================
 import csv
 import math
-import os
-import resource
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import chain, measure, model
-from .chain import OUTPUTS, SimulationError
+from .bench import entry, environment
+from .chain import OUTPUTS
 from .measure import MeasureError
 from .waves import column
 
@@ -120,10 +118,7 @@ def trains(folder, root, header, netlist, parameters, code, vdd):
 # Main
 # ------------------------------------------------------------------------------
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = environment()
     root = Path.cwd()
 
     parameters, _ = model.fit(folder, root, header, netlist, vdd)
@@ -150,13 +145,6 @@ def main():
         print(f"record_{name}_{kind}_burst{number}_wake_ns = {wake:.6g}")
         print(f"record_{name}_{kind}_burst{number}_mv = {amplitude:.6g}")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# records cpu time {used.ru_utime + used.ru_stime:.1f} s", file=sys.stderr)
-
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError, KeyError) as error:
-        print(f"records failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "records")
