@@ -18,27 +18,40 @@ The leaves are xschem schematics in `xschem/` with the kit's devices only. The d
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/lo_doubler.toml` at commit 501e6cb, in which every bench simulates the doubler core as extracted from its layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors. The limits are the specification's.
+The figures in the following table come from `signoff run signoff/lo_doubler.toml` at commit e72f7dd. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
+
+| figure | typ | slow | fast | cold | limit | bench |
+|---|---|---|---|---|---|---|
+| trim code chosen | 7 | 7 | 4 | 7 | | chain |
+| LO amplitude, single-ended peak (mV) | 215.4 to 218.7 | 101.6 to 103.6 | 293.9 to 298.6 | 203.9 to 204.6 | 250 to 350 | chain |
+| image ratio (dB) | -44.3 | -41.9 | -43.3 | -62.6 | at most -32 | chain |
+| I/Q phase error (deg) | 0.20 | 0.20 | 0.20 | 0.08 | | chain |
+| I/Q gain error (%) | -1.16 | -1.55 | -1.30 | 0.01 | | chain |
+| sequence error (deg) | 0.39 | 0.40 | 0.35 | 0.22 | at most 10 | chain |
+| highest VCE, whole run with both EN edges (V) | 1.21 | 1.09 | 1.33 | 1.09 | at most 1.5 | chain |
+| lowest VCE, settled (V) | 0.39 | 0.28 | 0.50 | 0.24 | | chain |
+| S11 at 13 GHz (dB) | -24.4 | -21.9 | -25.4 | -21.8 | at most -10 | chain |
+| wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 | chain |
+| wake overshoot (%) | 3.5 | 3.0 | 2.2 | 0.2 | | chain |
+| active power (mW) | 39.7 | 30.8 | 49.8 | 30.2 | at most 40 at typ | chain |
+| LO pin DC level (V) | 1.143 | 1.031 | 1.262 | 1.032 | | chain |
+| 13 GHz feedthrough (dBc) | -48.4 | -45.3 | -51.5 | -49.6 | at most -25 (stretch) | chain |
+| power-down current at 85 C, reference off (uA) | 0.388 | 0.096 | 1.536 | 0.096 | at most 2 | powerdown |
+| I/Q phase sigma, 30 mismatch samples (deg) | 1.38 | | | | at most 0.5 | mismatch |
+| model against transistors, largest amplitude error (dB) | 0.06 | 0.07 | 0.12 | 0.16 | at most 1 | model |
+| wake-up of the model (ns) | 6.5 | 8.4 | 5.2 | 9.6 | at most 10 | model |
+
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The amplitude misses 250 mV at typ, slow and cold, and the phase sigma misses its limit (section 10). Every other row is met.
+
+The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same commit), which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| trim code chosen | 7 | 7 | 4 | 7 | |
-| LO amplitude, single-ended peak (mV) | 215.4 to 218.7 | 101.6 to 103.6 | 293.9 to 298.6 | 203.9 to 204.6 | 250 to 350 |
-| image ratio (dB) | -44.3 | -41.9 | -43.3 | -62.6 | at most -32 |
-| I/Q phase error (deg) | 0.20 | 0.20 | 0.20 | 0.08 | |
-| I/Q gain error (%) | -1.16 | -1.55 | -1.30 | 0.01 | |
-| sequence error (deg) | 0.39 | 0.40 | 0.35 | 0.22 | at most 10 |
-| highest VCE, whole run with both EN edges (V) | 1.21 | 1.09 | 1.33 | 1.09 | at most 1.5 |
-| lowest VCE, settled (V) | 0.39 | 0.28 | 0.50 | 0.24 | |
-| S11 at 13 GHz (dB) | -24.4 | -21.9 | -25.4 | -21.8 | at most -10 |
-| wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 |
-| wake overshoot (%) | 3.5 | 3.0 | 2.2 | 0.2 | |
-| active power (mW) | 39.7 | 30.8 | 49.8 | 30.2 | at most 40 at typ |
-| 13 GHz feedthrough (dBc) | -48.4 | -45.3 | -51.5 | -49.6 | at most -25 (stretch) |
+| image ratio at the core outputs (dB) | -43.8 | -41.7 | -42.7 | -72.2 | at most -32 |
+| largest difference of the output nets' capacitance (fF) | 0.028 | 0.028 | 0.028 | 0.028 | at most 0.2 |
+| largest difference of the gate and signal nets' capacitance (fF) | 0.165 | 0.165 | 0.165 | 0.165 | at most 0.2 |
 
-The power-down current at 85 C with the reference off is 0.388 uA at typical, 0.096 uA at slow and cold (the same process and supply at 85 C) and 1.536 uA at fast, against 2 uA. The I/Q phase sigma under mismatch is 1.38 deg over 30 samples at typical, against 0.5 deg. The amplitude misses 250 mV at typ, slow and cold, and the phase sigma misses its limit. Both are listed with their causes in `signoff/pending`, which CI prints, with every part of the specification that is not built yet.
-
-The drawn core alone (`signoff run signoff/doubler_core.toml`, extracted layout) has zero DRC errors and an LVS match, and gives an image ratio at its outputs of -43.8, -41.7, -42.7 and -72.2 dB at typ, slow, fast and cold, against -32 dB (the same run as above, at 501e6cb). Its four output nets carry 20.68 to 20.71 fF of wiring each, within 0.03 fF of one another. The project's own rows on buffer26's small-signal bench (trim range at least 6 dB, every step at most 1.5 dB and positive, input conductance positive) hold at every corner, with a range of 6.7 to 7.5 dB and steps of 0.59 to 1.38 dB.
+The amplitude and the phase sigma are listed with their causes in `signoff/pending`, which CI prints.
 
 ## 3 Use
 
@@ -54,13 +67,13 @@ The tests run with the command below, which CI calls. It netlists every schemati
 make check
 ```
 
-The drawn core and its picture are built with `make layout` and `make layout-plot`. The once-only runs of each block's shortest bench at the corner crossings (fast and hot at 1.08 V, fast transistors with worst-case passives and HBT, slow transistors with best-case ones) run outside CI with `make crossings`.
+The Verilog-A model is compiled with `make model`. The records that are too long for CI (the model over every trim code, over the input level and over trains of EN bursts, with transistor checks) run with `make records`, and `python3 doc/plots.py` then draws the datasheet's plots from the last sign-off and record runs. The drawn core and its picture are built with `make layout` and `make layout-plot`. The once-only runs of each block's shortest bench at the corner crossings (fast and hot at 1.08 V, fast transistors with worst-case passives and HBT, slow transistors with best-case ones) run outside CI with `make crossings`.
 
 ## 4 Sign-off
 
 The project needs `signoff`, the machine's sign-off command, which judges every locked row on the project's own benches at the four corners of the specification. `signoff/lo_doubler.toml` (kind models) holds the whole chain, with the core as extracted from its layout. `signoff/doubler_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, extraction, the image ratio at the core outputs and the balance of its drawn nets. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The other tools that the project needs are ngspice 45 with the kit's OSDI models, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and make. `.ci/run` installs the Python packages and any missing Debian package.
+The other tools that the project needs are ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib (for the plots only), and make. `.ci/run` installs the Python packages and any missing Debian package.
 
 ## 5 Files
 
@@ -69,12 +82,13 @@ The project's folders are listed in the following table.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: buffer13, doubler_core, buffer26, bias, decap |
+| model/ | Verilog-A model for OpenVAF |
 | layout/ | Magic script of the drawn core, EXTBlock post-step, layout picture script |
 | spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load, shared drive and load of the benches |
 | benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners |
-| src/lodoubler/ | measurement code, chain bench with its trim search, core bench figures |
+| src/lodoubler/ | measurement code, chain bench with its trim search, core bench figures, model fit and agreement bench, model records |
 | tests/ | known-answer tests of the measurements, test cases, planted faults |
 | signoff/ | sign-off configurations, the equal copies of the locked limits, the pending list |
-| doc/ | design review table, block notes, review runs, design failures, layout picture |
+| doc/ | datasheet and its plots with their script, design review table, block notes, review runs, model records, design failures, layout picture |
 
 The IP holds no logic, because EN and TRIM act directly on the bias switches, so there is no logic bench or OpenROAD flow.
