@@ -234,3 +234,12 @@ def test_enable_train_steps_at_the_burst_edges():
     source, stop = records.enable_train(((12, 3), (12, 0)))
     assert source == "ven en_s 0 pwl(0 0 2.0n 0 2.03n {vdd} 14.0n {vdd} 14.03n 0 17.0n 0 17.03n {vdd})"
     assert stop == pytest.approx(29.0)
+
+
+@pytest.mark.parametrize("r_core, x_core, g26, c26, expected", [
+    (30.0, 0.0, 1 / 30.0, 0.0, 2.0),
+    (0.0, -40.0, 0.0, 100e-15, 1 + 40 * 2 * math.pi * F26 * 100e-15),
+    (0.0, 40.0, 0.0, 100e-15, 1 - 40 * 2 * math.pi * F26 * 100e-15),
+])
+def test_load_factor_of_the_tank(r_core, x_core, g26, c26, expected):
+    assert model.load_factor(r_core, x_core, g26, c26) == pytest.approx(abs(expected))

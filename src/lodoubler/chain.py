@@ -79,6 +79,10 @@ def amplitudes_mv(table):
     return {out: 1000 * abs(p) for out, p in phasors(table, F26, start).items()}
 
 
+def mean_amplitude_mv(table):
+    return float(np.mean(list(amplitudes_mv(table).values())))
+
+
 def binary_search(amplitude_of):
     """Three runs of a binary search for the code nearest the target amplitude."""
     tested, low, high = {}, 0, 7
@@ -99,7 +103,7 @@ def binary_search(amplitude_of):
 def search(folder, root, header, netlist, probes):
     def run(code):
         table = simulate(folder, f"search{code}", deck(f"search{code}", root, header, netlist, code, SEARCH_NS, None, probes))
-        return float(np.mean(list(amplitudes_mv(table).values())))
+        return mean_amplitude_mv(table)
     return binary_search(run)
 
 

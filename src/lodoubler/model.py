@@ -5,8 +5,6 @@ import math
 import re
 from pathlib import Path
 
-import numpy as np
-
 from . import chain, measure
 from .bench import check_log, entry, environment, run_ngspice
 from .chain import OUTPUTS
@@ -19,9 +17,7 @@ WAKE_NS = 36.0
 WAKE_ENABLE_NS = 1.0
 WAKE_ON_NS = 16.0
 WAKE_GAP_NS = 3.0
-MODEL_SEARCH_NS = 4.0
-MODEL_WAKE_NS = 23.0
-STAGES = 4
+NOMINAL_EMF = 0.2515
 FIXED = {"v_edge": 0.02, "r_iref": 20.5e3}
 
 
@@ -325,6 +321,11 @@ def fit_input(table):
     return {"r_in": 1 / mean.real, "c_in": mean.imag / (2 * math.pi * F13)}
 
 
+def load_factor(r_core, x_core, g26, c26):
+    """|1 + Z_core Y_26|, by which buffer26's input lowers the open-circuit tank level."""
+    return abs(1 + complex(r_core, x_core) * complex(g26, 2 * math.pi * F26 * c26))
+
+
 def fit_front(table, impedance, load):
     """buffer13 gain, core conversion, I/Q error and feedthrough at the tank."""
     pad_i = differential_tone(table, "in_ip", "in_in", F13)
@@ -336,9 +337,7 @@ def fit_front(table, impedance, load):
     gain, theta = measure.quadrature(tank_i, tank_q)
 
     # Open-circuit tank level from the loaded one
-    z_core = complex(impedance["r_core"], impedance["x_core"])
-    y_load = complex(load["g"], 2 * math.pi * F26 * load["c"])
-    loading = abs(1 + z_core * y_load)
+    loading = load_factor(impedance["r_core"], impedance["x_core"], load["g"], load["c"])
     pad = (abs(pad_i) + abs(pad_q)) / 2
     collector = (abs(col_i) + abs(col_q)) / 2
     tank = (abs(tank_i) + abs(tank_q)) / 2
@@ -482,9 +481,8 @@ def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns
 def model_search(folder, root, header, netlist, parameters):
     """The chain's trim search, run on the model."""
     def run(code):
-        text = model_deck(f"model_search{code}", root, header, netlist, parameters, code, MODEL_SEARCH_NS, None)
-        table = chain.simulate(folder, f"model_search{code}", text)
-        return float(np.mean(list(chain.amplitudes_mv(table).values())))
+        text = model_deck(f"model_search{code}", root, header, netlist, parameters, code, chain.SEARCH_NS, None)
+        return chain.mean_amplitude_mv(chain.simulate(folder, f"model_search{code}", text))
     return chain.binary_search(run)
 
 
@@ -511,17 +509,17 @@ def fit(folder, root, header, netlist, vdd):
     }
     parameters.update(impedance)
 
-    front = chain.simulate(folder, "front", front_deck(root, header, netlist, inductors, load, 0.2515))
+    front = chain.simulate(folder, "front", front_deck(root, header, netlist, inductors, load, NOMINAL_EMF))
     parameters.update(fit_input(front))
     figures = fit_front(front, impedance, load)
     for name in ("gain13", "conversion", "gain_error", "phase_error"):
         parameters[name] = figures[name]
     parameters["feedthrough"] = figures["tank_leak"] * pick(b26, "gain13_code4")
 
-    # Large-signal buffer26 at the tank level that code 7 will see
-    z_core = complex(parameters["r_core"], parameters["x_core"])
-    loading = {code: abs(1 + z_core * complex(parameters[f"g26_{code}"], 2 * math.pi * F26 * parameters[f"c26_{code}"])) for code in (4, 7)}
-    tank7 = figures["tank_mv"] / 1000 * loading[4] / loading[7]
+    # Large-signal buffer26 at the tank level that code 7 will see. The
+    # 30 ohm source loses about a quarter of its EMF on the tank.
+    factor = {code: load_factor(parameters["r_core"], parameters["x_core"], parameters[f"g26_{code}"], parameters[f"c26_{code}"]) for code in (4, 7)}
+    tank7 = figures["tank_mv"] / 1000 * factor[4] / factor[7]
     table = chain.simulate(folder, "compression", compression_deck(root, header, netlist, inductors, 1.3 * tank7))
     compression = fit_compression(table, parameters["gain26_7"])
     parameters["a_sat"] = compression["a_sat"]
@@ -553,7 +551,7 @@ def main():
     code = model_search(folder, root, header, netlist, parameters)
 
     # Model and transistors at the same code
-    text = model_deck("model", root, header, netlist, parameters, code, MODEL_WAKE_NS, chain.ENABLE_NS, chain.DISABLE_NS)
+    text = model_deck("model", root, header, netlist, parameters, code, chain.FINAL_NS, chain.ENABLE_NS, chain.DISABLE_NS)
     model_table = chain.simulate(folder, "model", text)
     probes = sorted(OUTPUTS)
     text = chain.deck("transistors", root, header, netlist, code, chain.SEARCH_NS, None, probes)

@@ -5,8 +5,6 @@ import csv
 import math
 from pathlib import Path
 
-import numpy as np
-
 from . import chain, measure, model
 from .bench import entry, environment
 from .chain import OUTPUTS
@@ -14,7 +12,6 @@ from .measure import MeasureError
 from .waves import column
 
 NOMINAL_DBM = -5.0
-NOMINAL_EMF = 0.2515
 LEVELS_DBM = (-8, -7, -6, -5, -4, -3, -2)
 CHECKED_DBM = (-8, -2)
 TRAINS = {
@@ -27,11 +24,7 @@ CHECKED_TRAIN = "check"
 
 def emf(level_dbm):
     """Source EMF per side for an available power per differential port."""
-    return NOMINAL_EMF * 10 ** ((level_dbm - NOMINAL_DBM) / 20)
-
-
-def mean_mv(table):
-    return float(np.mean(list(chain.amplitudes_mv(table).values())))
+    return model.NOMINAL_EMF * 10 ** ((level_dbm - NOMINAL_DBM) / 20)
 
 
 def write_csv(path, header, rows):
@@ -48,8 +41,8 @@ def codes(folder, root, header, netlist, parameters):
     rows = []
     for code in model.CODES:
         name = f"record_code{code}"
-        text = model.model_deck(name, root, header, netlist, parameters, code, model.MODEL_SEARCH_NS, None)
-        rows.append((code, mean_mv(chain.simulate(folder, name, text))))
+        text = model.model_deck(name, root, header, netlist, parameters, code, chain.SEARCH_NS, None)
+        rows.append((code, chain.mean_amplitude_mv(chain.simulate(folder, name, text))))
     return rows
 
 
@@ -57,14 +50,14 @@ def levels(folder, root, header, netlist, parameters, code):
     rows = []
     for level in LEVELS_DBM:
         name = f"record_level{level + 10}"
-        text = model.model_deck(name, root, header, netlist, parameters, code, model.MODEL_SEARCH_NS, None,
+        text = model.model_deck(name, root, header, netlist, parameters, code, chain.SEARCH_NS, None,
                                 emf=f"{emf(level):.6g}")
-        model_mv = mean_mv(chain.simulate(folder, name, text))
+        model_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text))
         chain_mv = float("nan")
         if level in CHECKED_DBM:
             name = f"record_level{level + 10}_transistors"
             text = chain.deck(name, root, header, netlist, code, chain.SEARCH_NS, None, sorted(OUTPUTS), emf=f"{emf(level):.6g}")
-            chain_mv = mean_mv(chain.simulate(folder, name, text))
+            chain_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text))
         rows.append((level, model_mv, chain_mv))
     return rows
 
@@ -95,7 +88,7 @@ def train_figures(table, vdd):
         piece = {key: wave[keep] for key, wave in table.items()}
         lo_i, lo_q = chain.differential(piece)
         wake = measure.wake_time(column(piece, "time"), lo_i, lo_q, start)
-        rows.append((number, 1e9 * wake, mean_mv(piece)))
+        rows.append((number, 1e9 * wake, chain.mean_amplitude_mv(piece)))
     return rows
 
 
