@@ -4,6 +4,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// Smooth step from 0 to 1 as x passes 0
+`define step(x) (0.5 * (1 + tanh(x)))
+
 module lo_doubler(VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_QN,
                   EN, TRIM2, TRIM1, TRIM0, IREF);
     inout VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_QN;
@@ -96,10 +99,10 @@ module lo_doubler(VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_
 
         // Enable and trim bits. The threshold is a fixed level, because
         // one that follows VDD couples the supply current to the supply.
-        enable = 0.5 * (1 + tanh((V(EN, VSS) - v_logic) / v_edge));
-        b2 = 0.5 * (1 + tanh((V(TRIM2, VSS) - v_logic) / v_edge));
-        b1 = 0.5 * (1 + tanh((V(TRIM1, VSS) - v_logic) / v_edge));
-        b0 = 0.5 * (1 + tanh((V(TRIM0, VSS) - v_logic) / v_edge));
+        enable = `step((V(EN, VSS) - v_logic) / v_edge);
+        b2 = `step((V(TRIM2, VSS) - v_logic) / v_edge);
+        b1 = `step((V(TRIM1, VSS) - v_logic) / v_edge);
+        b0 = `step((V(TRIM0, VSS) - v_logic) / v_edge);
 
         // Code weights
         w0 = (1 - b2) * (1 - b1) * (1 - b0);
@@ -128,12 +131,12 @@ module lo_doubler(VDD, VSS, IN_IP, IN_IN, IN_QP, IN_QN, LO_IP, LO_IN, LO_QP, LO_
         // timer's crossing gated by EN, so it ends at once with EN.
         I(front_timer) <+ ddt(t_front / ln(2) * V(front_timer)) - enable * (1 - V(front_timer))
                           + (1 - enable) * V(front_timer) * t_front / ln(2) / reset_front;
-        front_on = enable * 0.5 * (1 + tanh((V(front_timer) - 0.5) / 0.02));
+        front_on = enable * `step((V(front_timer) - 0.5) / 0.02);
         I(front) <+ V(front) - front_on;
         I(front) <+ ddt(tau_front * V(front));
         I(late_timer) <+ ddt(t_late / ln(2) * V(late_timer)) - enable * (1 - V(late_timer))
                          + (1 - enable) * V(late_timer) * t_late / ln(2) / reset_late;
-        late_on = enable * 0.5 * (1 + tanh((V(late_timer) - 0.5) / 0.02));
+        late_on = enable * `step((V(late_timer) - 0.5) / 0.02);
         I(late) <+ V(late) - late_on;
         I(late) <+ ddt(tau_late * V(late));
         envelope = V(front) * V(late);

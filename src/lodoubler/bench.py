@@ -35,6 +35,17 @@ def check_log(name, done, output):
         raise SimulationError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
 
 
+def run_deck(folder, name, text):
+    """Write NAME.sp, run it into NAME.log, and return the log once it shows no failure."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    done = run_ngspice(path, log)
+    output = log.read_text(errors="replace")
+    check_log(name, done, output)
+    return output
+
+
 def entry(main, label):
     """Run a bench's main, print the CPU time of its simulations, and exit 1 on any failure."""
     try:

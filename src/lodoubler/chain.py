@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .bench import SimulationError, check_log, entry, environment, run_ngspice
+from .bench import SimulationError, entry, environment, run_deck
 from .measure import F13, F26, MeasureError
 from .netlist import device_terminals, is_ground, read_subcircuits
 from .waves import column, read_table
@@ -42,26 +42,29 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
         dut,
         enable,
         ".option method=gear reltol=1e-4",
-        f".tran 0.5p {stop_ns}n 0 0.5p",
-        ".save " + " ".join(f"v({node})" for node in probes) + " i(vsup)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "linearize",
-        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in probes) + " i(vsup)",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    saved = " ".join(f"v({node})" for node in probes) + " i(vsup)"
+    return "\n".join(lines) + "\n" + transient(name, stop_ns, "0.5p", saved)
+
+
+def transient(name, stop_ns, step, saved):
+    """Transient that writes the saved vectors to NAME.txt."""
+    return f"""
+.tran {step} {stop_ns}n 0 {step}
+.save {saved}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    done = run_ngspice(path, log)
-    check_log(name, done, log.read_text(errors="replace"))
+    run_deck(folder, name, text)
     return read_table(folder / f"{name}.txt")
 
 
@@ -142,9 +145,8 @@ def enable_edges(table, vdd):
     return rising[0], falling[0]
 
 
-def burst(table, vdd):
+def burst(table, t_disable):
     """The record up to the falling edge of EN."""
-    _, t_disable = enable_edges(table, vdd)
     full_time = column(table, "time")
     return {name: wave[full_time <= t_disable] for name, wave in table.items()}
 
@@ -154,7 +156,7 @@ def final_figures(table, transistors, vdd):
 
     # Steady-state figures over the last periods before EN falls
     full_time = column(table, "time")
-    burst_table = burst(table, vdd)
+    burst_table = burst(table, t_disable)
     time = column(burst_table, "time")
     end = time[-1]
     start = end - SETTLE_PERIODS / F13

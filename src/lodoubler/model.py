@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from . import chain, measure
-from .bench import check_log, entry, environment, run_ngspice
+from .bench import entry, environment, run_deck
 from .chain import OUTPUTS
 from .measure import F13, F26, MeasureError
 from .waves import column
@@ -69,11 +69,14 @@ Xl13qp    L13QP    C13QP    ind l={l13} q=12 f=13e9
 Xl13qn    L13QN    C13QN    ind l={l13} q=12 f=13e9
 """
 
-CORE = """
-xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+TANKS = """
 Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
 Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 """
+
+CORE = """
+xcore     0 C13IP C13IN C13QP C13QN VG COIP COIN COQP COQN          doubler_core
+""" + TANKS
 
 BUFFER26 = """
 xb26i     VDD26 0 BIP COIN LO_IP LO_IN L26IP L26IN VB26
@@ -85,22 +88,6 @@ Xl26in    L26IN    LO_IN    ind l={l26} q=15 f=26e9
 Xl26qp    L26QP    LO_QP    ind l={l26} q=15 f=26e9
 Xl26qn    L26QN    LO_QN    ind l={l26} q=15 f=26e9
 Xload     LO_IP LO_IN LO_QP LO_QN  lo_load
-"""
-
-
-def transient(name, stop_ns, step, saved):
-    """Transient that writes the saved vectors to NAME.txt."""
-    return f"""
-.tran {step} {stop_ns}n 0 {step}
-.save {saved}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-linearize
-wrdata {name}.txt {saved}
-.endc
-.end
 """
 
 
@@ -137,10 +124,8 @@ Rsip      sip      COIP     30
 Rsin      sin      COIN     30
 Rsqp      COQP     0        30
 Rsqn      COQN     0        30
-Xtanki    COIP     COIN     0        ind_ct l={ltank} q=15 f=26e9
-Xtankq    COQP     COQN     0        ind_ct l={ltank} q=15 f=26e9
 Vinp      COIP     BIP      0
-""" + BUFFER26 + f"""
+""" + TANKS + BUFFER26 + f"""
 .control
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
@@ -192,12 +177,10 @@ Rsip      sip      COIP     30
 Rsin      sin      COIN     30
 Rsqp      sqp      COQP     30
 Rsqn      sqn      COQN     30
-Xtanki    COIP     COIN     0        ind_ct l={{ltank}} q=15 f=26e9
-Xtankq    COQP     COQN     0        ind_ct l={{ltank}} q=15 f=26e9
 Vinp      COIP     BIP      0
-""" + BUFFER26
+""" + TANKS + BUFFER26
     saved = "v(COIP) v(COIN) v(COQP) v(COQN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)"
-    return text + transient("compression", BLOCK_NS, "0.5p", saved)
+    return text + chain.transient("compression", BLOCK_NS, "0.5p", saved)
 
 
 def front_deck(root, header, netlist, inductors, load, emf):
@@ -215,7 +198,7 @@ Ven       EN       0        {vdd}
     probes = ("IN_IP IN_IN IN_QP IN_QN C13IP C13IN C13QP C13QN COIP COIN COQP COQN").split()
     currents = ("Vmip", "Vmin", "Vmqp", "Vmqn", "Vdd13", "Vddb")
     saved = " ".join(f"v({p})" for p in probes) + " " + " ".join(f"i({c})" for c in currents)
-    return text + transient("front", BLOCK_NS, "0.5p", saved)
+    return text + chain.transient("front", BLOCK_NS, "0.5p", saved)
 
 
 def impedance_deck(root, header, netlist, inductors):
@@ -226,28 +209,23 @@ Vddb      VDDB     0        {vdd}
 Vdd13     VDD13    0        {vdd}
 Ven       EN       0        {vdd}
 """ + drive(0) + BIAS + BUFFER13 + CORE + """
-Iinji     COIN     COIP     dc 0 ac 1
+Iinji     COIN     COIP     dc 0 ac 0
 Iinjq     COQN     COQP     dc 0 ac 0
 
 .control
-ac lin 1 26e9 26e9
-let zi = v(COIP) - v(COIN)
-let zir = real(zi)/2
-let zix = imag(zi)/2
-echo "r_core_i = $&zir"
-echo "x_core_i = $&zix"
-alter Iinji acmag = 0
-alter Iinjq acmag = 1
-ac lin 1 26e9 26e9
-let zq = v(COQP) - v(COQN)
-let zqr = real(zq)/2
-let zqx = imag(zq)/2
-echo "r_core_q = $&zqr"
-echo "x_core_q = $&zqx"
-.endc
-.end
 """
-    return text
+    # One path driven at a time, differential current of 1 A
+    for path in ("i", "q"):
+        text += f"""alter Iinj{path} acmag = 1
+ac lin 1 26e9 26e9
+let z = (v(CO{path.upper()}P) - v(CO{path.upper()}N))/2
+let zr = real(z)
+let zx = imag(z)
+echo "r_core_{path} = $&zr"
+echo "x_core_{path} = $&zx"
+alter Iinj{path} acmag = 0
+"""
+    return text + ".endc\n.end\n"
 
 
 def wake_deck(root, header, netlist, inductors):
@@ -262,7 +240,7 @@ Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_N
 xdrven    EN       en_s     vlog     0        sg13g2_buf_1
 Vshort    COIP     BIP      0
 """ + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
-    return text + transient("wake", WAKE_NS, "10p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
+    return text + chain.transient("wake", WAKE_NS, "10p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
 
 
 # ------------------------------------------------------------------------------
@@ -270,14 +248,8 @@ Vshort    COIP     BIP      0
 # ------------------------------------------------------------------------------
 def echoed(folder, name, text):
     """Run a deck and read its 'name = value' lines."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    done = run_ngspice(path, log)
-    output = log.read_text(errors="replace")
-    check_log(name, done, output)
     found = {}
-    for line in output.splitlines():
+    for line in run_deck(folder, name, text).splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
         if match:
             try:
@@ -557,7 +529,8 @@ def main():
     text = chain.deck("transistors", root, header, netlist, code, chain.SEARCH_NS, None, probes)
     chain_table = chain.simulate(folder, "transistors", text)
 
-    burst = chain.burst(model_table, vdd)
+    t_enable, t_disable = chain.enable_edges(model_table, vdd)
+    burst = chain.burst(model_table, t_disable)
     model_mv = chain.amplitudes_mv(burst)
     chain_mv = chain.amplitudes_mv(chain_table)
     print(f"trim_code = {code}")
@@ -567,7 +540,6 @@ def main():
         print(f"chain_{out}_mv = {chain_mv[out]:.6g}")
     quadrature = chain.quadrature_figures(burst)
     print(f"model_image_db = {quadrature['image_db'][0]:.6g}")
-    t_enable, _ = chain.enable_edges(model_table, vdd)
     lo_i, lo_q = chain.differential(burst)
     print(f"model_wake_ns = {1e9 * measure.wake_time(column(burst, 'time'), lo_i, lo_q, t_enable):.6g}")
     for name, value in figures.items():

@@ -84,8 +84,7 @@ def train_figures(table, vdd):
         raise MeasureError(f"EN rises {len(rising)} times and falls {len(falling) - 1} times")
     rows = []
     for number, (start, stop) in enumerate(zip(rising, falling), start=1):
-        keep = time <= stop
-        piece = {key: wave[keep] for key, wave in table.items()}
+        piece = chain.burst(table, stop)
         lo_i, lo_q = chain.differential(piece)
         wake = measure.wake_time(column(piece, "time"), lo_i, lo_q, start)
         rows.append((number, 1e9 * wake, chain.mean_amplitude_mv(piece)))
