@@ -142,3 +142,16 @@ C {sg13g2_pr/cap_cmim.sym} 1300 1050 0 0 {name=CN2 model=cap_cmim w=2.5u l=2.5u 
 C {lab_pin.sym} 1300 1020 0 1 {name=l78 lab=OUTN}
 C {lab_pin.sym} 1300 1080 0 1 {name=l79 lab=basep}
 T {10 fF, cancels part of Cbc} 1360 1030 0 0 0.2 0.2 {}
+T {Emitter bypass} 1000 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 1300 0 0 {name=RY1 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 1270 0 1 {name=l80 lab=emitterp}
+C {lab_pin.sym} 1000 1330 0 1 {name=l81 lab=bypassp}
+T {11 ohm, halves the degeneration at 13 GHz} 1060 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 1300 0 0 {name=RY2 w=20u l=0.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 1270 0 1 {name=l82 lab=emittern}
+C {lab_pin.sym} 1300 1330 0 1 {name=l83 lab=bypassn}
+T {11 ohm, halves the degeneration at 13 GHz} 1360 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=CY model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1270 0 1 {name=l84 lab=bypassp}
+C {lab_pin.sym} 1600 1330 0 1 {name=l85 lab=bypassn}
+T {4.1 pF across the emitters, 8 pF per side for the differential drive; the 26 GHz common mode stays degenerated} 1660 1280 0 0 0.2 0.2 {}
