@@ -10,9 +10,12 @@ CONFIG    := signoff/lo_doubler.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 
+# Every configuration loads the netlists, the drawn core and the model
+LOADED    := netlists layout model
+
 .PHONY: all netlists model test pending signoff check chain records crossings clean layout layout-plot
 
-all: netlists model
+all: $(LOADED)
 
 # ------------------------------------------------------------------------------
 # Schematic netlists
@@ -41,7 +44,7 @@ $(OSDI): model/lo_doubler.va
 test:
 	$(PYTEST)
 
-signoff: netlists layout model
+signoff: $(LOADED)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test pending signoff
@@ -50,18 +53,18 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
-chain: netlists layout
+chain: $(LOADED)
 	signoff sim $(CONFIG) chain --corner typ
 
 # Model records over codes, input levels and EN bursts, outside CI
-records: netlists layout model
+records: $(LOADED)
 	signoff sim $(CONFIG) records --corner typ,slow,fast,cold -j 4 --out build/records
 
 # Once-only runs of each block's shortest bench at the corner crossings
 CROSSINGS := fast_hot_low,ff_wcs,ss_bcs
 BLOCKS    := core_block buffer13_block buffer26_trim bias_block powerdown
 
-crossings: netlists layout
+crossings: $(LOADED)
 	signoff sim benches/crossings.toml $(BLOCKS) --corner $(CROSSINGS) --out build/crossings
 
 # ------------------------------------------------------------------------------
