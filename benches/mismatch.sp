@@ -8,7 +8,10 @@ ven     en_s  0     pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)
 
 .option method=gear reltol=1e-4
 
-.tran 0.5p 6n
+* The post script reads the last 13 periods of 13 GHz, after 1 ns of settling
+* from the operating point. The slowest tank settles in about 0.1 ns, and the
+* slower bias drifts move I and Q together.
+.tran 0.5p 2n
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn)
 
 .control

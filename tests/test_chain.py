@@ -113,6 +113,21 @@ def test_final_figures_take_the_burst_and_the_fall():
     assert values["wake_ns"][0] == pytest.approx(math.log(0.4 / (10 ** (1 / 20) - 1)), abs=0.1)
 
 
+def test_quadrature_over_a_short_window():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    w = 2 * np.pi * chain.F26
+    error = np.where(time >= 1e-9, 1.5, 6.5)
+    table = {"time": time}
+    for out, phase in zip(chain.OUTPUTS, (0, -90, -180, -270)):
+        lag = error if out in ("lo_qp", "lo_qn") else 0.0
+        table[f"v({out})"] = 0.9 + 0.3 * np.cos(w * time + np.radians(phase - lag))
+    short = chain.quadrature_figures(table, periods=13)
+    whole = chain.quadrature_figures(table, periods=26)
+    assert short["phase_error_deg"][0] == pytest.approx(1.5, abs=0.01)
+    assert whole["phase_error_deg"][0] == pytest.approx(4.0, abs=0.1)
+    assert short["amplitude_mv"] == pytest.approx([300.0] * 4, rel=1e-3)
+
+
 def test_final_figures_need_one_fall():
     table = burst_table()
     table["v(en)"] = np.where(table["time"] > 2e-9, 1.2, 0.0)

@@ -71,9 +71,9 @@ def simulate(folder, name, text):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def phasors(table, freq, start):
+def phasors(table, freq, start, periods=SETTLE_PERIODS):
     time = column(table, "time")
-    return {out: measure.tone(time, column(table, f"v({out})"), freq, start, SETTLE_PERIODS) for out in OUTPUTS}
+    return {out: measure.tone(time, column(table, f"v({out})"), freq, start, periods) for out in OUTPUTS}
 
 
 def amplitudes_mv(table):
@@ -116,14 +116,14 @@ def differential(table):
     return lo_i, lo_q
 
 
-def quadrature_figures(table, ones=None):
-    """Amplitudes, gain and phase error and image over the last periods."""
+def quadrature_figures(table, ones=None, periods=SETTLE_PERIODS):
+    """Amplitudes, gain and phase error and image over the last periods of 13 GHz."""
     time = column(table, "time")
-    start = time[-1] - SETTLE_PERIODS / F13
-    ones = ones or phasors(table, F26, start)
+    start = time[-1] - periods / F13
+    ones = ones or phasors(table, F26, start, periods)
     lo_i, lo_q = differential(table)
-    phasor_i = measure.tone(time, lo_i, F26, start, SETTLE_PERIODS)
-    phasor_q = measure.tone(time, lo_q, F26, start, SETTLE_PERIODS)
+    phasor_i = measure.tone(time, lo_i, F26, start, periods)
+    phasor_q = measure.tone(time, lo_q, F26, start, periods)
     gain, theta = measure.quadrature(phasor_i, phasor_q)
     return {
         "amplitude_mv": [1000 * abs(ones[out]) for out in ("lo_ip", "lo_in", "lo_qp", "lo_qn")],

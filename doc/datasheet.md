@@ -281,7 +281,7 @@ The model's agreement with the transistors stayed within 0.16 dB with the fault.
 
 ## 8 Mismatch
 
-The I/Q phase error under device mismatch comes from the mismatch bench of the run in section 4: 30 samples at typ with fixed seeds, each a 6 ns transistor run at code 4 with EN high, read over its last 2 ns. Every device with a mismatch model in the kit takes its own draw, the upconverter's LO gates included, and every npn13G2 instance a 10 % area factor. The histogram below is drawn by `doc/plots.py` from the samples' figures.
+The I/Q phase error under device mismatch comes from the mismatch bench of the run in section 4: 30 samples at typ with fixed seeds, each a 6 ns transistor run at code 4 with EN high, read over its last 2 ns. The bench has since been shortened to a 2 ns run read over its last 1 ns, which agreed with the 6 ns run within 0.012 deg on four samples (design-review runs at typical, section 11). Every device with a mismatch model in the kit takes its own draw, the upconverter's LO gates included, and every npn13G2 instance a 10 % area factor. The histogram below is drawn by `doc/plots.py` from the samples' figures.
 
 ![phase error under mismatch](mismatch_phase.png)
 

@@ -269,3 +269,18 @@ The chain was run once at typical with the self-heating of every npn13G2 turned 
 | power (mW) | 39.70 | 39.33 |
 
 The thermal part of the wake-up at typical is under one step of the wake measurement (one 26 GHz period), because the replicas run at the buffers' current density and heat with them. It adds 0.7 % of overshoot and 0.4 mW. The run was not repeated at slow or cold.
+
+## 11 Short mismatch deck
+
+The mismatch bench runs 2 ns at code 4 with EN high from the operating point and reads the phase error over the last 1 ns (13 periods of 13 GHz). The slowest tank settles in about 0.1 ns, and the slower bias drifts move I and Q together, so 1 ns of settling is kept ahead of the window. The former deck ran 6 ns and read its last 2 ns.
+
+Both decks were run on the same four samples at typ (seeds 1 to 4), with the extracted core and the schematic leaves. The 6 ns deck was run at commit 88c6893 and the 2 ns deck on the change that shortened it, each with `signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 4`. The phase errors and the CPU time of each run are listed in the following table.
+
+| sample | 6 ns deck (deg) | 2 ns deck (deg) | difference (deg) | CPU time, 6 ns deck (s) | CPU time, 2 ns deck (s) |
+|---|---|---|---|---|---|
+| 1 | -0.2641 | -0.2761 | -0.0120 | 83.6 | 28.4 |
+| 2 | -1.8037 | -1.8150 | -0.0112 | 74.9 | 27.6 |
+| 3 | 0.5737 | 0.5636 | -0.0100 | 84.2 | 28.2 |
+| 4 | 1.2663 | 1.2583 | -0.0080 | 91.5 | 28.3 |
+
+The largest difference is 0.012 deg, within the 0.02 deg allowed, so a deck with 1.5 ns of settling was not run. The sigma of the four samples is 1.322 deg on the 6 ns deck and 1.323 deg on the 2 ns deck. The short deck reads LO_IP 0.8 to 1.0 % higher (162.2 against 160.6 mV for sample 1), because the amplitude still drifts by about 1 % after 2 ns. No row reads that figure.
