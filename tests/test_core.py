@@ -58,9 +58,9 @@ def test_image_of_core_outputs_with_a_known_phase_error():
     w = 2 * np.pi * core.F26
     table = {"time": time}
     for net, sign in (("OIP", 1), ("OIN", -1)):
-        table[f"v(c{net.lower()})"] = sign * 0.007 * np.cos(w * time)
+        table[core.PROBE.format(net).lower()] = sign * 0.007 * np.cos(w * time)
     for net, sign in (("OQP", 1), ("OQN", -1)):
-        table[f"v(c{net.lower()})"] = sign * 0.007 * np.sin(w * time + np.radians(2.0))
+        table[core.PROBE.format(net).lower()] = sign * 0.007 * np.sin(w * time + np.radians(2.0))
     figures = core.image_figures(table)
     assert figures["image_db"] == pytest.approx(-35.2, abs=0.05)
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.01)

@@ -14,6 +14,7 @@ CELL = "doubler_core"
 OUTPUTS = ("OIP", "OIN", "OQP", "OQN")
 GATES = ("gate_ip", "gate_in", "gate_qp", "gate_qn")
 SIGNALS = ("sig_ip", "sig_in", "sig_qp", "sig_qn")
+PROBE = "v(xdut.c{})"
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
@@ -86,7 +87,7 @@ def image_figures(table):
     if periods < 13:
         raise MeasureError("the record holds fewer than 13 periods of 13 GHz")
     start = time[-1] - periods / F13
-    phasor = {net: tone(time, column(table, f"v(c{net})"), F26, start, periods) for net in OUTPUTS}
+    phasor = {net: tone(time, column(table, PROBE.format(net)), F26, start, periods) for net in OUTPUTS}
     gain, dtheta = quadrature(phasor["OIP"] - phasor["OIN"], phasor["OQP"] - phasor["OQN"])
     figures = {
         "image_db": image_ratio_db(gain, dtheta),

@@ -77,7 +77,7 @@ Without the Q exit pads the I outputs carried 0.336 fF more than the Q outputs i
 
 ## 5 Extracted core between its drive and load
 
-`benches/core.sp` puts the extracted core between its real drive and load. The four pads are driven through the shared `drive13` port (I at 90 deg, Q at 0 deg), the bias cell runs at trim code 4 with 20 uA from a bench rail and 1 Mohm to VSS, and two buffer13 cells drive the core through their 0.52 nH inductors. Each output pair carries a 1.5 nH centre-tapped tank and one buffer26, connected as at the top level with its 0.45 nH inductors, and the buffer26 outputs carry the upconverter LO gates (`lo_load`). The analog configuration lists doubler_core alone, so the other cells stay schematics, which the deck includes from `build/xschem`. A 5 ns run is taken over its last 2 ns, and `lodoubler.core` takes the 26 GHz tones with the project's measurement code. The four corners take about 4 minutes with two running side by side.
+`benches/core.sp` instantiates the top level (`spice/lo_doubler.spice`), so the extracted core sits between its real drive and load with the top level's wiring and inductors. The four pads are driven through the shared `drive13` port (I at 90 deg, Q at 0 deg), the bias cell runs at trim code 4 with 20 uA from a bench rail and 1 Mohm to VSS, and two buffer13 cells drive the core through their 0.52 nH inductors. Each output pair carries a 1.5 nH centre-tapped tank and one buffer26 with its 0.45 nH inductors, and the buffer26 outputs carry the upconverter LO gates (`lo_load`). The analog configuration lists doubler_core alone, so the other cells (the decoupling cell included) stay schematics, which the deck includes from `build/xschem`. The core's outputs are probed inside the top level (v(xdut.coip)). A 5 ns run is taken over its last 2 ns, and `lodoubler.core` takes the 26 GHz tones with the project's measurement code. The four corners take about 4 minutes with two running side by side.
 
 The figures in the following table come from the extracted layout, run by `signoff run signoff/doubler_core.toml -j 2`.
 
