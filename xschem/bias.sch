@@ -152,30 +152,30 @@ C {sg13g2_pr/cap_cpara.sym} 3100 1150 0 0 {name=CWVG model=cparasitic C=5f spice
 C {lab_pin.sym} 3100 1120 0 0 {name=l262 lab=VG}
 C {lab_pin.sym} 3100 1180 0 0 {name=l263 lab=VSS}
 T {bias wire} 3145 1125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.6u w=20u ng=4 m=45 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPOB26 l=0.6u w=20u ng=4 m=34 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l301 lab=d_b26}
 C {lab_pin.sym} -20 1500 0 0 {name=l302 lab=vp}
 C {lab_pin.sym} 20 1470 0 0 {name=l303 lab=VDD}
 C {lab_pin.sym} 20 1500 0 0 {name=l304 lab=VDD}
-T {45 units of 31.25 uA, 1.41 mA charges VB26 in 1.5 ns} 45 1475 0 0 0.2 0.2 {}
+T {34 units of 31.25 uA, 1.06 mA charges VB26 in 2 ns} 45 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPSB26 l=0.13u w=200u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l305 lab=VB26}
 C {lab_pin.sym} -20 1800 0 0 {name=l306 lab=en26b}
 C {lab_pin.sym} 20 1770 0 0 {name=l307 lab=d_b26}
 C {lab_pin.sym} 20 1800 0 0 {name=l308 lab=VDD}
 T {series switch on the delayed enable, 8 fingers to hold power-down leakage} 45 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR26 l=0.13u w=18u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l309 lab=VB26}
 C {lab_pin.sym} 380 1500 0 0 {name=l310 lab=VDD}
 C {lab_pin.sym} 420 1530 0 0 {name=l311 lab=cr26}
 C {lab_pin.sym} 420 1500 0 0 {name=l312 lab=VSS}
-T {cascode replica, 1/3 of the 71 um on per side} 445 1475 0 0 0.2 0.2 {}
+T {cascode replica, 1/4 of the 71 um on per side} 445 1475 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 400 1800 0 0 {name=QR26A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 1770 0 0 {name=l313 lab=cr26}
 C {lab_pin.sym} 380 1800 0 0 {name=l314 lab=br26}
 C {lab_pin.sym} 420 1830 0 0 {name=l315 lab=VSS}
 C {lab_pin.sym} 420 1800 0 0 {name=l316 lab=VSS}
-T {replica, 4 of the 12 per side at 0.36 mA each} 445 1775 0 0 0.2 0.2 {}
+T {replica, 3 of the 12 per side at 0.35 mA each} 445 1775 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 650 1800 0 0 {name=QR26B model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 670 1770 0 0 {name=l317 lab=cr26}
 C {lab_pin.sym} 630 1800 0 0 {name=l318 lab=br26}
@@ -188,16 +188,10 @@ C {lab_pin.sym} 880 1800 0 0 {name=l322 lab=br26}
 C {lab_pin.sym} 920 1830 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 920 1800 0 0 {name=l324 lab=VSS}
 T {replica} 945 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1150 1800 0 0 {name=QR26D model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1170 1770 0 0 {name=l325 lab=cr26}
-C {lab_pin.sym} 1130 1800 0 0 {name=l326 lab=br26}
-C {lab_pin.sym} 1170 1830 0 0 {name=l327 lab=VSS}
-C {lab_pin.sym} 1170 1800 0 0 {name=l328 lab=VSS}
-T {replica} 1195 1775 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=RR26 w=1u l=9.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2100 0 0 {name=RR26 w=1u l=12.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2070 0 0 {name=l329 lab=VB26}
 C {lab_pin.sym} 400 2130 0 0 {name=l330 lab=br26}
-T {2.4 kohm, three times the 0.8 kohm base feed} 445 2075 0 0 0.2 0.2 {}
+T {3.2 kohm, four times the 0.8 kohm base feed} 445 2075 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MNPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1470 0 0 {name=l331 lab=VB26}
 C {lab_pin.sym} 1380 1500 0 0 {name=l332 lab=en26b}
