@@ -136,3 +136,43 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
      - risks image
      - Held. The load resistors are bypassed by one 0.6 pF cap_cmim from LDP to LDN, at the pair's differential virtual ground, so they keep the DC drop and leave the tank. The collectors carry a low 39 GHz impedance.
      - buffer13_block at the four corners: 0.12 to 0.39 % of 39 GHz at the core's ports.
+   * - R20
+     - The core is a linear multiplier of about a·A/(2·Vov), 5.3 to 7.9 mV at its angle-rule node, and one buffer26 stage of 4.2 mA per side gave 102 mV at slow and code 7 at 39.7 mW.
+     - blocks amplitude
+     - The gain line-up study ("Gain line-up study", sections 4 and 5) compared the plan's driver and output stage with one stage. The driver loses at slow and spreads the gain from slow to fast beyond the trim, so one stage is kept. The core's output is raised instead by an AC emitter bypass in buffer13 (11 ohm and 4.1 pF across the emitters), +3.6 dB at typ and +3.0 dB at slow at the core.
+     - Chain amplitude at every corner: 297 to 301 mV at typ, 279 to 287 mV at cold and about 323 mV at fast (code 1); slow misses at 134 mV (code 7). The lineup and ce_transfer benches.
+   * - R21
+     - The upconverter gates on a 500 ohm LO node give 2.5 deg per fF on one pin; as two ten-finger instances per pin they gave 1.20 deg of phase sigma.
+     - blocks phase_sigma
+     - The gates are modelled one instance per finger (ten one-finger sg13_lv per gate). l26 is 0.42 nH, which puts the node near resonance at code 4, because the plan's R·cos²(theta) of 230 ohm costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare. The one-instance load stays as a recorded run ("LO node and upconverter load", section 2).
+     - Mismatch at typ, 30 samples: 0.64 deg against 0.5 deg, unmet and pending. The lo_node bench (phase per fF and the load's own share).
+   * - R22
+     - The output stage does not compress at 1.5 VT, because the card's 28.5 ohm of emitter resistance per instance degenerates it.
+     - blocks amplitude at slow
+     - Confirmed: eight instances stay linear to about 40 mV of base drive, and their 26 GHz current per mA falls by 2.0 dB from typ to slow. The line-up is sized from the chain, not from compression.
+     - The ce_transfer bench at typ and slow ("Gain line-up study", section 3).
+   * - R23
+     - The plan's power sum rested on cuts to buffer13 and the bias that no change made.
+     - blocks power
+     - The budget starts from the landed currents. The emitter bypass adds about 0.3 mA under drive, and the VB26 replica drops from four instances at 1.41 mA to three at 1.06 mA, at the same current per instance.
+     - Chain power_mw at typ: 39.67 mW. The wake at cold, which the replica's current charges, is 9.69 ns.
+   * - R24
+     - At 3 mA on two Nx=1 instances the output stage saturates on its current peaks at cold.
+     - risks amplitude at cold
+     - Not built: buffer26 keeps 12 instances at 0.35 mA each. Its lowest transient VCE at cold is 0.23 V, below the 0.4 V at which the card's fit begins, so that figure lies outside the card's fitted range.
+     - Chain vce_min_v at cold.
+   * - R25
+     - A true sigma of 0.436 deg reads above 0.5 deg in a 30-sample run one time in eight.
+     - risks phase_sigma
+     - Target 0.40 deg. The built chain reads 0.64 deg, so the row is unmet whatever the draw.
+     - The phase_sigma row; the 200-sample make target (mismatch200).
+   * - R26
+     - The 6 ns mismatch deck cost 175 s a sample, 87 core-minutes for 30.
+     - risks the CI budget
+     - The mismatch deck runs 2 ns and reads its last 13 periods of 13 GHz. On four seeds it agrees with the 6 ns deck within 0.012 deg. The chain's final run keeps 23 ns, because its power figure still drifts at 14 ns (40.2 mW against 39.7 mW at 19 ns).
+     - "Design-review runs at typical", sections 11 and 12; CI time in the closing run.
+   * - R27
+     - The slow-to-fast spread of about 10 dB at code 7 is wider than the 6.7 dB trim and its 2.9 dB window.
+     - blocks amplitude
+     - l26 of 0.42 nH puts code 0 on the inductive side, which keeps the trim at 6.2 to 7.0 dB with the heavier load. The chain's code 0 at fast is about 282 mV and its code 7 at cold 279 mV, so the trim covers typ, cold and fast. Slow would need its code 7 about 5.4 dB higher. A bias that holds its current at slow was not built ("Gain line-up study", section 5).
+     - Rows trim_range, trim_step and trim_monotonic at every corner; chain amplitude at every corner.
