@@ -13,7 +13,7 @@ PYTEST    := PYTHONPATH=src python3 -m pytest -q tests
 # Every configuration loads the netlists, the drawn core and the model
 LOADED    := netlists layout model
 
-.PHONY: all netlists model test pending signoff check chain records crossings clean layout layout-plot
+.PHONY: all netlists model test pending signoff check chain records mismatch200 crossings clean layout layout-plot
 
 all: $(LOADED)
 
@@ -55,6 +55,10 @@ pending:
 
 chain: $(LOADED)
 	signoff sim $(CONFIG) chain --corner typ
+
+# Phase sigma over 200 samples, outside CI
+mismatch200: $(LOADED)
+	signoff sim $(CONFIG) mismatch --corner typ --samples 200 -j 4 --out build/mismatch200
 
 # Model records over codes, input levels and EN bursts, outside CI
 records: $(LOADED)

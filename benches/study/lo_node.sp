@@ -92,10 +92,10 @@ save v(COIP) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN) v(RAIP) v(RBIP) i(Vrip)
 * ==============================================================================
 * Points 1 to 9 are the grid, 10 is the landed load and 11 the chosen one.
 * rsl is the added rppd's length in um, 0 for none.
-set l26_list = ( 0.35 0.35 0.35 0.38 0.38 0.38 0.41 0.41 0.41 0.45 0.36 )
-set rsl_list = ( 0    0.4  0.8  0    0.4  0.8  0    0.4  0.8  0    0    )
+set l26_list = ( 0.35 0.35 0.35 0.38 0.38 0.38 0.41 0.41 0.41 0.45 0.36 0.42 )
+set rsl_list = ( 0    0.4  0.8  0    0.4  0.8  0    0.4  0.8  0    0    0    )
 
-foreach point 1 2 3 4 5 6 7 8 9 10 11
+foreach point 1 2 3 4 5 6 7 8 9 10 11 12
   set l26_nh = $l26_list[$point]
   set rsl = $rsl_list[$point]
   if $rsl = 0
