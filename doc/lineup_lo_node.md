@@ -8,7 +8,7 @@ The LO node is OUTP (OUTN) of buffer26, the cascode drains and the LO pin, loade
 
 Every figure below comes from the schematic netlists of buffer26 and the bias cell (`make netlists`). The nominal figures come from `signoff sim signoff/lo_doubler.toml lo_node --corner CORNER --out RUNFOLDER` at CORNER = typ and slow. The sigma comes from `python3 benches/study/lo_node_mismatch.py RUNFOLDER/spec/lo_node/CORNER OUT`, which copies that run's deck, loads the mismatch section, sets the seed and runs ngspice directly, and from the same command with `--points 10 --former-load` for the former load. The nominal row of the former load was the typical run deck with the former load in place, run directly in ngspice. The series R is the added rppd's value from the operating point (0 where it is shorted), on top of the cell's 0.58 ohm.
 
-The study points at code 4 are listed in the following table. Points 1 to 9 are the grid, point 10 is the landed load and point 11 is the recommended one.
+The study points at code 4 are listed in the following table. Points 1 to 9 are the grid, point 10 is the landed load, point 11 is the recommended one and point 12 is the node as built (l26 = 0.42 nH), run at all four corners after the study chose the line-up.
 
 | point | corner | series R (ohm) | l26 (nH) | \|Z\| (ohm) | angle (deg) | parallel R (ohm) | R·cos² (ohm) | gain (dB) | I/Q phase per fF on LO_QP (deg) | gates' sigma, 4 seeds (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -26,6 +26,10 @@ The study points at code 4 are listed in the following table. Points 1 to 9 are 
 | 11 | typ | 0 | 0.36 | 256.0 | 44.6 | 359.3 | 182.3 | 24.38 | -0.98 | 0.081 |
 | 10 | slow | 0 | 0.45 | 413.2 | -14.6 | 427.0 | 399.8 | 25.61 | -2.19 | 0.191 |
 | 11 | slow | 0 | 0.36 | 241.8 | 48.9 | 368.0 | 158.8 | 20.49 | -0.84 | 0.070 |
+| 12 built | typ | 0 | 0.42 | 404.7 | 1.6 | 404.9 | 404.6 | 28.93 | -2.30 | not run |
+| 12 built | slow | 0 | 0.42 | 407.5 | 11.3 | 415.5 | 399.6 | 25.53 | -2.29 | not run |
+| 12 built | fast | 0 | 0.42 | 396.0 | -7.3 | 399.2 | 392.8 | 32.09 | -2.20 | not run |
+| 12 built | cold | 0 | 0.42 | 430.4 | 7.2 | 433.8 | 427.0 | 29.30 | -2.46 | not run |
 
 The per-finger load holds more gate capacitance than the former one. A direct ngspice AC run of one gate at tt (gate at 1.19 V, drains and sources at 0.3 V) gave 19.4 fF for ten one-finger instances against 15.9 fF for one ten-finger instance at 26 GHz, 7.1 fF more per pin. With it the landed l26 of 0.45 nH puts the node on the capacitive side (-23.0 deg), and the inductive side near 45 deg needs about 0.36 nH.
 
