@@ -284,3 +284,14 @@ Both decks were run on the same four samples at typ (seeds 1 to 4), with the ext
 | 4 | 1.2663 | 1.2583 | -0.0080 | 91.5 | 28.3 |
 
 The largest difference is 0.012 deg, within the 0.02 deg allowed, so a deck with 1.5 ns of settling was not run. The sigma of the four samples is 1.322 deg on the 6 ns deck and 1.323 deg on the 2 ns deck. The short deck reads LO_IP 0.8 to 1.0 % higher (162.2 against 160.6 mV for sample 1), because the amplitude still drifts by about 1 % after 2 ns. No row reads that figure.
+
+## 12 Phase sigma of the emitter-bypass line-up
+
+The chain with the buffer13 emitter bypass, the upconverter gates one instance per finger and l26 = 0.42 nH was run on the short mismatch deck at typ, with the extracted core and the schematic leaves, at commit 5c02137 for 200 samples (`make mismatch200`, seeds 1 to 200) and earlier on the same cells for 30 (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 30`). The figures are listed in the following table.
+
+| run | samples | phase error range (deg) | sigma (deg) | LO_IP at code 4, range (mV) | image under mismatch, range (dB) |
+|---|---|---|---|---|---|
+| 30 samples | 30 | -1.14 to +1.51 | 0.641 | 198.9 to 270.4 | -52.1 to -37.0 |
+| make mismatch200 | 200 | -1.33 to +1.65 | 0.586 | 192.0 to 275.4 | -65.3 to -35.9 |
+
+The 200-sample sigma of 0.586 deg is the better estimate of the true figure, and it misses the 0.5 deg limit as the 30-sample row does. The make target exits with an error because the row is missed, which is the expected outcome while the row is pending. The one-block shares were not rerun with the new load, and no run was made with one buffer26 HBT instance at area 1.1 on this line-up. The core node and buffer26 are unchanged, so the former figures (0.002 deg for one instance at area 1.1, section 7) are expected to hold, but that was not checked.
