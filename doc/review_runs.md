@@ -287,7 +287,7 @@ The largest difference is 0.012 deg, within the 0.02 deg allowed, so a deck with
 
 ## 12 Phase sigma of the emitter-bypass line-up
 
-The chain with the buffer13 emitter bypass, the upconverter gates one instance per finger and l26 = 0.42 nH was run on the short mismatch deck at typ, with the extracted core and the schematic leaves, at commit 5c02137 for 200 samples (`make mismatch200`, seeds 1 to 200) and earlier on the same cells for 30 (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 30`). The figures are listed in the following table.
+The chain with the buffer13 emitter bypass, the upconverter gates one instance per finger and l26 = 0.42 nH was run on the short mismatch deck at typ, with the extracted core and the schematic leaves, on the cells of commit d668cb5, for 200 samples (`make mismatch200`, seeds 1 to 200) and for 30 (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 30`). The figures are listed in the following table.
 
 | run | samples | phase error range (deg) | sigma (deg) | LO_IP at code 4, range (mV) | image under mismatch, range (dB) |
 |---|---|---|---|---|---|
