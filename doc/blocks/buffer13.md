@@ -86,6 +86,6 @@ The former table of this note was taken without the bypass, on the schematic cor
 
 The collector's zero-phase frequency is 11.9 to 12.6 GHz over the corners, so the node is on the capacitive side at 13 GHz (-6 to -21 deg). The drawn core's port capacitance moves it, and the bypass does not (see the failure note "buffer13: the collector tunes below 13 GHz on the extracted core"). The impedance at 13 GHz stays at 99 to 134 ohm differential.
 
-The core's always-on quads are most of the collector load, so the loaded Q stays at 1.8 to 2.6 and under the 3 of the LO doubler architecture (section 3). The 0.2 pF tuning capacitors hold the 39 GHz at the core ports to 0.07 to 0.25 %, within 0.3 % at every corner. Without the bypass it was 0.39 % at fast (see the failure note "buffer13: 39 GHz at the core ports at fast"). Raising them further lowers the inductor's parallel resistance and with it the drive to the core.
+The core's always-on quads are most of the collector load, so the loaded Q stays at 1.8 to 2.6 and under the 3 of the LO doubler architecture (section 3). The 0.2 pF tuning capacitors hold the 39 GHz at the core ports to 0.07 to 0.25 %, within 0.3 % at every corner. The former table, on the schematic core and without the bypass, read 0.39 % at fast (see the failure note "buffer13: 39 GHz at the core ports at fast"). The schematic core with the bypass still reads 0.35 % at typical, so the drop comes mostly from the drawn core (see the failure note "buffer13: the collector tunes below 13 GHz on the extracted core"). Raising them further lowers the inductor's parallel resistance and with it the drive to the core.
 
 The neutralization was checked against regeneration, before the bypass was added, in one variant of the deck run directly in ngspice at typical and fast, with the core's switches shrunk to 0.3 um so that they hardly load the ports. The collector node then tuned to 15.3 and 16.1 GHz, its impedance kept a positive real part, and the transient showed no oscillation. That check has not been repeated with the bypass. Mismatch, the wake-up and the crossings were not run with this bench. The chain bench covers the S11 and VCE rows at every corner, but it has not been run with the bypass.
