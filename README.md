@@ -4,7 +4,7 @@ furrow-octave turns differential I and Q at 13 GHz, from an off-chip synthesizer
 
 ## 1 Block diagram
 
-Each input pair is matched and buffered by a 13 GHz common-emitter stage, which drives both the gate and the signal ports of the core. The I·I and Q·Q outputs are joined with crossed polarity (cos 2wt), and the I·Q and Q·I outputs in phase (sin 2wt). Two 26 GHz common-emitter stages restore the level for the upconverter. Each is an npn13G2 transconductor under an sg13_lv cascode whose segments steer its current between the LO load and the supply, which sets the 3-bit amplitude trim.
+Each input pair is matched and buffered by a 13 GHz common-emitter stage, which drives both the gate and the signal ports of the core. Its emitters are bypassed at 13 GHz by one capacitor across the pair, which raises its swing where it counts twice, since the core's output goes as the product of its gate and signal swings. The I·I and Q·Q outputs are joined with crossed polarity (cos 2wt), and the I·Q and Q·I outputs in phase (sin 2wt). Two 26 GHz common-emitter stages restore the level for the upconverter. Each is an npn13G2 transconductor under an sg13_lv cascode whose segments steer its current between the LO load and the supply, which sets the 3-bit amplitude trim.
 
 ```
  IN_IP, IN_IN ─▶ buffer13 (I) ─┐ gate and signal   ┌─────────────────┐  tank  ┌─────────────┐
@@ -67,7 +67,7 @@ The tests run with the command below, which CI calls. It netlists every schemati
 make check
 ```
 
-The Verilog-A model is compiled with `make model`. The records that are too long for CI (the model over every trim code, over the input level and over trains of EN bursts, with transistor checks) run with `make records`, and `python3 doc/plots.py` then draws the datasheet's plots from the last sign-off and record runs. The drawn core and its picture are built with `make layout` and `make layout-plot`. The once-only runs of each block's shortest bench at the corner crossings (fast and hot at 1.08 V, fast transistors with worst-case passives and HBT, slow transistors with best-case ones) run outside CI with `make crossings`.
+The Verilog-A model is compiled with `make model`. The records that are too long for CI (the model over every trim code, over the input level and over trains of EN bursts, with transistor checks) run with `make records`, and `python3 doc/plots.py` then draws the datasheet's plots from the last sign-off and record runs. The phase sigma over 200 mismatch samples runs with `make mismatch200`. The drawn core and its picture are built with `make layout` and `make layout-plot`. The once-only runs of each block's shortest bench at the corner crossings (fast and hot at 1.08 V, fast transistors with worst-case passives and HBT, slow transistors with best-case ones) run outside CI with `make crossings`.
 
 ## 4 Sign-off
 
@@ -85,10 +85,10 @@ The project's folders are listed in the following table.
 | model/ | Verilog-A model for OpenVAF |
 | layout/ | Magic script of the drawn core, EXTBlock post-step, layout picture script |
 | spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load, shared drive and load of the benches |
-| benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners |
+| benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners, the gain line-up study decks |
 | src/lodoubler/ | measurement code, chain bench with its trim search, core bench figures, model fit and agreement bench, model records |
 | tests/ | known-answer tests of the measurements, test cases, planted faults |
 | signoff/ | sign-off configurations, the equal copies of the locked limits, the pending list |
-| doc/ | datasheet and its plots with their script, design review table, block notes, review runs, model records, design failures, layout picture |
+| doc/ | datasheet and its plots with their script, design review table, gain line-up study, block notes, review runs, model records, design failures, layout picture |
 
 The IP holds no logic, because EN and TRIM act directly on the bias switches, so there is no logic bench or OpenROAD flow.
