@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt lo_doubler VDD VSS IN_IP IN_IN IN_QP IN_QN LO_IP LO_IN LO_QP LO_QN
 + EN TRIM2 TRIM1 TRIM0 IREF
-+ l13=0.52n l26=0.42n ltank=1.5n
++ l13=0.52n l26=0.41n ltank=1.5n
 
 * ------------------------------------------------------------------------------
 * Bias

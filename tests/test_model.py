@@ -165,7 +165,7 @@ def test_top_parameters_are_read_from_the_top_level():
     found = model.top_parameters(ROOT)
     assert found["l13"] == "0.52n"
     assert found["ltank"] == "1.5n"
-    assert found["l26"] == "0.42n"
+    assert found["l26"] == "0.41n"
 
 
 def test_model_card_holds_every_parameter():

@@ -8,7 +8,7 @@ bias block testbench
 .param ten   = 2n
 .param l13   = 0.52n
 .param ltank = 0.70n
-.param l26   = 0.42n
+.param l26   = 0.41n
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ buffer26 block testbench
 
 .param code  = 4
 .param ltank = 1.5n
-.param l26   = 0.42n
+.param l26   = 0.41n
 .param rcore = 30
 .param emf26 = 19.6m
 .csparam vdd_h = {vdd}

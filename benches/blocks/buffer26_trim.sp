@@ -6,7 +6,7 @@ buffer26 trim small-signal bench
 
 .param code  = 4
 .param ltank = 1.5n
-.param l26   = 0.42n
+.param l26   = 0.41n
 .param rcore = 30
 
 * ------------------------------------------------------------------------------
