@@ -165,7 +165,14 @@ def test_top_parameters_are_read_from_the_top_level():
     found = model.top_parameters(ROOT)
     assert found["l13"] == "0.52n"
     assert found["ltank"] == "1.5n"
-    assert found["l26"] == "0.45n"
+    assert found["l26"] == "0.42n"
+
+
+def test_top_level_without_an_inductor_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/lo_doubler.spice").write_text(".subckt lo_doubler VDD VSS\n+ l13=0.52n ltank=1.5n\n.ends\n")
+    with pytest.raises(MeasureError):
+        model.top_parameters(tmp_path)
 
 
 def test_model_card_holds_every_parameter():
@@ -243,3 +250,91 @@ def test_enable_train_steps_at_the_burst_edges():
 ])
 def test_load_factor_of_the_tank(r_core, x_core, g26, c26, expected):
     assert model.load_factor(r_core, x_core, g26, c26) == pytest.approx(abs(expected))
+
+
+# ------------------------------------------------------------------------------
+# buffer26 wake-up from its output envelope
+# ------------------------------------------------------------------------------
+EDGES = (1e-9, 17e-9, 20e-9)
+
+
+def enable_wave(time, edges=EDGES):
+    level = np.zeros_like(time)
+    for start, stop in zip(edges[::2], edges[1::2] + (time[-1] + 1,)):
+        level[(time >= start) & (time < stop)] = 1.2
+    return level
+
+
+def late_record(share, edges=EDGES, amplitude=0.15):
+    """Differential I and Q outputs whose 26 GHz amplitude follows share(time)."""
+    time = np.arange(0, 36e-9, 0.25e-12)
+    level = amplitude * share(time)
+    waves = {
+        "v(lo_ip)": sine(time, level, F26), "v(lo_in)": -sine(time, level, F26),
+        "v(lo_qp)": sine(time, level, F26, -90), "v(lo_qn)": -sine(time, level, F26, -90),
+    }
+    return {"time": time, "v(en)": enable_wave(time, edges), **{name: 0.6 + wave for name, wave in waves.items()}}
+
+
+def test_envelope_of_a_steady_tone_is_its_amplitude():
+    table = late_record(lambda t: np.ones_like(t))
+    time, level = model.envelope(table, 0.0, table["time"][-1])
+    assert np.allclose(level, 2 * 0.15, rtol=1e-3)
+    assert time[0] == pytest.approx(0.5 / F13)
+    assert time[1] - time[0] == pytest.approx(1 / F26)
+    assert time[-1] + 0.5 / F13 <= table["time"][-1]
+
+
+def test_envelope_between_close_edges_fails():
+    with pytest.raises(MeasureError):
+        model.envelope(late_record(lambda t: np.ones_like(t)), 5e-9, 5e-9 + 1 / F13)
+
+
+def test_envelope_follows_a_step_of_amplitude():
+    table = late_record(lambda t: np.where(t < 10e-9, 0.5, 1.0))
+    time, level = model.envelope(table, 0.0, table["time"][-1])
+    assert level[time < 9.9e-9] == pytest.approx(0.15, rel=1e-3)
+    assert level[time > 10.1e-9] == pytest.approx(0.3, rel=1e-3)
+
+
+def burst_share(delay, tau, reset):
+    """Delayed first-order rise, and the shorter second rise of a partly discharged timer."""
+    first, fall, second = EDGES
+    second_t50 = second_delay(delay, tau, fall - first, second - fall, reset)
+    second_delay_s = second_t50 - tau * math.log(2)
+
+    def share(time):
+        return np.where(time < fall, step(time, first, delay, tau, 0.0, 1.0),
+                        np.where(time < second, 0.0, step(time, second, second_delay_s, tau, 0.0, 1.0)))
+    return share
+
+
+def test_late_fit_recovers_delay_lag_and_reset():
+    fitted = model.fit_late(late_record(burst_share(6e-9, 0.6e-9, 2e-9)), 1.2)
+    assert fitted["t_late"] == pytest.approx(6e-9, abs=20e-12)
+    assert fitted["tau_late"] == pytest.approx(0.6e-9, rel=0.03)
+    assert fitted["reset_late"] == pytest.approx(2e-9, rel=0.05)
+
+
+@pytest.mark.parametrize("delay", [4e-9, 8e-9])
+def test_late_fit_follows_the_delay(delay):
+    fitted = model.fit_late(late_record(burst_share(delay, 0.5e-9, 2e-9)), 1.2)
+    assert fitted["t_late"] == pytest.approx(delay, abs=20e-12)
+
+
+def test_late_fit_of_a_single_enable_fails():
+    table = late_record(burst_share(6e-9, 0.6e-9, 2e-9), edges=(1e-9,))
+    with pytest.raises(MeasureError):
+        model.fit_late(table, 1.2)
+
+
+def test_late_fit_of_a_silent_buffer_fails():
+    with pytest.raises(MeasureError):
+        model.fit_late(late_record(lambda t: np.zeros_like(t)), 1.2)
+
+
+def test_late_fit_of_a_missing_output_fails():
+    table = late_record(burst_share(6e-9, 0.6e-9, 2e-9))
+    del table["v(lo_qn)"]
+    with pytest.raises(MeasureError):
+        model.fit_late(table, 1.2)

@@ -5,6 +5,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from . import chain, measure
 from .bench import entry, environment, run_deck
 from .chain import OUTPUTS
@@ -160,15 +162,9 @@ echo "gain26_low_supply = $&g26"
     return text
 
 
-def compression_deck(root, header, netlist, inductors, emf):
-    """buffer26 at code 7 driven at the tank level of the chain."""
-    text = preamble("buffer26 at code 7, large signal", root, header, netlist, inductors, code=7)
-    text += f"""
-Vddb      VDDB     0        {{vdd}}
-Vdd26     VDD26    0        {{vdd}}
-Ven       EN       0        {{vdd}}
-""" + BIAS + f"""
-* Each core output is a 26 GHz source behind 30 ohm on the real tanks
+def tank_drive(emf):
+    """Each core output as a 26 GHz source behind 30 ohm on the real tanks."""
+    return f"""
 Vsip      sip      0        sin(0 {emf:.6g} 26g 0 0 90)
 Vsin      sin      0        sin(0 {emf:.6g} 26g 0 0 -90)
 Vsqp      sqp      0        sin(0 {emf:.6g} 26g 0 0 0)
@@ -178,7 +174,24 @@ Rsin      sin      COIN     30
 Rsqp      sqp      COQP     30
 Rsqn      sqn      COQN     30
 Vinp      COIP     BIP      0
-""" + TANKS + BUFFER26
+"""
+
+
+ENABLE_TRAIN = f"""
+Vlog      vlog     0        {{vdd}}
+Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_NS}n {WAKE_ON_NS + WAKE_GAP_NS}n)
+xdrven    EN       en_s     vlog     0        sg13g2_buf_1
+"""
+
+
+def compression_deck(root, header, netlist, inductors, emf):
+    """buffer26 at code 7 driven at the tank level of the chain."""
+    text = preamble("buffer26 at code 7, large signal", root, header, netlist, inductors, code=7)
+    text += """
+Vddb      VDDB     0        {vdd}
+Vdd26     VDD26    0        {vdd}
+Ven       EN       0        {vdd}
+""" + BIAS + tank_drive(emf) + TANKS + BUFFER26
     saved = "v(COIP) v(COIN) v(COQP) v(COQN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)"
     return text + chain.transient("compression", BLOCK_NS, "0.5p", saved)
 
@@ -235,12 +248,20 @@ def wake_deck(root, header, netlist, inductors):
 Vddb      VDDB     0        {{vdd}}
 Vdd13     VDD13    0        {{vdd}}
 Vdd26     VDD26    0        {{vdd}}
-Vlog      vlog     0        {{vdd}}
-Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_NS}n {WAKE_ON_NS + WAKE_GAP_NS}n)
-xdrven    EN       en_s     vlog     0        sg13g2_buf_1
+""" + ENABLE_TRAIN + """
 Vshort    COIP     BIP      0
 """ + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
     return text + chain.transient("wake", WAKE_NS, "10p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
+
+
+def late_deck(root, header, netlist, inductors, emf):
+    """buffer26 at code 7 driven at its tank level while EN rises, falls and rises again."""
+    text = preamble("buffer26 wake-up with its input driven", root, header, netlist, inductors, code=7)
+    text += """
+Vddb      VDDB     0        {vdd}
+Vdd26     VDD26    0        {vdd}
+""" + ENABLE_TRAIN + BIAS + tank_drive(emf) + TANKS + BUFFER26
+    return text + chain.transient("late", WAKE_NS, "1p", "v(EN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)")
 
 
 # ------------------------------------------------------------------------------
@@ -405,29 +426,66 @@ def fit_path(time, value, edges):
     return start, final, delay, tau, reset_time(delay, tau, fall - first, second - fall, second_t50)
 
 
-def fit_wake(table, vdd):
-    """Delays, lags and resets of the front path and of buffer26, and the supply currents."""
+def enable_train_edges(table, vdd):
+    """Rising, falling and second rising edge of EN in a wake record."""
     time = column(table, "time")
     enable = column(table, "v(en)")
     rising = measure.crossings(time, enable, vdd / 2)
     falling = measure.crossings(time, enable, vdd / 2, rising=False)
     if len(rising) != 2 or len(falling) != 1 or not rising[0] < falling[0] < rising[1]:
         raise MeasureError("EN does not rise, fall and rise again in the wake record")
-    edges = (rising[0], falling[0], rising[1])
+    return rising[0], falling[0], rising[1]
+
+
+def fit_wake(table, vdd):
+    """Delay, lag and reset of the front path, and the supply currents."""
+    time = column(table, "time")
+    edges = enable_train_edges(table, vdd)
     bias_off, bias_on = levels(time, -column(table, "i(vddb)"), edges[0], edges[1])
     front_off, front_on, t_front, tau_front, reset_front = fit_path(time, -column(table, "i(vdd13)"), edges)
-    late_off, late_on, t_late, tau_late, reset_late = fit_path(time, -column(table, "i(vdd26)"), edges)
+    late_off, late_on = levels(time, -column(table, "i(vdd26)"), edges[0], edges[1])
     return {
         "t_front": t_front,
         "tau_front": tau_front,
         "reset_front": reset_front,
-        "t_late": t_late,
-        "tau_late": tau_late,
-        "reset_late": reset_late,
         "i_off": bias_off + front_off + late_off,
         "i_bias": bias_on - bias_off,
         "i_front": front_on - front_off,
         "i_late": late_on - late_off,
+    }
+
+
+def envelope(table, start, stop):
+    """Mean 26 GHz amplitude of the I and Q outputs over the 13 GHz periods that lie between start and stop.
+
+    The periods step by one 26 GHz period, and each amplitude is placed at
+    the centre of its period.
+    """
+    time = column(table, "time")
+    lo_i, lo_q = chain.differential(table)
+    steps = int((stop - start - 1 / F13) * F26 + 1e-6) + 1
+    if steps < 2:
+        raise MeasureError("the record holds no two 13 GHz periods between the edges")
+    starts = start + np.arange(steps) / F26
+    level = [(abs(measure.tone(time, lo_i, F26, t, 1)) + abs(measure.tone(time, lo_q, F26, t, 1))) / 2 for t in starts]
+    return starts + 0.5 / F13, np.array(level)
+
+
+def fit_late(table, vdd):
+    """Delay, lag and reset of buffer26 from its output envelope."""
+    first, fall, second = enable_train_edges(table, vdd)
+    record = column(table, "time")
+
+    # Each burst is read only over periods that end before its own EN edge
+    time, level = envelope(table, record[0], fall)
+    start, final, times = settling(time, level, first, time[-1])
+    delay, tau = delay_and_lag(times)
+    time, level = envelope(table, fall, record[-1])
+    (second_t50,) = rise_times(time, (level - start) / (final - start), second, time[-1], marks=(0.5,))
+    return {
+        "t_late": delay,
+        "tau_late": tau,
+        "reset_late": reset_time(delay, tau, fall - first, second - fall, second_t50),
     }
 
 
@@ -499,6 +557,10 @@ def fit(folder, root, header, netlist, vdd):
 
     wake = chain.simulate(folder, "wake", wake_deck(root, header, netlist, inductors))
     parameters.update(fit_wake(wake, vdd))
+
+    # buffer26's gain lags its supply current, so its delay comes from its output
+    late = chain.simulate(folder, "late", late_deck(root, header, netlist, inductors, 1.3 * tank7))
+    parameters.update(fit_late(late, vdd))
     return parameters, figures
 
 
