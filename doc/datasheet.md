@@ -190,7 +190,7 @@ The Q output carries the error budget: its amplitude is scaled by 1 + gain_error
 
 The trim pins and EN are compared with v_logic through a tanh of width v_edge. The code's parameters are weighted by the products of the smooth bit values, so a code change is continuous as well.
 
-Two paths settle after EN. The front path (buffer13 and the core) and buffer26 each have an RC timer that charges while EN is high and crosses half way after t_front or t_late, and a first-order lag of tau_front or tau_late behind the crossing. The lag's input is gated by EN, so the LO falls within one lag of EN falling, and each timer discharges with reset_front or reset_late while EN is low, so a short gap between bursts gives a shorter wake-up. The LO level is the product of the two lags. The supply current is i_off + i_bias · EN + i_front · front + i_late · late.
+Two paths settle after EN. The front path (buffer13 and the core) and buffer26 each have an RC timer that charges while EN is high and crosses half way after t_front or t_late, and a first-order lag of tau_front or tau_late behind the crossing. The lag's input is gated by EN, so the LO falls within one lag of EN falling, and each timer discharges with reset_front or reset_late while EN is low, so a short gap between bursts gives a shorter wake-up. The LO level is the product of the two lags. The supply current is i_off + i_bias · EN + i_front · front + i_late · late. buffer26's lag is fitted to its output envelope, which settles ahead of its supply current, so the model's buffer26 current rises slightly early.
 
 ### 7.3 Parameters
 
@@ -202,7 +202,8 @@ The model bench (`model` in `signoff/lo_doubler.toml`) fits every parameter at t
 | core impedance, AC | bias, buffer13 with l13, the extracted core and the tanks, inputs quiet | r_core and x_core |
 | front end, 4 ns transient | the same with the inputs driven at -5 dBm and buffer26's input admittance at code 4 as load | r_in, c_in, gain13, conversion, gain_error, phase_error and the 13 GHz left at the tank (feedthrough) |
 | buffer26, 4 ns transient at code 7 | the buffer26 run driven at the tank level that the chain will reach | a_sat |
-| wake-up, 36 ns transient | every block with the inputs quiet, EN high at 1 ns, low at 17 ns and high again at 20 ns | t, tau and reset of both paths, and the supply currents |
+| wake-up, 36 ns transient | every block with the inputs quiet, EN high at 1 ns, low at 17 ns and high again at 20 ns | t_front, tau_front and reset_front, and the supply currents |
+| buffer26 wake-up, 36 ns transient at code 7 | the buffer26 run driven as for a_sat, with the same EN train | t_late, tau_late and reset_late, from the 26 GHz envelope of the LO pins |
 
 The bench then runs the chain's trim search on the model, runs the model with EN rising at 2 ns and falling at 20 ns, and runs the transistor chain with the extracted core for 4 ns at the same code. The fitted values of the run of section 4 are listed in the following table. The per-code values of gain26, g26 and c26 are printed by the bench, and the gains of codes 0, 4 and 7 are shown here.
 
