@@ -140,11 +140,11 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
      - The core is a linear multiplier of about a·A/(2·Vov), 5.3 to 7.9 mV at its angle-rule node, and one buffer26 stage of 4.2 mA per side gave 102 mV at slow and code 7 at 39.7 mW.
      - blocks amplitude
      - The gain line-up study ("Gain line-up study", sections 4 and 5) compared the plan's driver and output stage with one stage. The driver loses at slow and spreads the gain from slow to fast beyond the trim, so one stage is kept. The core's output is raised instead by an AC emitter bypass in buffer13 (11 ohm and 4.1 pF across the emitters), +3.6 dB at typ and +3.0 dB at slow at the core.
-     - Chain amplitude at every corner: 297 to 301 mV at typ, 279 to 287 mV at cold and about 323 mV at fast (code 1); slow misses at 134 mV (code 7). The lineup and ce_transfer benches.
+     - Chain amplitude at every corner: 296 to 300 mV at typ, 267 to 274 mV at cold and 309 to 314 mV at fast (code 1); slow misses at 129 mV (code 7). The lineup and ce_transfer benches.
    * - R21
      - The upconverter gates on a 500 ohm LO node give 2.5 deg per fF on one pin; as two ten-finger instances per pin they gave 1.20 deg of phase sigma.
      - blocks phase_sigma
-     - The gates are modelled one instance per finger (ten one-finger sg13_lv per gate). l26 is 0.42 nH, which puts the node near resonance at code 4, because the plan's R·cos²(theta) of 230 ohm costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare. The one-instance load stays as a recorded run ("LO node and upconverter load", section 2).
+     - The gates are modelled one instance per finger (ten one-finger sg13_lv per gate). l26 is 0.41 nH, which puts the node near resonance at code 4, because the plan's R·cos²(theta) of 230 ohm costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare. The one-instance load stays as a recorded run ("LO node and upconverter load", section 2).
      - Mismatch at typ, 30 samples: 0.64 deg against 0.5 deg, unmet and pending. The lo_node bench (phase per fF and the load's own share).
    * - R22
      - The output stage does not compress at 1.5 VT, because the card's 28.5 ohm of emitter resistance per instance degenerates it.
@@ -155,11 +155,11 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
      - The plan's power sum rested on cuts to buffer13 and the bias that no change made.
      - blocks power
      - The budget starts from the landed currents. The emitter bypass adds about 0.3 mA under drive, and the VB26 replica drops from four instances at 1.41 mA to three at 1.06 mA, at the same current per instance.
-     - Chain power_mw at typ: 39.67 mW. The wake at cold, which the replica's current charges, is 9.69 ns.
+     - Chain power_mw at typ: 39.67 mW. The wake at cold, which the replica's current charges, is 9.65 ns.
    * - R24
      - At 3 mA on two Nx=1 instances the output stage saturates on its current peaks at cold.
      - risks amplitude at cold
-     - Not built: buffer26 keeps 12 instances at 0.35 mA each. Its lowest transient VCE at cold is 0.23 V, below the 0.4 V at which the card's fit begins, so that figure lies outside the card's fitted range.
+     - Not built: buffer26 keeps 12 instances at 0.35 mA each. Its lowest VCE at cold over the settled window is 0.23 V, below the 0.4 V at which the card's fit begins, so that figure lies outside the card's fitted range.
      - Chain vce_min_v at cold.
    * - R25
      - A true sigma of 0.436 deg reads above 0.5 deg in a 30-sample run one time in eight.
@@ -174,5 +174,5 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
    * - R27
      - The slow-to-fast spread of about 10 dB at code 7 is wider than the 6.7 dB trim and its 2.9 dB window.
      - blocks amplitude
-     - l26 of 0.42 nH puts code 0 on the inductive side, which keeps the trim at 6.2 to 7.0 dB with the heavier load. The chain's code 0 at fast is about 282 mV and its code 7 at cold 279 mV, so the trim covers typ, cold and fast. Slow would need its code 7 about 5.4 dB higher. A bias that holds its current at slow was not built ("Gain line-up study", section 5).
+     - l26 of 0.41 nH puts code 0 on the inductive side, which keeps the trim at 6.6 dB or more at the four corners and at the ff_wcs crossing with the heavier load. The chain's code 1 at fast is 309 mV and its code 7 at cold 267 mV, so the trim covers typ, cold and fast. Slow would need its code 7 about 5.7 dB higher. A bias that holds its current at slow was not built ("Gain line-up study", section 5).
      - Rows trim_range, trim_step and trim_monotonic at every corner; chain amplitude at every corner.

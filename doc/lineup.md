@@ -2,7 +2,7 @@
 
 ## 1 Result
 
-The landed chain missed the LO amplitude at typ, slow and cold and the I/Q phase sigma. This study measured the quantities that set the gain line-up on the blocks, compared four line-ups on one bench, and picked the one that was built: one buffer26 stage near resonance on the LO node, fed by a core with more output from an AC emitter bypass in buffer13. With it the chain meets the amplitude at typ, fast and cold and the power at typ, and misses the amplitude at slow (134 mV at code 7) and the phase sigma (0.64 deg). No line-up compared here reaches 250 mV at slow within 40 mW, and the plan's driver and output stage loses at slow against one stage.
+The landed chain missed the LO amplitude at typ, slow and cold and the I/Q phase sigma. This study measured the quantities that set the gain line-up on the blocks, compared four line-ups on one bench, and picked the one that was built: one buffer26 stage near resonance on the LO node, fed by a core with more output from an AC emitter bypass in buffer13. With it the chain meets the amplitude at typ, fast and cold and the power at typ, and misses the amplitude at slow (134 mV at code 7) and the phase sigma (0.64 deg over 30 samples, 0.586 deg over 200). The study's figures are taken with l26 = 0.42 nH. The crossing runs then moved it to 0.41 nH for the trim range with fast transistors and wcs passives, which costs about 0.4 dB at slow and cold, and the chain figures of the built design are those of the README and the datasheet. No line-up compared here reaches 250 mV at slow within 40 mW, and the plan's driver and output stage loses at slow against one stage.
 
 Two findings of the study run against the LO doubler architecture (section 3, rules 2 and 4). The LO node's capacitance is lower at slow than at typical, so a node on the inductive side of resonance moves further from resonance at slow and loses gain there, where the plan expected a gain. And the interstage node of a driver stage held at the angle rule sits on the capacitive slope of its tuning, so its gain falls at slow on top of the driver's own loss with VT and bias current.
 
