@@ -295,3 +295,26 @@ The chain with the buffer13 emitter bypass, the upconverter gates one instance p
 | make mismatch200 | 200 | -1.33 to +1.65 | 0.586 | 192.0 to 275.4 | -65.3 to -35.9 |
 
 The 200-sample sigma of 0.586 deg is the better estimate of the true figure, and it misses the 0.5 deg limit as the 30-sample row does. The make target exits with an error because the row is missed, which is the expected outcome while the row is pending. The one-block shares were not rerun with the new load, and no run was made with one buffer26 HBT instance at area 1.1 on this line-up. The core node and buffer26 are unchanged, so the former figures (0.002 deg for one instance at area 1.1, section 7) are expected to hold, but that was not checked.
+
+## 13 Crossings of the emitter-bypass line-up
+
+The crossings of section 9 were run again with the buffer13 emitter bypass, the three-instance VB26 replica, the per-finger upconverter gates and l26 = 0.42 nH, with `make crossings` on the cells of commit d668cb5. buffer26_trim missed the project's trim range row at ff_wcs with 5.71 dB, and l26 was moved to 0.41 nH. buffer26_trim was then run again at the three crossings with 0.41 nH (`signoff sim` of a copy of the bench with that inductor, which is the bench as committed since). The core_block bench holds its own l26 of 0.47 nH and bias_block its own 0.70 nH tank, so their figures do not follow the top level's inductors. The figures are listed in the following table.
+
+| figure | fast_hot_low | ff_wcs | ss_bcs | limit or target |
+|---|---|---|---|---|
+| core image at its outputs, code 4 (dB) | -46.7 | -53.3 | -41.6 | at most -32 |
+| core phase error (deg) | 0.28 | 0.25 | -0.13 | |
+| core gain error (%) | -0.78 | -0.03 | 1.66 | |
+| core output per side (mV) | 7.8 to 8.0 | 7.2 to 7.4 | 10.0 to 10.3 | |
+| triode margin (mV) | 139 | 138 | 103 | at least 0 |
+| S11 (dB) | -24.8 | -21.7 | -24.9 | at most -10 |
+| buffer13 VCE, lowest and highest (V) | 0.65, 1.06 | 0.76, 1.12 | 0.75, 1.18 | 0.4 to 1.5 |
+| 39 GHz at the core's gate and signal ports (%) | 0.18, 0.17 | 0.17, 0.17 | 0.21, 0.21 | 0.3 |
+| buffer26 trim range, l26 0.42 nH (dB) | 6.28 | 5.71 | 7.36 | at least 6 |
+| buffer26 trim range, l26 0.41 nH (dB) | 7.08 | 6.58 | 7.99 | at least 6 |
+| buffer26 largest and smallest step, l26 0.41 nH (dB) | 1.31, 0.70 | 1.25, 0.60 | 1.42, 0.87 | at most 1.5, above 0 |
+| buffer26 input conductance, l26 0.41 nH (mS) | 6.93 | 8.17 | 6.80 | above 0 |
+| LO wake-up in bias_block (ns) | 5.6 | 7.0 | 6.1 | at most 10 |
+| power-down current at 85 C (uA) | 1.33 | 1.43 | 0.10 | at most 2 |
+
+With 0.41 nH no block stops working at a crossing and every row that these benches carry is met. The trim range at ff_wcs keeps the least margin, 0.58 dB. The whole chain was not run at the crossings.
