@@ -2,7 +2,7 @@
 
 ## 1 Runs
 
-The records below come from `make records` at commit d725db6, which runs `signoff sim signoff/lo_doubler.toml records --corner typ,slow,fast,cold -j 4 --out build/records`. That commit holds the buffer13 emitter bypass, the VB26 replica of three instances at 1.06 mA and the 0.42 nH LO inductors. The records bench fits the Verilog-A model at each corner from the same block runs as the model bench, buffer26's delay and lag included from its driven wake-up run, picks the code with the model's own trim search, and then runs the model over every trim code, over the input level, and over two trains of EN bursts. The transistor chain, with the doubler core from its extracted layout and the other leaves from their schematics, was run at -8 and -2 dBm and on the shorter burst train as a check. The cold run took 58 min of CPU time on one core. The runs at typ, slow and fast reached the bench's 60 minute time-out while the model was on the second burst train, with the machine at a load of 8 to 12, so signoff took no figures from them. Their code and level records below are the lines that the bench printed before the time-out, and their check-train figures were read from the run's own waveforms of that train (record_check.txt and record_check_transistors.txt) with the bench's train function. The run folders hold record_codes.csv and record_levels.csv, and at cold record_trains.csv, from which `doc/plots.py` draws the trim plot of the datasheet.
+The records below come from `make records` at commit d725db6, which runs `signoff sim signoff/lo_doubler.toml records --corner typ,slow,fast,cold -j 4 --out build/records`. That commit holds the buffer13 emitter bypass, the VB26 replica of three instances at 1.06 mA and the 0.42 nH LO inductors. The LO inductors were moved to 0.41 nH after this run, for the trim range at a corner crossing, and the records were not run again, so their figures are those of the 0.42 nH node. The records bench fits the Verilog-A model at each corner from the same block runs as the model bench, buffer26's delay and lag included from its driven wake-up run, picks the code with the model's own trim search, and then runs the model over every trim code, over the input level, and over two trains of EN bursts. The transistor chain, with the doubler core from its extracted layout and the other leaves from their schematics, was run at -8 and -2 dBm and on the shorter burst train as a check. The cold run took 58 min of CPU time on one core. The runs at typ, slow and fast reached the bench's 60 minute time-out while the model was on the second burst train, with the machine at a load of 8 to 12, so signoff took no figures from them. Their code and level records below are the lines that the bench printed before the time-out, and their check-train figures were read from the run's own waveforms of that train (record_check.txt and record_check_transistors.txt) with the bench's train function. The run folders hold record_codes.csv and record_levels.csv, and at cold record_trains.csv, from which `doc/plots.py` draws the trim plot of the datasheet.
 
 ## 2 Trim codes
 
