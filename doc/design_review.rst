@@ -145,7 +145,7 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
      - The upconverter gates on a 500 ohm LO node give 2.5 deg per fF on one pin; as two ten-finger instances per pin they gave 1.20 deg of phase sigma.
      - blocks phase_sigma
      - The gates are modelled one instance per finger (ten one-finger sg13_lv per gate). l26 is 0.41 nH, which puts the node near resonance at code 4, because the plan's R·cos²(theta) of 230 ohm costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare. The one-instance load stays as a recorded run ("LO node and upconverter load", section 2).
-     - Mismatch at typ, 30 samples: 0.64 deg against 0.5 deg, unmet and pending. The lo_node bench (phase per fF and the load's own share).
+     - Mismatch at typ, 30 samples: 0.61 deg against 0.5 deg, unmet and pending (0.586 deg over 200 samples with l26 = 0.42 nH). The lo_node bench (phase per fF and the load's own share).
    * - R22
      - The output stage does not compress at 1.5 VT, because the card's 28.5 ohm of emitter resistance per instance degenerates it.
      - blocks amplitude at slow
@@ -164,7 +164,7 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
    * - R25
      - A true sigma of 0.436 deg reads above 0.5 deg in a 30-sample run one time in eight.
      - risks phase_sigma
-     - Target 0.40 deg. The built chain reads 0.64 deg, so the row is unmet whatever the draw.
+     - Target 0.40 deg. The built chain reads 0.61 deg over 30 samples and 0.586 deg over 200, so the row is unmet whatever the draw.
      - The phase_sigma row; the 200-sample make target (mismatch200).
    * - R26
      - The 6 ns mismatch deck cost 175 s a sample, 87 core-minutes for 30.

@@ -8,6 +8,6 @@ The fix lies outside the core. The LO node's sensitivity must fall by about thre
 
 The load model matters less than it might. The kit draws one gate length per instance (2 nm sigma, whatever the width), so each draw stands for ten fingers here. A copy of the load with each pin's gate as 20 one-finger instances gave 0.77 deg with mismatch on in the load alone (seeds 1 to 4, on other draws than the two-instance load), not the 0.38 deg that length draws alone would give. The threshold draw, which the kit scales with gate area, must carry much of it, likely because the gates swing close to threshold at the LO trough.
 
-The gates are now modelled one instance per finger, as every drawn device is extracted. The chain with the buffer13 emitter bypass and l26 = 0.42 nH, which puts the LO node near resonance at code 4, read 0.641 deg over 30 samples at typ (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 30`, schematic leaves with the extracted core), against 1.38 deg with the former load. With the other blocks' shares of 0.15 deg in quadrature, the gates' share is about 0.62 deg at an LO node of about 395 ohm real part. Detuning the node to the plan's 230 ohm would bring the estimate to about 0.38 deg but costs 2.4 dB at typ and 3.3 dB at cold ("Gain line-up study", section 4), which would put both corners under 250 mV, so it was not built.
+The gates are now modelled one instance per finger, as every drawn device is extracted. The chain with the buffer13 emitter bypass and l26 = 0.42 nH, which puts the LO node near resonance at code 4, read 0.641 deg over 30 samples at typ (`signoff sim signoff/lo_doubler.toml mismatch --corner typ --samples 30`, schematic leaves with the extracted core), against 1.38 deg with the former load. With the other blocks' shares of 0.15 deg in quadrature, the gates' share is about 0.62 deg at an LO node of about 395 ohm real part. The sign-off run with l26 = 0.41 nH read 0.611 deg over 30 samples. Detuning the node to the plan's 230 ohm would bring the estimate to about 0.38 deg but costs 2.4 dB at typ and 3.3 dB at cold ("Gain line-up study", section 4), which would put both corners under 250 mV, so it was not built.
 
 Open.
