@@ -18,36 +18,36 @@ The leaves are xschem schematics in `xschem/` with the kit's devices only. The d
 
 ## 2 Results
 
-The figures in the following table come from `signoff run signoff/lo_doubler.toml` at commit e72f7dd. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
+The figures in the following table come from `make signoff`, which runs `signoff run` on both configurations, at commit 57d70f2. Later commits change only documents, the pending reasons and the tests' expected values, so they hold for the present design. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
 
 | figure | typ | slow | fast | cold | limit | bench |
 |---|---|---|---|---|---|---|
-| trim code chosen | 7 | 7 | 4 | 7 | | chain |
-| LO amplitude, single-ended peak (mV) | 215.4 to 218.7 | 101.6 to 103.6 | 293.9 to 298.6 | 203.9 to 204.6 | 250 to 350 | chain |
-| image ratio (dB) | -44.3 | -41.9 | -43.3 | -62.6 | at most -32 | chain |
-| I/Q phase error (deg) | 0.20 | 0.20 | 0.20 | 0.08 | | chain |
-| I/Q gain error (%) | -1.16 | -1.55 | -1.30 | 0.01 | | chain |
-| sequence error (deg) | 0.39 | 0.40 | 0.35 | 0.22 | at most 10 | chain |
+| trim code chosen | 7 | 7 | 1 | 7 | | chain |
+| LO amplitude, single-ended peak (mV) | 296.3 to 300.1 | 129.4 to 130.2 | 309.1 to 314.0 | 267.3 to 274.4 | 250 to 350 | chain |
+| image ratio (dB) | -46.4 | -55.8 | -44.2 | -38.5 | at most -32 | chain |
+| I/Q phase error (deg) | 0.18 | 0.18 | 0.21 | -0.15 | | chain |
+| I/Q gain error (%) | 0.91 | -0.08 | 1.19 | 2.40 | | chain |
+| sequence error (deg) | 0.36 | 0.38 | 0.40 | 0.29 | at most 10 | chain |
 | highest VCE, whole run with both EN edges (V) | 1.21 | 1.09 | 1.33 | 1.09 | at most 1.5 | chain |
-| lowest VCE, settled (V) | 0.39 | 0.28 | 0.50 | 0.24 | | chain |
-| S11 at 13 GHz (dB) | -24.4 | -21.9 | -25.4 | -21.8 | at most -10 | chain |
-| wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 | chain |
-| wake overshoot (%) | 3.5 | 3.0 | 2.2 | 0.2 | | chain |
-| active power (mW) | 39.7 | 30.8 | 49.8 | 30.2 | at most 40 at typ | chain |
-| LO pin DC level (V) | 1.143 | 1.031 | 1.262 | 1.032 | | chain |
-| 13 GHz feedthrough (dBc) | -48.4 | -45.3 | -51.5 | -49.6 | at most -25 (stretch) | chain |
-| power-down current at 85 C, reference off (uA) | 0.388 | 0.096 | 1.536 | 0.096 | at most 2 | powerdown |
-| I/Q phase sigma, 30 mismatch samples (deg) | 1.38 | | | | at most 0.5 | mismatch |
-| model against transistors, largest amplitude error (dB) | 0.06 | 0.07 | 0.12 | 0.16 | at most 1 | model |
-| wake-up of the model (ns) | 6.5 | 8.4 | 5.2 | 9.6 | at most 10 | model |
+| lowest VCE, settled (V) | 0.38 | 0.28 | 0.49 | 0.23 | | chain |
+| S11 at 13 GHz (dB) | -24.1 | -21.8 | -25.1 | -21.6 | at most -10 | chain |
+| wake-up (ns) | 6.6 | 8.6 | 5.2 | 9.7 | at most 10 | chain |
+| wake overshoot (%) | 2.1 | 1.5 | 1.7 | 0.3 | | chain |
+| active power (mW) | 39.7 | 30.6 | 50.2 | 30.5 | at most 40 at typ | chain |
+| LO pin DC level (V) | 1.145 | 1.032 | 1.268 | 1.033 | | chain |
+| 13 GHz feedthrough (dBc) | -50.0 | -46.6 | -53.6 | -50.8 | at most -25 (stretch) | chain |
+| power-down current at 85 C, reference off (uA) | 0.387 | 0.096 | 1.533 | 0.096 | at most 2 | powerdown |
+| I/Q phase sigma, 30 mismatch samples (deg) | 0.611 | | | | at most 0.5 | mismatch |
+| model against transistors, largest amplitude error (dB) | 0.13 | 0.10 | 0.02 | 0.48 | at most 1 | model |
+| wake-up of the model (ns) | 6.8 | 8.8 | 5.4 | 9.9 | at most 10 | model |
 
-The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The amplitude misses 250 mV at typ, slow and cold, and the phase sigma misses its limit (section 10). Every other row is met.
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The lowest VCE at cold lies below 0.4 V, where the npn13G2 card's fitted range begins. The amplitude misses 250 mV at slow, and the phase sigma misses its limit (0.586 deg over 200 samples with the earlier 0.42 nH LO inductor, `make mismatch200`). Every other row is met. The gain line-up study, `doc/lineup.md`, gives the analysis behind both misses.
 
-The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same commit), which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
+The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same run), which ends SIGNOFF PASS. It simulates the extracted core inside the top level, with the real buffer13, buffer26 and upconverter gates, at code 4. Its figures are listed in the following table.
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| image ratio at the core outputs (dB) | -43.8 | -41.7 | -42.7 | -72.2 | at most -32 |
+| image ratio at the core outputs (dB) | -46.8 | -56.2 | -45.7 | -37.8 | at most -32 |
 | largest difference of the output nets' capacitance (fF) | 0.028 | 0.028 | 0.028 | 0.028 | at most 0.2 |
 | largest difference of the gate and signal nets' capacitance (fF) | 0.165 | 0.165 | 0.165 | 0.165 | at most 0.2 |
 
