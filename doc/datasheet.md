@@ -6,7 +6,7 @@ furrow-octave turns differential I and Q at 13 GHz, from an off-chip synthesizer
 
 The core is a symmetric, double-balanced, voltage-mode passive-mixer doubler of four sg13_lv switch quads. The quads take I·I, Q·Q, I·Q and Q·I on their gate and signal ports, so I and Q drive equal loads. The I·I and Q·Q outputs are joined with crossed polarity, which cancels DC and gives cos 2wt, and the I·Q and Q·I outputs are joined in phase, which gives sin 2wt at the same amplitude. The core's switches stay in triode over the whole cycle and carry no DC current.
 
-Each input pair is matched and buffered by a pseudo-differential npn13G2 stage (buffer13) whose load is tuned at 13 GHz and which drives both the gate and the signal ports of the core. The core's outputs sit on centre-tapped tanks that are detuned below 26 GHz. Two 26 GHz stages (buffer26) restore the level for the upconverter. Each is an npn13G2 transconductor under an sg13_lv cascode whose segments steer its current between the LO load and the supply, which sets the 3-bit amplitude trim. A bias cell turns the 20 uA reference into every bias, wakes buffer26 about 3 ns after the rest, and cuts every branch with EN low.
+Each input pair is matched and buffered by a pseudo-differential npn13G2 stage (buffer13) whose load is tuned at 13 GHz and which drives both the gate and the signal ports of the core. Its emitters are bypassed for AC by an 11 ohm rppd from each emitter and one 4.1 pF cap_cmim across them, which raises its gain at no DC current. The core's outputs sit on centre-tapped tanks that are detuned below 26 GHz. Two 26 GHz stages (buffer26) restore the level for the upconverter. Each is an npn13G2 transconductor under an sg13_lv cascode whose segments steer its current between the LO load and the supply, which sets the 3-bit amplitude trim. A bias cell turns the 20 uA reference into every bias, wakes buffer26 about 3 ns after the rest, and cuts every branch with EN low.
 
 ```
  IN_IP, IN_IN ─▶ buffer13 (I) ─┐ gate and signal   ┌─────────────────┐  tank  ┌─────────────┐
@@ -34,7 +34,7 @@ The ports of `lo_doubler` and of the model are listed in the following table, in
 | TRIM2, TRIM1, TRIM0 | input | amplitude code, 0 (lowest) to 7 |
 | IREF | input | 20 uA into the pin, about 0.41 V |
 
-The top level takes three inductor values as subcircuit parameters, l13 = 0.52 nH (Q 12 at 13 GHz), ltank = 1.5 nH (centre-tapped, Q 15 at 26 GHz) and l26 = 0.45 nH (Q 15 at 26 GHz). The LO outputs rotate in the sense of the inputs: LO_IP, LO_QP, LO_IN and LO_QN follow one another by 90 deg each.
+The top level takes three inductor values as subcircuit parameters, l13 = 0.52 nH (Q 12 at 13 GHz), ltank = 1.5 nH (centre-tapped, Q 15 at 26 GHz) and l26 = 0.41 nH (Q 15 at 26 GHz). The LO outputs rotate in the sense of the inputs: LO_IP, LO_QP, LO_IN and LO_QN follow one another by 90 deg each.
 
 ## 3 Operating conditions
 
@@ -47,7 +47,7 @@ The conditions of every figure in this datasheet are listed in the following tab
 | input | -5 dBm per differential port from 50 ohm per side through a 0.5 nH bondwire (Q 20) and a 60 fF pad |
 | reference | 20 uA from the bench's own rail, 1 Mohm to VSS |
 | EN and TRIM drive | kit buffers (sg13g2_buf_1) on the bench's own rail |
-| load | per LO pin, two sg13_lv nMOS of 10 x 1 um by 0.13 um, the upconverter's LO gates |
+| load | per LO pin, the upconverter's two LO gates, each ten one-finger sg13_lv nMOS of 1 um by 0.13 um |
 
 The four sign-off corners are listed in the following table.
 
@@ -60,81 +60,83 @@ The four sign-off corners are listed in the following table.
 
 ## 4 Electrical characteristics
 
-The figures in the following table come from `signoff run signoff/lo_doubler.toml` at commit e72f7dd. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The limits are the specification's, and the last two rows are the project's own.
+The figures in the following table come from `signoff run signoff/lo_doubler.toml` at commit 6a843d0 (`make signoff`). The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The limits are the specification's, and the last two rows are the project's own. The run ends SIGNOFF OPEN, because the amplitude and phase sigma rows are held open in `signoff/pending`, and every other check passes. Where a figure has one value per pin or port, the table gives the range of the four LO pins or the worst of them, as named in the row.
 
 | figure | typ | slow | fast | cold | limit | bench |
 |---|---|---|---|---|---|---|
-| trim code chosen | 7 | 7 | 4 | 7 | | chain |
-| LO amplitude, single-ended peak (mV) | 215.4 to 218.7 | 101.6 to 103.6 | 293.9 to 298.6 | 203.9 to 204.6 | 250 to 350 | chain |
-| image ratio (dB) | -44.3 | -41.9 | -43.3 | -62.6 | at most -32 | chain |
-| I/Q phase error (deg) | 0.20 | 0.20 | 0.20 | 0.08 | | chain |
-| I/Q gain error (%) | -1.16 | -1.55 | -1.30 | 0.01 | | chain |
-| sequence error (deg) | 0.39 | 0.40 | 0.35 | 0.22 | at most 10 | chain |
+| trim code chosen | 7 | 7 | 1 | 7 | | chain |
+| LO amplitude, single-ended peak, four pins (mV) | 296.3 to 300.1 | 129.4 to 130.2 | 309.1 to 314.0 | 267.3 to 274.4 | 250 to 350 | chain |
+| image ratio (dB) | -46.4 | -55.8 | -44.2 | -38.5 | at most -32 | chain |
+| I/Q phase error (deg) | 0.18 | 0.18 | 0.21 | -0.15 | | chain |
+| I/Q gain error (%) | 0.91 | -0.08 | 1.19 | 2.40 | | chain |
+| sequence error (deg) | 0.36 | 0.38 | 0.40 | 0.29 | at most 10 | chain |
 | highest VCE, whole run with both EN edges (V) | 1.21 | 1.09 | 1.33 | 1.09 | at most 1.5 | chain |
-| lowest VCE, settled (V) | 0.39 | 0.28 | 0.50 | 0.24 | | chain |
-| S11 at 13 GHz (dB) | -24.4 | -21.9 | -25.4 | -21.8 | at most -10 | chain |
-| wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 | chain |
-| wake overshoot (%) | 3.5 | 3.0 | 2.2 | 0.2 | | chain |
-| active power (mW) | 39.7 | 30.8 | 49.8 | 30.2 | at most 40 at typ | chain |
-| LO pin DC level (V) | 1.143 | 1.031 | 1.262 | 1.032 | | chain |
-| 13 GHz feedthrough (dBc) | -48.4 | -45.3 | -51.5 | -49.6 | at most -25 (stretch) | chain |
-| power-down current at 85 C, reference off (uA) | 0.388 | 0.096 | 1.536 | 0.096 | at most 2 | powerdown |
-| I/Q phase sigma, 30 mismatch samples (deg) | 1.38 | | | | at most 0.5 | mismatch |
-| model against transistors, largest amplitude error (dB) | 0.06 | 0.07 | 0.12 | 0.16 | at most 1 | model |
-| wake-up of the model (ns) | 6.5 | 8.4 | 5.2 | 9.6 | at most 10 | model |
+| lowest VCE, settled (V) | 0.38 | 0.28 | 0.49 | 0.23 | | chain |
+| S11 at 13 GHz, worse port (dB) | -24.1 | -21.8 | -25.1 | -21.6 | at most -10 | chain |
+| wake-up (ns) | 6.62 | 8.58 | 5.23 | 9.65 | at most 10 | chain |
+| wake overshoot (%) | 2.1 | 1.5 | 1.7 | 0.3 | | chain |
+| active power (mW) | 39.67 | 30.60 | 50.19 | 30.48 | at most 40 at typ | chain |
+| LO pin DC level, lowest pin (V) | 1.145 | 1.032 | 1.268 | 1.032 | | chain |
+| 13 GHz feedthrough, highest pin (dBc) | -50.0 | -46.6 | -53.6 | -50.8 | at most -25 (stretch) | chain |
+| power-down current at 85 C, reference off (uA) | 0.387 | 0.096 | 1.533 | 0.096 | at most 2 | powerdown |
+| I/Q phase sigma, 30 mismatch samples (deg) | 0.611 | | | | at most 0.5 | mismatch |
+| model against transistors, largest amplitude error (dB) | 0.13 | 0.10 | 0.02 | 0.48 | at most 1 | model |
+| wake-up of the model (ns) | 6.85 | 8.85 | 5.38 | 9.88 | at most 10 | model |
 
-The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The amplitude misses 250 mV at typ, slow and cold, and the phase sigma misses its limit (section 10). Every other row is met.
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The four LO pins' DC levels agree within 0.3 mV at every corner. Two rows are unmet (section 10). The amplitude misses 250 mV at slow, where code 7 gives 129.4 to 130.2 mV, and the phase sigma misses its limit with 0.611 deg. Every other row is met, and typ, fast and cold lie inside 250 to 350 mV.
 
-The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same commit), which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
+The lowest VCE over the settled window is 0.23 V at cold, which is below the 0.4 V at which the fit of the npn13G2 card begins, so that figure lies outside the card's fitted range. The same holds for the 0.28 V at slow and the 0.38 V at typ. No limit applies to this row.
+
+The drawn core alone is signed off by `signoff run signoff/doubler_core.toml`, run by the same `make signoff` at the same commit, which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| image ratio at the core outputs (dB) | -43.8 | -41.7 | -42.7 | -72.2 | at most -32 |
+| image ratio at the core outputs (dB) | -46.8 | -56.2 | -45.7 | -37.8 | at most -32 |
 | largest difference of the output nets' capacitance (fF) | 0.028 | 0.028 | 0.028 | 0.028 | at most 0.2 |
 | largest difference of the gate and signal nets' capacitance (fF) | 0.165 | 0.165 | 0.165 | 0.165 | at most 0.2 |
 
+The core's image ratio at cold comes from its gain error of 2.6 % there, which the chain carries to the LO pins (2.40 %).
+
 ## 5 Amplitude trim
 
-buffer26 sets the LO level. Its cascode is split into a fixed signal segment of 6 units and signal and dump segments of 0.93, 2 and 4 units on TRIM0 to TRIM2, so 12.93 units carry the HBT current at every code and the share (6 + w)/12.93 reaches the LO load, w being the width of the set bits. The HBT current therefore stays the same at every code, while buffer26's input conductance, which loads the core tank, rises from 7.5 to 11.5 mS at typ from code 0 to code 7. There is no phase trim.
+buffer26 sets the LO level. Its cascode is split into a fixed signal segment of 6 units and signal and dump segments of 0.93, 2 and 4 units on TRIM0 to TRIM2, so 12.93 units carry the HBT current at every code and the share (6 + w)/12.93 reaches the LO load, w being the width of the set bits. The HBT current therefore stays the same at every code, while buffer26's input conductance, which loads the core tank, rises from 7.4 to 11.0 mS at typ from code 0 to code 7. There is no phase trim.
 
-The small-signal gain of buffer26 from the core tank to the LO pin, from the model bench's AC run of section 4 (schematic), is listed in dB in the following table.
+The small-signal gain of buffer26 from the core tank to the LO pin at 26 GHz is listed in dB in the following table. It comes from the buffer26_trim bench of the run of section 4, which drives the bias cell and both buffer26 schematics behind 30 ohm on the real tanks, with l26 = 0.41 nH and the upconverter's gates.
 
 | code | typ | slow | fast | cold |
 |---|---|---|---|---|
-| 0 | 24.8 | 21.2 | 28.3 | 24.8 |
-| 1 | 26.1 | 22.5 | 29.5 | 26.2 |
-| 2 | 27.4 | 23.8 | 30.8 | 27.6 |
-| 3 | 28.4 | 24.9 | 31.8 | 28.6 |
-| 4 | 29.5 | 25.9 | 32.8 | 29.7 |
-| 5 | 30.4 | 26.8 | 33.6 | 30.6 |
-| 6 | 31.3 | 27.7 | 34.4 | 31.6 |
-| 7 | 31.9 | 28.5 | 35.0 | 32.4 |
+| 0 | 23.8 | 20.2 | 27.3 | 23.9 |
+| 1 | 25.1 | 21.5 | 28.6 | 25.2 |
+| 2 | 26.5 | 22.9 | 29.9 | 26.6 |
+| 3 | 27.5 | 23.9 | 30.9 | 27.7 |
+| 4 | 28.6 | 25.0 | 32.0 | 28.8 |
+| 5 | 29.5 | 25.9 | 32.9 | 29.7 |
+| 6 | 30.5 | 26.8 | 33.7 | 30.7 |
+| 7 | 31.2 | 27.6 | 34.4 | 31.5 |
 
-The project's rows on the buffer26_trim bench of the same run hold at every corner. They are listed in the following table.
+The project's rows on the same bench hold at every corner. They are listed in the following table.
 
 | row | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| trim range, code 7 less code 0 (dB) | 7.17 | 7.29 | 6.71 | 7.52 | at least 6 |
-| largest step (dB) | 1.33 | 1.34 | 1.29 | 1.38 | at most 1.5 |
-| smallest step (dB) | 0.69 | 0.73 | 0.59 | 0.76 | at least 0 |
-| buffer26 input conductance, lower of codes 0 and 7 (mS) | 7.53 | 9.49 | 6.58 | 8.75 | at least 0 |
+| trim range, code 7 less code 0 (dB) | 7.42 | 7.40 | 7.13 | 7.65 | at least 6 |
+| largest step (dB) | 1.36 | 1.35 | 1.33 | 1.38 | at most 1.5 |
+| smallest step (dB) | 0.75 | 0.76 | 0.68 | 0.80 | at least 0 |
+| buffer26 input conductance, lower of codes 0 and 7 (mS) | 7.44 | 9.42 | 6.46 | 8.67 | at least 0 |
 
-The LO amplitude at each code, from the model's code sweep in `make records` at commit e72f7dd, is listed in mV in the following table. The chain's own search runs of section 4 gave 168, 201 and 216 mV at codes 4, 6 and 7 at typ, 78, 94 and 102 mV at slow, 294, 317 and 341 mV at codes 4, 5 and 6 at fast, and 155, 188 and 204 mV at cold. Those are the dots of the plot below.
+The chain's own search runs in the run of section 4 gave the LO amplitudes (mean of the four pins) in the following table, in mV.
 
-| code | typ | slow | fast | cold |
-|---|---|---|---|---|
-| 0 | 101 | 46 | 183 | 93 |
-| 1 | 116 | 53 | 209 | 107 |
-| 2 | 134 | 61 | 239 | 125 |
-| 3 | 150 | 68 | 263 | 140 |
-| 4 | 167 | 77 | 291 | 157 |
-| 5 | 182 | 85 | 313 | 173 |
-| 6 | 200 | 94 | 338 | 191 |
-| 7 | 215 | 101 | 357 | 207 |
+| corner | codes run | amplitude (mV) |
+|---|---|---|
+| typ | 4, 6, 7 | 227.4, 274.0, 295.7 |
+| slow | 4, 6, 7 | 97.6, 118.8, 128.9 |
+| fast | 4, 2, 1 | 431.0, 352.7, 308.4 |
+| cold | 4, 6, 7 | 203.8, 248.0, 269.6 |
+
+The model's amplitude at every code is recorded in "Model records", section 2, from `make records` at commit d725db6. That run was made with l26 = 0.42 nH and was not repeated at 0.41 nH, and its runs at typ, slow and fast reached the bench's time-out, so signoff took no figures from them. In the plot below its lines are those 0.42 nH records, and the dots are the chain's search runs of section 4 at 0.41 nH.
 
 ![LO amplitude against trim code](amplitude_codes.png)
 
-The shaded band is the specification's 250 to 350 mV. The trim range of about 7 dB cannot cover the spread of about 11 dB between slow and fast at code 7, and the core's output is too low for typ, slow and cold (section 10).
+The shaded band is the specification's 250 to 350 mV. The trim range of about 7.4 dB covers typ, fast and cold. The spread between slow and fast is 12.9 dB at code 4 in the chain's search runs, and slow stays about 5.7 dB under 250 mV at code 7 (section 10).
 
 ## 6 Wake-up
 
@@ -144,41 +146,41 @@ The wake-up of the transistor chain and of the model, from the run of section 4,
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
-| chain wake-up (ns) | 6.1 | 8.0 | 4.8 | 9.1 | at most 10 |
-| model wake-up (ns) | 6.5 | 8.4 | 5.2 | 9.6 | at most 10 |
-| front path delay t_front (ns) | 3.46 | 4.37 | 2.75 | 4.93 | |
-| buffer26 delay t_late (ns) | 5.34 | 7.03 | 4.24 | 7.83 | |
+| chain wake-up (ns) | 6.62 | 8.58 | 5.23 | 9.65 | at most 10 |
+| model wake-up (ns) | 6.85 | 8.85 | 5.38 | 9.88 | at most 10 |
+| front path delay t_front (ns) | 3.43 | 4.29 | 2.76 | 4.87 | |
+| buffer26 delay t_late (ns) | 5.67 | 7.39 | 4.47 | 8.20 | |
 
 The plot below shows the 26 GHz envelope of LO_IP over one 13 GHz period at typ, from the chain bench's final run and the model bench's model run of the same sign-off run (`doc/plots.py`).
 
 ![wake-up at typ](wake.png)
 
-The LO stays near zero for about 5 ns at typ, until buffer26's current rises, and then settles within 1 dB in about 1 ns. The chain overshoots by 3.5 % at typ. In the model bench's wake-up run buffer13's supply current overshoots its final value by about 10 %, and the model's first-order lags show no overshoot.
+The LO stays near zero for about 5.3 ns at typ, until buffer26's current rises, and then settles within 1 dB in about 1.3 ns. The chain overshoots by 2.1 % at typ, and the model's first-order lags show no overshoot. The cold wake-up of 9.65 ns leaves 0.35 ns to the limit.
 
-A shorter gap between bursts gives a shorter wake-up, in the model and in the transistors. The burst trains of `make records` (commit e72f7dd) ran three bursts of 12 ns with gaps of 3 and 10 ns on both the model and the transistor chain. Their wake-up times are listed in ns in the following table.
+A shorter gap between bursts gives a shorter wake-up, in the model and in the transistors. The check train of `make records` at commit d725db6 (l26 = 0.42 nH) ran three bursts of 12 ns with gaps of 3 and 10 ns on both the model and the transistor chain. At typ, slow and fast the bench timed out later in the run, and these figures were read from the train's own waveforms with the bench's train function ("Model records", section 4). The wake-up times are listed in ns in the following table.
 
 | burst | typ model | typ chain | slow model | slow chain | fast model | fast chain | cold model | cold chain |
 |---|---|---|---|---|---|---|---|---|
-| first | 6.50 | 6.12 | 8.42 | 8.08 | 5.15 | 4.85 | 9.46 | 9.08 |
-| after 3 ns off | 4.92 | 4.27 | 5.62 | 4.62 | 4.42 | 3.96 | 6.65 | 5.58 |
-| after 10 ns off | 6.42 | 6.08 | 8.19 | 7.77 | 5.15 | 4.85 | 9.23 | 8.81 |
+| first | 6.85 | 6.62 | 8.81 | 8.62 | 5.38 | 5.23 | 9.73 | 9.58 |
+| after 3 ns off | 5.15 | 4.50 | 5.81 | 4.73 | 4.54 | 4.19 | 6.65 | 5.73 |
+| after 10 ns off | 6.77 | 6.54 | 8.54 | 8.23 | 5.38 | 5.23 | 9.42 | 9.15 |
 
-The model is 0.3 to 1.1 ns longer than the chain in every case, so a system simulation with the model does not promise a wake-up that the transistors miss.
+The model is 0.15 to 1.08 ns longer than the chain in every case, so a system simulation with the model does not promise a wake-up that the transistors miss.
 
 ## 7 Behavioural model
 
-The Verilog-A model stands in for the transistors in system simulations. Its parameters come from short block runs of the transistors at each corner, and at every corner it agrees with the transistor chain on the LO amplitude within 0.16 dB.
+The Verilog-A model stands in for the transistors in system simulations. Its parameters come from short block runs of the transistors at each corner, and at every corner it agrees with the transistor chain on the LO amplitude within 0.48 dB.
 
 ### 7.1 Use
 
 The model is `model/lo_doubler.va`. `make model` compiles it with OpenVAF into `build/model/lo_doubler.osdi`, which ngspice loads with `osdi` in its `.spiceinit` (or `pre_osdi` in a control block). It has the ports of section 2 in the same order and is placed as an N device on a model card:
 
 ```
-.model lo_doubler_typ lo_doubler gain13=0.896 conversion=0.553 ...
+.model lo_doubler_typ lo_doubler gain13=1.107 conversion=0.543 ...
 Ndut VDD 0 IN_IP IN_IN IN_QP IN_QN LO_IP LO_IN LO_QP LO_QN EN TRIM2 TRIM1 TRIM0 IREF lo_doubler_typ
 ```
 
-The model is continuous in time. It uses only `ddt` and smooth functions, because OpenVAF's event functions compile and are wrong. It has been run in ngspice's transient analysis only. A run of 23 ns with the chain's fixture takes about 55 s on one core, against about 8 min for the transistor chain.
+The model is continuous in time. It uses only `ddt` and smooth functions, because OpenVAF's event functions compile and are wrong. It has been run in ngspice's transient analysis only. In the run of section 4, on a machine loaded by the parallel benches, the model's 23 ns run at typ took about 3 min of wall time and the transistor chain's 23 ns final run about 15 min.
 
 ### 7.2 Equations
 
@@ -209,84 +211,97 @@ The bench then runs the chain's trim search on the model, runs the model with EN
 
 | parameter | unit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
-| r_in | ohm | 93.7 | 99.0 | 89.2 | 99.5 |
-| c_in | fF | 76.6 | 74.7 | 80.4 | 73.6 |
-| gain13 | V/V | 0.896 | 0.825 | 0.919 | 0.752 |
-| conversion | 1/V | 0.553 | 0.469 | 0.606 | 0.676 |
+| r_in | ohm | 94.0 | 99.3 | 89.5 | 99.8 |
+| c_in | fF | 77.0 | 75.2 | 80.7 | 74.2 |
+| gain13 | V/V | 1.107 | 0.981 | 1.185 | 0.929 |
+| conversion | 1/V | 0.543 | 0.463 | 0.594 | 0.660 |
 | r_core, x_core | ohm | 37.7, -36.5 | 33.3, -44.0 | 38.4, -26.5 | 34.4, -30.8 |
-| gain26 at codes 0, 4, 7 | V/V | 17.3, 29.9, 39.6 | 11.4, 19.8, 26.5 | 25.9, 43.8, 56.1 | 17.5, 30.7, 41.5 |
-| g26, c26 at code 4 | mS, fF | 9.31, 123.6 | 10.98, 127.0 | 8.63, 124.9 | 10.30, 132.1 |
-| supply_gain | 1/V | 0.47 | 1.03 | 0.29 | 1.70 |
-| a_sat | V | 1.48 | 2.54 | 1.54 | 2.90 |
-| gain_error | | -0.0122 | -0.0159 | -0.0142 | 0.0000 |
-| phase_error | deg | 0.22 | 0.20 | 0.19 | 0.03 |
-| feedthrough | V/V | 0.0033 | 0.0024 | 0.0046 | 0.0033 |
-| lo_drop | mV | 18.0 | 15.9 | 20.2 | 16.1 |
-| t_front, tau_front, reset_front | ns | 3.46, 0.36, 2.55 | 4.37, 0.48, 3.15 | 2.75, 0.27, 1.82 | 4.93, 0.53, 3.50 |
-| t_late, tau_late, reset_late | ns | 5.34, 0.48, 2.05 | 7.03, 0.58, 2.83 | 4.24, 0.39, 1.48 | 7.83, 0.75, 2.85 |
+| gain26 at codes 0, 4, 7 | V/V | 15.5, 27.0, 36.4 | 10.2, 17.8, 24.0 | 23.2, 39.9, 52.7 | 15.6, 27.6, 37.7 |
+| g26, c26 at code 4 | mS, fF | 8.99, 123.9 | 10.73, 127.1 | 8.23, 125.3 | 10.02, 132.5 |
+| supply_gain | 1/V | 0.50 | 0.99 | 0.31 | 1.57 |
+| a_sat | V | 2.02 | 100 | 1.68 | 1.95 |
+| gain_error | | 0.0088 | -0.0011 | 0.0107 | 0.0265 |
+| phase_error | deg | 0.20 | 0.17 | 0.11 | -0.05 |
+| feedthrough | V/V | 0.0032 | 0.0022 | 0.0045 | 0.0031 |
+| lo_drop | mV | 16.6 | 14.7 | 18.8 | 15.0 |
+| t_front, tau_front, reset_front | ns | 3.43, 0.41, 2.67 | 4.29, 0.53, 3.24 | 2.76, 0.31, 1.95 | 4.87, 0.61, 3.61 |
+| t_late, tau_late, reset_late | ns | 5.67, 0.49, 2.11 | 7.39, 0.60, 2.97 | 4.47, 0.39, 1.54 | 8.20, 0.70, 3.03 |
 | i_off | uA | 254 | 234 | 287 | 249 |
-| i_bias, i_front, i_late | mA | 2.64, 13.22, 17.11 | 2.39, 11.09, 15.17 | 2.93, 15.47, 19.22 | 2.34, 11.38, 15.14 |
+| i_bias, i_front, i_late | mA | 2.28, 13.17, 17.11 | 2.07, 11.01, 15.05 | 2.54, 15.44, 19.32 | 2.03, 11.34, 15.28 |
 
-v_logic is half the corner's supply, v_fit the corner's supply, v_edge 20 mV and r_iref 20.5 kohm. The EN-low current i_off is taken with the reference on, as in the chain before EN rises, and not under the power-down row's conditions. The model's supply current at typ, 33.2 mA, gives 39.9 mW at 1.2 V against 39.7 mW from the chain.
+v_logic is half the corner's supply, v_fit the corner's supply, v_edge 20 mV and r_iref 20.5 kohm. At slow the buffer26 run at code 7 showed no compression (a ratio of 1.0005 against the linear gain), so the bench sets a_sat to its ceiling of 100 V, which leaves the output uncompressed. The EN-low current i_off is taken with the reference on, as in the chain before EN rises, and not under the power-down row's conditions. The model's supply current at typ, 32.8 mA, gives 39.4 mW at 1.2 V against 39.67 mW from the chain.
 
 ### 7.4 Agreement with the transistors
 
-The model and the transistor chain with the extracted core are compared at the code that the model's own trim search picks, which is the chain's code at every corner. The amplitudes of the four LO pins are listed in the following table, from the run of section 4.
+The model and the transistor chain with the extracted core are compared at the code that the model's own trim search picks, which is the chain's code at every corner. The amplitudes of the four LO pins are listed in the following table, from the run of section 4. The transistor figures come from the model bench's own 4 ns run and lie 1 to 4 mV under the chain bench's 23 ns run.
 
 | corner | code | model LO_IP, LO_QP, LO_IN, LO_QN (mV) | transistors (mV) | largest error (dB) |
 |---|---|---|---|---|
-| typ | 7 | 216.0, 213.4, 216.0, 213.4 | 217.3, 214.9, 216.7, 214.0 | 0.06 |
-| slow | 7 | 102.2, 100.6, 102.2, 100.6 | 102.8, 101.5, 102.7, 100.9 | 0.07 |
-| fast | 4 | 292.9, 288.7, 292.9, 288.7 | 296.5, 292.6, 295.7, 291.8 | 0.12 |
-| cold | 7 | 206.9, 206.9, 206.9, 206.9 | 203.7, 204.0, 203.5, 203.2 | 0.16 |
+| typ | 7 | 298.1, 300.7, 298.1, 300.7 | 294.8, 297.7, 294.0, 296.3 | 0.13 |
+| slow | 7 | 130.0, 129.9, 130.1, 129.9 | 129.1, 129.3, 128.9, 128.5 | 0.10 |
+| fast | 1 | 306.7, 310.0, 306.7, 310.0 | 307.2, 310.8, 306.2, 309.5 | 0.02 |
+| cold | 7 | 280.2, 287.6, 280.2, 287.6 | 266.5, 273.3, 266.3, 272.2 | 0.48 |
 
-The model's image ratio is -43.8, -41.7, -42.7 and -70.6 dB at typ, slow, fast and cold, against -44.3, -41.9, -43.3 and -62.6 dB from the chain. Its wake-up is 0.3 to 0.5 ns longer than the chain's at every corner (section 6).
+At cold the model gives more than the transistors by 0.48 dB, in line with the 0.46 dB that the model bench gave at commit d725db6 ("Model records", section 3). The model's image ratio is -46.5, -55.9, -45.3 and -37.7 dB at typ, slow, fast and cold, against -46.4, -55.8, -44.2 and -38.5 dB from the chain. Its wake-up is 0.15 to 0.27 ns longer than the chain's at every corner (section 6).
 
 ### 7.5 Gain and phase error budget
 
-The model's gain_error and phase_error are the systematic I/Q errors of the core at its tank, from the front-end run. buffer26 adds none of its own by design, and the chain's errors at the LO pins agree with them within 0.05 deg and 0.12 %. Device mismatch adds a random phase error with the sigma of section 8. The budget at typ is listed in the following table, and the image ratio follows from g = 0.988 and the phase error of each line.
+The model's gain_error and phase_error are the systematic I/Q errors of the core at its tank, from the front-end run. buffer26 adds none of its own by design, and the chain's errors at the LO pins agree with them within 0.10 deg and 0.24 %. Device mismatch adds a random phase error with the sigma of section 8. The budget at typ is listed in the following table, and the image ratio follows from g = 1.009 and the phase error of each line.
 
 | term | phase error (deg) | image ratio (dB) |
 |---|---|---|
-| systematic, chain at the LO pins | 0.20 | -44.3 |
-| systematic and 1 sigma of mismatch | 1.59 | -36.5 |
-| systematic and 2 sigma of mismatch | 2.97 | -31.5 |
-| systematic and 3 sigma of mismatch | 4.35 | -28.3 |
+| systematic, chain at the LO pins | 0.18 | -46.4 |
+| systematic and 1 sigma of mismatch | 0.79 | -41.7 |
+| systematic and 2 sigma of mismatch | 1.40 | -37.7 |
+| systematic and 3 sigma of mismatch | 2.01 | -34.8 |
 
-A system simulation can set phase_error and gain_error to a line of this table to see the image ratio that a part at that point of the spread will give.
+A system simulation can set phase_error and gain_error to a line of this table to see the image ratio that a part at that point of the spread will give. At cold the gain error of 2.4 % alone sets the chain's image ratio of -38.5 dB.
 
 ### 7.6 Records
 
-Records too long for CI are run on the model by `make records`, which runs the `records` bench at the four corners. It fits the model as the model bench does, and then sweeps the trim code (section 5), the input level, and trains of EN bursts (section 6). At the ends of the input range and for one burst train it runs the transistor chain as well. The results of the run at commit e72f7dd, failures included, are kept in the note on the model records, and the input-level record is summarised in the following table (model, mV, at the corner's code).
+Records too long for CI are run on the model by `make records`, which runs the `records` bench at the four corners. It fits the model as the model bench does, and then sweeps the trim code (section 5), the input level, and trains of EN bursts (section 6). At the ends of the input range and for one burst train it runs the transistor chain as well. The latest records were taken at commit d725db6 with l26 = 0.42 nH, before the move to 0.41 nH, and were not run again. The runs at typ, slow and fast reached the bench's 60 min time-out on the second burst train, so signoff took no figures from them, and their code and level records are the lines that the bench printed before it. The results, failures included, are kept in "Model records", and the input-level record is summarised in the following table (model, mV, at the corner's code).
 
 | input per port | typ | slow | fast | cold |
 |---|---|---|---|---|
-| -8 dBm | 108 (chain 107) | 51 (chain 51) | 148 (chain 145) | 104 (chain 102) |
-| -5 dBm | 215 | 101 | 291 | 207 |
-| -2 dBm | 415 (chain 422) | 202 (chain 197) | 551 (chain 557) | 410 (chain 383) |
+| -8 dBm | 151.9 (chain 149.2) | 67.8 (chain 68.1) | 165.1 (chain 162.7) | 148.5 (chain 145.0) |
+| -5 dBm | 299.7 | 134.8 | 324.4 | 296.3 |
+| -2 dBm | 572.8 (chain 542.3) | 265.3 (chain 249.7) | 611.9 (chain 572.1) | 591.2 (chain 503.4) |
 
-The model follows the square law of the core, 2 dB of output per dB of input, with the compression of buffer26 only. At cold and -2 dBm the chain gives 383 mV against the model's 410 mV (0.58 dB), so the transistors compress more there than the model's a_sat allows. Which block compresses was not isolated. Every other check lies within 0.19 dB.
+The model follows the square law of the core, 2 dB of output per dB of input, with the compression of buffer26 only. At -8 dBm it lies within 0.21 dB of the transistors. At -2 dBm the transistors compress more than the model, by 0.48 to 0.58 dB at typ, slow and fast and by 1.40 dB at cold, which are misses of the model at the top of the input range. Which block compresses was not isolated.
 
 ### 7.7 Planted fault
 
-`tests/faults/bias_delay_capacitor.patch` enters CDLY, the capacitor of buffer26's delayed enable in the bias cell, with m=2, a slip that doubles the filter's 400 fF. The trim search cannot hide it, because it moves no steady-state figure. The `[[fault]]` entry rebuilds the netlists and the model and reruns the project's model_wake row, whose bench refits the model on the faulty transistors. In the run of section 4 the fault was caught, with the fitted delay and the model's wake-up listed in the following table.
+`tests/faults/bias_delay_capacitor.patch` enters CDLY, the capacitor of buffer26's delayed enable in the bias cell, with m=2, a slip that doubles the filter's 400 fF. The trim search cannot hide it, because it moves no steady-state figure. The `[[fault]]` entry rebuilds the netlists and the model and reruns the project's model_wake row, whose bench refits the model on the faulty transistors. In the run of section 4 the fault was caught at slow and cold, where the model's wake-up passes 10 ns. The fitted delay and the model's wake-up are listed in the following table.
 
 | corner | t_late, without and with the fault (ns) | model wake-up, without and with the fault (ns) |
 |---|---|---|
-| typ | 5.34, 7.19 | 6.50, 8.54 |
-| slow | 7.03, 9.36 | 8.42, 11.00 |
-| fast | 4.24, 5.70 | 5.15, 6.81 |
-| cold | 7.83, 10.29 | 9.58, 12.19 |
+| typ | 5.67, 7.54 | 6.85, 8.88 |
+| slow | 7.39, 9.75 | 8.85, 11.42 |
+| fast | 4.47, 5.95 | 5.38, 7.04 |
+| cold | 8.20, 10.69 | 9.88, 12.50 |
 
-The model's agreement with the transistors stayed within 0.16 dB with the fault. The transistor chain itself, run once at cold on a patched copy of the sources of commit a4bf660 (`signoff sim signoff/lo_doubler.toml chain --corner cold`), woke in 11.9 ns against 9.1 ns, so the specification's wake row fails with the fault too. The two earlier faults, a buffer26 trim segment drained to VDD and floating dummy gates in the drawn core, were caught by the trim_step row and by LVS in the same run.
+The model's agreement with the transistors stayed within 0.48 dB with the fault. The transistor chain itself, run once at cold on a patched copy of the sources of commit a4bf660 (`signoff sim signoff/lo_doubler.toml chain --corner cold`), woke in 11.9 ns against 9.1 ns, so the specification's wake row fails with the fault too. That check was not repeated on the present design. The two earlier faults were caught in the same `make signoff`: a buffer26 trim segment drained to VDD by the trim_step row (3.92 to 4.36 dB against 1.5 dB), and floating dummy gates in the drawn core by LVS in the doubler_core run.
 
 ## 8 Mismatch
 
-The I/Q phase error under device mismatch comes from the mismatch bench of the run in section 4: 30 samples at typ with fixed seeds, each a 6 ns transistor run at code 4 with EN high, read over its last 2 ns. The bench has since been shortened to a 2 ns run read over its last 1 ns, which agreed with the 6 ns run within 0.012 deg on four samples (design-review runs at typical, section 11). Every device with a mismatch model in the kit takes its own draw, the upconverter's LO gates included, and every npn13G2 instance a 10 % area factor. The histogram below is drawn by `doc/plots.py` from the samples' figures.
+The I/Q phase error under device mismatch comes from the mismatch bench of the run in section 4: 30 samples at typ with fixed seeds, each a 2 ns transistor run at code 4 with EN high, read over its last 13 periods of 13 GHz. This short deck agreed with the former 6 ns deck within 0.012 deg on four samples ("Design-review runs at typical", section 11). Every device with a mismatch model in the kit takes its own draw, the upconverter's LO gates included, and every npn13G2 instance a 10 % area factor. The histogram below is drawn by `doc/plots.py` from the samples' figures.
 
 ![phase error under mismatch](mismatch_phase.png)
 
-The sample sigma is 1.38 deg against the specification's 0.5 deg, with a mean of 0.47 deg and a range of -3.31 to 2.77 deg. One sample of 30 has an image ratio above -32 dB (-30.3 dB), and the best is -45.7 dB. Runs with one block's mismatch at a time, recorded in the failure notes on the phase sigma, put most of it on the upconverter's gates that load the LO node (about 1.2 deg over 4 samples). The systematic part and the mismatch together make the gain and phase error budget of section 7.5.
+The sample sigma is 0.611 deg against the specification's 0.5 deg, with a mean of 0.38 deg and a range of -1.10 to 1.43 deg. Every sample meets the image ratio, the worst at -36.9 dB and the best at -53.2 dB, and LO_IP at code 4 spans 191.3 to 260.8 mV. The systematic part and the mismatch together make the gain and phase error budget of section 7.5.
+
+The same line-up with l26 = 0.42 nH, on the cells of commit d668cb5, gave 0.641 deg over 30 samples and 0.586 deg over 200 samples (`make mismatch200`, "Design-review runs at typical", section 12). The 200-sample figure is the better estimate of the sigma, and it misses the limit as well. Neither run was repeated at 0.41 nH.
+
+Most of the sigma comes from the upconverter's gates on the LO node. With the gates' draws off, every other instance together gave 0.02 deg over four seeds with the present core tank, on an earlier chain with the former gate load ("Design-review runs at typical", section 7.5). That split was not repeated with the per-finger gates. The gates' capacitance mismatch turns into I/Q phase at the rate listed in the following table, the change for 1 fF added on one LO pin (LO_QP) at code 4, from point 12 of "LO node and upconverter load", section 2 (schematic).
+
+| corner | l26 (nH) | I/Q phase per fF on LO_QP (deg) |
+|---|---|---|
+| typ | 0.42 | -2.30 |
+| slow | 0.42 | -2.29 |
+| fast | 0.42 | -2.20 |
+| cold | 0.42 | -2.46 |
+
+These figures are for 0.42 nH. The built node has 0.41 nH and was not run on that bench.
 
 ## 9 Layout
 
@@ -294,7 +309,7 @@ The doubler core is drawn by the Magic script `layout/doubler_core.tcl` and is 2
 
 ![doubler_core layout](doubler_core_layout.png)
 
-The run of section 4 found no DRC violation in the cell (antenna rules are not run), an LVS match with the schematic, and the capacitance balance of its nets given there. Magic extracts no inductance, so the extracted netlist holds the devices and their wiring capacitance only. The other leaves are not drawn.
+The doubler_core run of section 4 found no DRC violation in the cell (antenna rules are not run), an LVS match with the schematic (44 devices and 10 ports), and the capacitance balance of its nets given there. Magic extracts no inductance, so the extracted netlist holds the devices and their wiring capacitance only. The other leaves are not drawn.
 
 ## 10 Unmet and unrun checks
 
@@ -302,12 +317,14 @@ The checks that are unmet, and those that were not run, are listed in the follow
 
 | check | status | reason |
 |---|---|---|
-| LO amplitude, 250 to 350 mV | unmet at typ, slow and cold | the core gives only about 3.5 to 5 mV per side at its tank, and buffer26 cannot add the 2 to 8 dB missing within the 40 mW budget; four attempts are recorded in the failure note on the chain amplitude |
-| I/Q phase sigma, 0.5 deg | unmet, 1.38 deg | the upconverter's gates on the 500 ohm tuned LO node turn their mismatch into about 2.5 deg per fF (failure notes on the phase sigma) |
-| corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | run once outside CI at 501e6cb, every row met | `make crossings`; the design has not changed since, and they were not run again |
-| model records | outside CI | `make records`, results in the note on the model records |
-| model input level at cold and -2 dBm | 0.58 dB from the transistors | recorded as a miss of the model; the model row is taken at -5 dBm |
+| LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); a bias that holds its current at slow was not built; seven attempts are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
+| I/Q phase sigma, 0.5 deg | unmet, 0.611 deg over 30 samples | the upconverter's gates on the LO node near resonance turn their mismatch into about 2.3 deg per fF (section 8); a node detuned to the line-up rule would meet the budget but costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare |
+| 200-sample mismatch run | run at l26 = 0.42 nH only | 0.586 deg at commit d668cb5 ("Design-review runs at typical", section 12), not run at 0.41 nH; the one-block split was not repeated with the per-finger gates |
+| model records | at l26 = 0.42 nH, three corners timed out | `make records` at commit d725db6 ("Model records"); typ, slow and fast reached the 60 min time-out on the second burst train, so signoff took no figures from them, and the gaps train ran at cold only; not run at 0.41 nH; at -2 dBm the model is 0.48 to 1.40 dB above the transistors |
+| corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | block benches met, chain not run | `make crossings` at commit d668cb5 with l26 = 0.42 nH, and buffer26_trim again at the three crossings with 0.41 nH, where the trim range at ff_wcs keeps 0.58 dB of margin ("Design-review runs at typical", section 13); the whole chain was not run at the crossings |
+| lowest VCE inside the npn13G2 card's fitted range | 0.38, 0.28 and 0.23 V at typ, slow and cold | below the 0.4 V at which the card's fit begins, so those figures lie outside its fitted range; no limit is set on this row |
+| other line-ups of the gain line-up study | not run as chains | their amplitudes are scaled small-signal figures; the driver's interstage share of the phase sigma and its wake-up were not measured, and a second stage with its own trim or a bias loop with its stability and start-up runs was not studied ("Gain line-up study", section 6) |
 | LO phase noise | not estimated | ngspice has no periodic noise analysis, and no `.noise` estimate was made |
 | antenna rules on the drawn core | not run | signoff runs no antenna deck on analog cells |
 | other leaves drawn | not drawn | only the doubler core is drawn; the other leaves carry estimated wire loads |
-| CPU time of CI | over the plan's 70 core-minutes | the chain takes about 13 core-minutes a corner, the model bench about 5.5 and the mismatch run about 87 in all |
+| CPU time of CI | over the plan's 70 core-minutes | the chain bench alone used 932 to 1008 s of CPU time per corner in the run of section 4, before the model bench, the mismatch samples and the faults |
