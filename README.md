@@ -34,7 +34,7 @@ The figures in the following table come from `make signoff`, which runs `signoff
 | wake-up (ns) | 6.6 | 8.6 | 5.2 | 9.7 | at most 10 | chain |
 | wake overshoot (%) | 2.1 | 1.5 | 1.7 | 0.3 | | chain |
 | active power (mW) | 39.7 | 30.6 | 50.2 | 30.5 | at most 40 at typ | chain |
-| LO pin DC level (V) | 1.145 | 1.032 | 1.268 | 1.033 | | chain |
+| LO pin DC level, lowest pin (V) | 1.145 | 1.032 | 1.268 | 1.032 | | chain |
 | 13 GHz feedthrough (dBc) | -50.0 | -46.6 | -53.6 | -50.8 | at most -25 (stretch) | chain |
 | power-down current at 85 C, reference off (uA) | 0.387 | 0.096 | 1.533 | 0.096 | at most 2 | powerdown |
 | I/Q phase sigma, 30 mismatch samples (deg) | 0.611 | | | | at most 0.5 | mismatch |
