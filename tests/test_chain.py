@@ -17,16 +17,21 @@ CASES = Path(__file__).parent / "cases"
 # ------------------------------------------------------------------------------
 # Trim search
 # ------------------------------------------------------------------------------
-def fake_search(monkeypatch, amplitude_of_code):
+def fake_search(monkeypatch, amplitude_of_code, windows=None):
     runs = []
+    windows = [] if windows is None else windows
 
     def simulate(folder, name, text):
         code = int(name.removeprefix("search"))
         runs.append(code)
         return code
 
+    def amplitudes_mv(code, periods):
+        windows.append(periods)
+        return {"lo_ip": amplitude_of_code[code]}
+
     monkeypatch.setattr(chain, "simulate", simulate)
-    monkeypatch.setattr(chain, "amplitudes_mv", lambda code: {"lo_ip": amplitude_of_code[code]})
+    monkeypatch.setattr(chain, "amplitudes_mv", amplitudes_mv)
     code = chain.search(Path("."), Path("."), "header", "netlist", [])
     return code, runs
 
@@ -59,6 +64,15 @@ def test_search_runs_three_times_at_most(monkeypatch):
     assert runs == [4, 2, 1] and code == 1
 
 
+def test_search_reads_the_last_nanosecond_of_each_run(monkeypatch):
+    windows = []
+    fake_search(monkeypatch, {c: 200 + 20 * c for c in range(8)}, windows)
+    assert windows == [13, 13, 13]
+    assert chain.SEARCH_NS == 2.0
+    # 1 ns of settling from the operating point before the window
+    assert chain.SEARCH_NS * 1e-9 - chain.SEARCH_PERIODS / chain.F13 == pytest.approx(1e-9)
+
+
 # ------------------------------------------------------------------------------
 # HBT terminals
 # ------------------------------------------------------------------------------
@@ -82,13 +96,13 @@ def test_terminals_need_the_top_cell():
 # ------------------------------------------------------------------------------
 # Final run with a falling enable
 # ------------------------------------------------------------------------------
-def burst_table(kick=1.6):
-    """A synthetic final run: EN high from 2 to 20 ns, LO at 300 mV only while enabled."""
-    time = np.arange(0, 23e-9, 0.5e-12)
+def burst_table(kick=1.6, enable_ns=2.0, disable_ns=20.0, stop_ns=23.0):
+    """A synthetic final run: EN high from 2 to 20 ns unless given, LO at 300 mV only while enabled."""
+    time = np.arange(0, stop_ns * 1e-9, 0.5e-12)
     w = 2 * np.pi * chain.F26
-    on = (time > 2e-9) & (time < 20e-9)
+    on = (time > enable_ns * 1e-9) & (time < disable_ns * 1e-9)
     table = {"time": time, "v(en)": np.where(on, 1.2, 0.0)}
-    envelope = np.where(on, 0.3 * (1 + 0.4 * np.exp(-(time - 2e-9) / 1e-9)), 0.0)
+    envelope = np.where(on, 0.3 * (1 + 0.4 * np.exp(-(time - enable_ns * 1e-9) / 1e-9)), 0.0)
     for out, phase in zip(chain.OUTPUTS, (0, -90, -180, -270)):
         table[f"v({out})"] = 0.9 + envelope * np.cos(w * time + np.radians(phase))
     for path, phase in (("i", 90), ("q", 0)):
@@ -98,7 +112,7 @@ def burst_table(kick=1.6):
             table[f"v(b_{path}{side})"] = wave
     table["i(vsup)"] = np.where(on, -0.02, 0.0)
     table["v(iref)"] = np.full_like(time, 0.4)
-    table["v(c1)"] = 1.0 + (kick - 1.0) * np.exp(-(((time - 20.5e-9) / 0.2e-9) ** 2))
+    table["v(c1)"] = 1.0 + (kick - 1.0) * np.exp(-(((time - (disable_ns + 0.5) * 1e-9) / 0.2e-9) ** 2))
     return table
 
 
@@ -110,6 +124,16 @@ def test_final_figures_take_the_burst_and_the_fall():
     assert values["vce_min_v"][0] == pytest.approx(1.0, abs=1e-3)
     assert values["power_mw"][0] == pytest.approx(24.0, rel=1e-3)
     assert values["wake_overshoot_pct"][0] == pytest.approx(40.0, abs=4.0)
+    assert values["wake_ns"][0] == pytest.approx(math.log(0.4 / (10 ** (1 / 20) - 1)), abs=0.1)
+
+
+def test_final_figures_fit_the_final_run():
+    table = burst_table(enable_ns=chain.ENABLE_NS, disable_ns=chain.DISABLE_NS, stop_ns=chain.FINAL_NS)
+    values = chain.final_figures(table, [("c1", "0")], 1.2)
+    assert (chain.ENABLE_NS, chain.DISABLE_NS, chain.FINAL_NS) == (2.0, 14.0, 16.0)
+    assert values["amplitude_mv"] == pytest.approx([300.0] * 4, rel=1e-3)
+    assert values["vce_max_v"][0] == pytest.approx(1.6, abs=1e-3)
+    assert values["power_mw"][0] == pytest.approx(24.0, rel=1e-3)
     assert values["wake_ns"][0] == pytest.approx(math.log(0.4 / (10 ** (1 / 20) - 1)), abs=0.1)
 
 

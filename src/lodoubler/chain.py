@@ -14,10 +14,11 @@ from .netlist import device_terminals, is_ground, read_subcircuits
 from .waves import column, read_table
 
 TARGET_MV = 300.0
-SEARCH_NS = 4.0
-FINAL_NS = 23.0
+SEARCH_NS = 2.0
+SEARCH_PERIODS = 13
+FINAL_NS = 16.0
 ENABLE_NS = 2.0
-DISABLE_NS = 20.0
+DISABLE_NS = 14.0
 SETTLE_PERIODS = 26
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 PORTS = ("ip", "in", "qp", "qn")
@@ -76,14 +77,14 @@ def phasors(table, freq, start, periods=SETTLE_PERIODS):
     return {out: measure.tone(time, column(table, f"v({out})"), freq, start, periods) for out in OUTPUTS}
 
 
-def amplitudes_mv(table):
+def amplitudes_mv(table, periods=SETTLE_PERIODS):
     time = column(table, "time")
-    start = time[-1] - SETTLE_PERIODS / F13
-    return {out: 1000 * abs(p) for out, p in phasors(table, F26, start).items()}
+    start = time[-1] - periods / F13
+    return {out: 1000 * abs(p) for out, p in phasors(table, F26, start, periods).items()}
 
 
-def mean_amplitude_mv(table):
-    return float(np.mean(list(amplitudes_mv(table).values())))
+def mean_amplitude_mv(table, periods=SETTLE_PERIODS):
+    return float(np.mean(list(amplitudes_mv(table, periods).values())))
 
 
 def binary_search(amplitude_of):
@@ -104,9 +105,14 @@ def binary_search(amplitude_of):
 
 
 def search(folder, root, header, netlist, probes):
+    """Binary search on short runs from the operating point with EN high.
+
+    Each run is read over its last 13 periods of 13 GHz, after 1 ns of
+    settling, as the mismatch deck is.
+    """
     def run(code):
         table = simulate(folder, f"search{code}", deck(f"search{code}", root, header, netlist, code, SEARCH_NS, None, probes))
-        return mean_amplitude_mv(table)
+        return mean_amplitude_mv(table, SEARCH_PERIODS)
     return binary_search(run)
 
 

@@ -512,7 +512,7 @@ def model_search(folder, root, header, netlist, parameters):
     """The chain's trim search, run on the model."""
     def run(code):
         text = model_deck(f"model_search{code}", root, header, netlist, parameters, code, chain.SEARCH_NS, None)
-        return chain.mean_amplitude_mv(chain.simulate(folder, f"model_search{code}", text))
+        return chain.mean_amplitude_mv(chain.simulate(folder, f"model_search{code}", text), chain.SEARCH_PERIODS)
     return chain.binary_search(run)
 
 
@@ -594,7 +594,7 @@ def main():
     t_enable, t_disable = chain.enable_edges(model_table, vdd)
     burst = chain.burst(model_table, t_disable)
     model_mv = chain.amplitudes_mv(burst)
-    chain_mv = chain.amplitudes_mv(chain_table)
+    chain_mv = chain.amplitudes_mv(chain_table, chain.SEARCH_PERIODS)
     print(f"trim_code = {code}")
     print(f"amplitude_error_db = {agreement(model_mv, chain_mv):.6g}")
     for out in OUTPUTS:

@@ -42,7 +42,7 @@ def codes(folder, root, header, netlist, parameters):
     for code in model.CODES:
         name = f"record_code{code}"
         text = model.model_deck(name, root, header, netlist, parameters, code, chain.SEARCH_NS, None)
-        rows.append((code, chain.mean_amplitude_mv(chain.simulate(folder, name, text))))
+        rows.append((code, chain.mean_amplitude_mv(chain.simulate(folder, name, text), chain.SEARCH_PERIODS)))
     return rows
 
 
@@ -52,12 +52,12 @@ def levels(folder, root, header, netlist, parameters, code):
         name = f"record_level{level + 10}"
         text = model.model_deck(name, root, header, netlist, parameters, code, chain.SEARCH_NS, None,
                                 emf=f"{emf(level):.6g}")
-        model_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text))
+        model_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text), chain.SEARCH_PERIODS)
         chain_mv = float("nan")
         if level in CHECKED_DBM:
             name = f"record_level{level + 10}_transistors"
             text = chain.deck(name, root, header, netlist, code, chain.SEARCH_NS, None, sorted(OUTPUTS), emf=f"{emf(level):.6g}")
-            chain_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text))
+            chain_mv = chain.mean_amplitude_mv(chain.simulate(folder, name, text), chain.SEARCH_PERIODS)
         rows.append((level, model_mv, chain_mv))
     return rows
 
