@@ -53,8 +53,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
+# signoff sim empties its folder first, so the chain gets its own and leaves
+# the sign-off run's reports in build/signoff alone
+CHAIN_OUT := build/chain
+
 chain: $(LOADED)
-	signoff sim $(CONFIG) chain --corner typ
+	@echo "The chain bench at typ takes about 9 minutes of one core."
+	@echo "Its decks, waveforms and ngspice logs go to $(CHAIN_OUT)/spec/chain/typ/, and its own log to $(CHAIN_OUT)/spec/chain/typ/command.log."
+	signoff sim $(CONFIG) chain --corner typ --out $(CHAIN_OUT)
 
 # Phase sigma over 200 samples, outside CI
 mismatch200: $(LOADED)
