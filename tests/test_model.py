@@ -256,6 +256,7 @@ def test_load_factor_of_the_tank(r_core, x_core, g26, c26, expected):
 # buffer26 wake-up from its output envelope
 # ------------------------------------------------------------------------------
 EDGES = (1e-9, 17e-9, 20e-9)
+RISE = (1e-9,)
 
 
 def enable_wave(time, edges=EDGES):
@@ -265,9 +266,9 @@ def enable_wave(time, edges=EDGES):
     return level
 
 
-def late_record(share, edges=EDGES, amplitude=0.15):
+def late_record(share, edges=EDGES, amplitude=0.15, stop=36e-9):
     """Differential I and Q outputs whose 26 GHz amplitude follows share(time)."""
-    time = np.arange(0, 36e-9, 0.25e-12)
+    time = np.arange(0, stop, 0.25e-12)
     level = amplitude * share(time)
     waves = {
         "v(lo_ip)": sine(time, level, F26), "v(lo_in)": -sine(time, level, F26),
@@ -309,32 +310,73 @@ def burst_share(delay, tau, reset):
     return share
 
 
-def test_late_fit_recovers_delay_lag_and_reset():
-    fitted = model.fit_late(late_record(burst_share(6e-9, 0.6e-9, 2e-9)), 1.2)
+def rise_record(delay, tau, stop=16e-9):
+    """The buffer26 record: EN rises once and the outputs follow a delayed first-order rise."""
+    return late_record(lambda t: step(t, RISE[0], delay, tau, 0.0, 1.0), edges=RISE, stop=stop)
+
+
+def test_late_fit_recovers_delay_and_lag():
+    fitted = model.fit_late(rise_record(6e-9, 0.6e-9), 1.2, 0.0)
     assert fitted["t_late"] == pytest.approx(6e-9, abs=20e-12)
     assert fitted["tau_late"] == pytest.approx(0.6e-9, rel=0.03)
-    assert fitted["reset_late"] == pytest.approx(2e-9, rel=0.05)
 
 
 @pytest.mark.parametrize("delay", [4e-9, 8e-9])
 def test_late_fit_follows_the_delay(delay):
-    fitted = model.fit_late(late_record(burst_share(delay, 0.5e-9, 2e-9)), 1.2)
+    fitted = model.fit_late(rise_record(delay, 0.5e-9), 1.2, 0.0)
     assert fitted["t_late"] == pytest.approx(delay, abs=20e-12)
 
 
-def test_late_fit_of_a_single_enable_fails():
-    table = late_record(burst_share(6e-9, 0.6e-9, 2e-9), edges=(1e-9,))
+def test_late_fit_of_an_enable_that_falls_fails():
     with pytest.raises(MeasureError):
-        model.fit_late(table, 1.2)
+        model.fit_late(late_record(burst_share(6e-9, 0.6e-9, 2e-9)), 1.2, 0.0)
 
 
 def test_late_fit_of_a_silent_buffer_fails():
     with pytest.raises(MeasureError):
-        model.fit_late(late_record(lambda t: np.zeros_like(t)), 1.2)
+        model.fit_late(late_record(lambda t: np.zeros_like(t), edges=RISE, stop=16e-9), 1.2, 0.0)
 
 
 def test_late_fit_of_a_missing_output_fails():
-    table = late_record(burst_share(6e-9, 0.6e-9, 2e-9))
+    table = rise_record(6e-9, 0.6e-9)
     del table["v(lo_qn)"]
     with pytest.raises(MeasureError):
-        model.fit_late(table, 1.2)
+        model.fit_late(table, 1.2, 0.0)
+
+
+def test_late_fit_of_a_buffer_awake_before_its_drive_fails():
+    with pytest.raises(MeasureError):
+        model.fit_late(rise_record(6e-9, 0.6e-9), 1.2, 7.0)
+
+
+def test_late_span_brackets_the_supply_current_rise():
+    drive_ns, stop_ns = model.late_span(wake_record(), 1.2)
+    first = 1e-9
+    t10 = 6e-9 + 0.6e-9 * math.log(10 / 9)
+    t90 = 6e-9 + 0.6e-9 * math.log(10)
+    assert drive_ns == pytest.approx(1e9 * (first + t10) - model.DRIVE_LEAD_NS, abs=0.02)
+    assert stop_ns == pytest.approx(1e9 * (first + t90) + model.LATE_TAIL_NS, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Supply currents and timer resets from the quiet wake record
+# ------------------------------------------------------------------------------
+def wake_record():
+    """Supply currents of the quiet chain under the EN train, drawn as positive currents out of each source."""
+    time = np.arange(0, model.WAKE_NS * 1e-9, 5e-12)
+    bias = 1e-6 + 2e-3 * enable_wave(time) / 1.2
+    front = 2e-6 + 13e-3 * burst_share(3e-9, 0.4e-9, 2.5e-9)(time)
+    late = 3e-6 + 17e-3 * burst_share(6e-9, 0.6e-9, 2e-9)(time)
+    return {"time": time, "v(en)": enable_wave(time), "i(vddb)": -bias, "i(vdd13)": -front, "i(vdd26)": -late}
+
+
+def test_wake_fit_gives_both_resets_and_the_currents():
+    fitted = model.fit_wake(wake_record(), 1.2)
+    assert fitted["t_front"] == pytest.approx(3e-9, abs=20e-12)
+    assert fitted["tau_front"] == pytest.approx(0.4e-9, rel=0.03)
+    assert fitted["reset_front"] == pytest.approx(2.5e-9, rel=0.05)
+    assert fitted["reset_late"] == pytest.approx(2e-9, rel=0.05)
+    assert fitted["i_off"] == pytest.approx(6e-6, rel=1e-3)
+    assert fitted["i_bias"] == pytest.approx(2e-3, rel=1e-3)
+    assert fitted["i_front"] == pytest.approx(13e-3, rel=1e-3)
+    assert fitted["i_late"] == pytest.approx(17e-3, rel=1e-3)

@@ -30,7 +30,8 @@ PULSE = "ven en_s 0 pulse({vdd*en_start} {vdd*en_on} {ten} 30p 30p {toff-ten} 2)
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None, dut=TRANSISTORS, emf=None, enable=PULSE):
+def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns=None, dut=TRANSISTORS, emf=None, enable=PULSE, step="0.5p",
+         reltol=None):
     en_start, ten = (1, "0") if enable_ns is None else (0, f"{enable_ns}n")
     toff = "1" if disable_ns is None else f"{disable_ns}n"
     lines = [
@@ -43,15 +44,16 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
         dut,
         enable,
         ".option method=gear reltol=1e-4",
+        *([] if reltol is None else [f".option reltol={reltol:g}"]),
     ]
     saved = " ".join(f"v({node})" for node in probes) + " i(vsup)"
-    return "\n".join(lines) + "\n" + transient(name, stop_ns, "0.5p", saved)
+    return "\n".join(lines) + "\n" + transient(name, stop_ns, step, saved)
 
 
-def transient(name, stop_ns, step, saved):
+def transient(name, stop_ns, step, saved, max_step=None):
     """Transient that writes the saved vectors to NAME.txt."""
     return f"""
-.tran {step} {stop_ns}n 0 {step}
+.tran {step} {stop_ns:g}n 0 {max_step or step}
 .save {saved}
 .control
 set wr_singlescale

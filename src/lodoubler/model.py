@@ -14,11 +14,16 @@ from .measure import F13, F26, MeasureError
 from .waves import column
 
 CODES = range(8)
-BLOCK_NS = 4.0
-WAKE_NS = 36.0
+FRONT_NS = 3.0
+COMPRESSION_NS = 2.0
+BLOCK_PERIODS = 13
+WAKE_NS = 30.0
 WAKE_ENABLE_NS = 1.0
 WAKE_ON_NS = 16.0
 WAKE_GAP_NS = 3.0
+DRIVE_LEAD_NS = 1.5
+LATE_TAIL_NS = 5.0
+FAST_RELTOL = 1e-3
 NOMINAL_EMF = 0.2515
 FIXED = {"v_edge": 0.02, "r_iref": 20.5e3}
 
@@ -129,25 +134,29 @@ Rsqn      COQN     0        30
 Vinp      COIP     BIP      0
 """ + TANKS + BUFFER26 + f"""
 .control
+* one operating point per code, read at 13 and 26 GHz
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
-  op
-  let lo_drop = v(VDDB) - v(LO_IP)
-  let i26 = -i(Vdd26)
-  echo "lo_drop_code$code = $&lo_drop"
-  echo "i26_code$code = $&i26"
-  ac lin 1 13e9 13e9
-  let g13 = mag(v(LO_IP)/v(COIP))
+  ac lin 14 13e9 26e9
+  let gain = v(LO_IP)/v(COIP)
+  let admittance = i(Vinp)/v(BIP)
+  let g13 = mag(gain[0])
+  let g26 = mag(gain[13])
+  let yr = real(admittance[13])
+  let yc = imag(admittance[13])/(2*pi*26e9)
   echo "gain13_code$code = $&g13"
-  ac lin 1 26e9 26e9
-  let g26 = mag(v(LO_IP)/v(COIP))
-  let yr = real(i(Vinp)/v(BIP))
-  let yc = imag(i(Vinp)/v(BIP))/(2*pi*26e9)
   echo "gain26_code$code = $&g26"
   echo "g26_code$code = $&yr"
   echo "c26_code$code = $&yc"
 end
+
+* LO pin level at code 4
+alterparam code = 4
+reset
+op
+let lo_drop = v(VDDB) - v(LO_IP)
+echo "lo_drop_code4 = $&lo_drop"
 
 * gain at code 7 with the supply lowered
 alterparam code = 7
@@ -162,13 +171,13 @@ echo "gain26_low_supply = $&g26"
     return text
 
 
-def tank_drive(emf):
+def tank_drive(emf, delay_ns=0.0):
     """Each core output as a 26 GHz source behind 30 ohm on the real tanks."""
     return f"""
-Vsip      sip      0        sin(0 {emf:.6g} 26g 0 0 90)
-Vsin      sin      0        sin(0 {emf:.6g} 26g 0 0 -90)
-Vsqp      sqp      0        sin(0 {emf:.6g} 26g 0 0 0)
-Vsqn      sqn      0        sin(0 {emf:.6g} 26g 0 0 180)
+Vsip      sip      0        sin(0 {emf:.6g} 26g {delay_ns:.4g}n 0 90)
+Vsin      sin      0        sin(0 {emf:.6g} 26g {delay_ns:.4g}n 0 -90)
+Vsqp      sqp      0        sin(0 {emf:.6g} 26g {delay_ns:.4g}n 0 0)
+Vsqn      sqn      0        sin(0 {emf:.6g} 26g {delay_ns:.4g}n 0 180)
 Rsip      sip      COIP     30
 Rsin      sin      COIN     30
 Rsqp      sqp      COQP     30
@@ -183,6 +192,12 @@ Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p {WAKE_ON_N
 xdrven    EN       en_s     vlog     0        sg13g2_buf_1
 """
 
+ENABLE_RISE = f"""
+Vlog      vlog     0        {{vdd}}
+Ven       en_s     0        pulse(0 {{vdd}} {WAKE_ENABLE_NS}n 30p 30p 1 2)
+xdrven    EN       en_s     vlog     0        sg13g2_buf_1
+"""
+
 
 def compression_deck(root, header, netlist, inductors, emf):
     """buffer26 at code 7 driven at the tank level of the chain."""
@@ -193,7 +208,7 @@ Vdd26     VDD26    0        {vdd}
 Ven       EN       0        {vdd}
 """ + BIAS + tank_drive(emf) + TANKS + BUFFER26
     saved = "v(COIP) v(COIN) v(COQP) v(COQN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)"
-    return text + chain.transient("compression", BLOCK_NS, "0.5p", saved)
+    return text + chain.transient("compression", COMPRESSION_NS, "0.5p", saved)
 
 
 def front_deck(root, header, netlist, inductors, load, emf):
@@ -211,7 +226,7 @@ Ven       EN       0        {vdd}
     probes = ("IN_IP IN_IN IN_QP IN_QN C13IP C13IN C13QP C13QN COIP COIN COQP COQN").split()
     currents = ("Vmip", "Vmin", "Vmqp", "Vmqn", "Vdd13", "Vddb")
     saved = " ".join(f"v({p})" for p in probes) + " " + " ".join(f"i({c})" for c in currents)
-    return text + chain.transient("front", BLOCK_NS, "0.5p", saved)
+    return text + chain.transient("front", FRONT_NS, "0.5p", saved)
 
 
 def impedance_deck(root, header, netlist, inductors):
@@ -251,17 +266,24 @@ Vdd26     VDD26    0        {{vdd}}
 """ + ENABLE_TRAIN + """
 Vshort    COIP     BIP      0
 """ + drive(0) + BIAS + BUFFER13 + CORE + BUFFER26
-    return text + chain.transient("wake", WAKE_NS, "10p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
+    return text + chain.transient("wake", WAKE_NS, "50p", "v(EN) i(Vddb) i(Vdd13) i(Vdd26)")
 
 
-def late_deck(root, header, netlist, inductors, emf):
-    """buffer26 at code 7 driven at its tank level while EN rises, falls and rises again."""
+def late_deck(root, header, netlist, inductors, emf, span):
+    """buffer26 at code 7 driven at its tank level while EN rises once."""
+    drive_ns, stop_ns = span
     text = preamble("buffer26 wake-up with its input driven", root, header, netlist, inductors, code=7)
-    text += """
-Vddb      VDDB     0        {vdd}
-Vdd26     VDD26    0        {vdd}
-""" + ENABLE_TRAIN + BIAS + tank_drive(emf) + TANKS + BUFFER26
-    return text + chain.transient("late", WAKE_NS, "1p", "v(EN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)")
+
+    # Only the timing of the normalised envelope is fitted from this run, so
+    # the looser tolerance is used to take time steps twice as long. The
+    # amplitude reads low at this step.
+    text += f"""
+.option reltol={FAST_RELTOL:g}
+
+Vddb      VDDB     0        {{vdd}}
+Vdd26     VDD26    0        {{vdd}}
+""" + ENABLE_RISE + BIAS + tank_drive(emf, drive_ns) + TANKS + BUFFER26
+    return text + chain.transient("late", stop_ns, "2p", "v(EN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)", max_step="10p")
 
 
 # ------------------------------------------------------------------------------
@@ -291,13 +313,13 @@ def pick(values, name):
 # ------------------------------------------------------------------------------
 def window(table):
     time = column(table, "time")
-    return time, time[-1] - chain.SETTLE_PERIODS / F13
+    return time, time[-1] - BLOCK_PERIODS / F13
 
 
 def differential_tone(table, plus, minus, freq):
     time, start = window(table)
     wave = column(table, f"v({plus})") - column(table, f"v({minus})")
-    return measure.tone(time, wave, freq, start, chain.SETTLE_PERIODS) / 2
+    return measure.tone(time, wave, freq, start, BLOCK_PERIODS) / 2
 
 
 def fit_input(table):
@@ -305,8 +327,8 @@ def fit_input(table):
     time, start = window(table)
     admittance = []
     for node, source in (("in_ip", "vmip"), ("in_in", "vmin"), ("in_qp", "vmqp"), ("in_qn", "vmqn")):
-        voltage = measure.tone(time, column(table, f"v({node})"), F13, start, chain.SETTLE_PERIODS)
-        current = measure.tone(time, column(table, f"i({source})"), F13, start, chain.SETTLE_PERIODS)
+        voltage = measure.tone(time, column(table, f"v({node})"), F13, start, BLOCK_PERIODS)
+        current = measure.tone(time, column(table, f"i({source})"), F13, start, BLOCK_PERIODS)
         admittance.append(current / voltage)
     mean = sum(admittance) / len(admittance)
     if mean.real <= 1e-3 * abs(mean):
@@ -339,7 +361,7 @@ def fit_front(table, impedance, load):
     time, start = window(table)
     leak = []
     for node, swing in (("coip", col_i), ("coin", col_i), ("coqp", col_q), ("coqn", col_q)):
-        level = measure.tone(time, column(table, f"v({node})"), F13, start, chain.SETTLE_PERIODS)
+        level = measure.tone(time, column(table, f"v({node})"), F13, start, BLOCK_PERIODS)
         leak.append(abs(level) / abs(swing))
     return {
         "gain13": collector / pad,
@@ -438,16 +460,20 @@ def enable_train_edges(table, vdd):
 
 
 def fit_wake(table, vdd):
-    """Delay, lag and reset of the front path, and the supply currents."""
+    """Delay, lag and reset of the front path, reset of buffer26, and the supply currents."""
     time = column(table, "time")
     edges = enable_train_edges(table, vdd)
     bias_off, bias_on = levels(time, -column(table, "i(vddb)"), edges[0], edges[1])
     front_off, front_on, t_front, tau_front, reset_front = fit_path(time, -column(table, "i(vdd13)"), edges)
-    late_off, late_on = levels(time, -column(table, "i(vdd26)"), edges[0], edges[1])
+
+    # buffer26's timer reset from its supply current, whose second rise
+    # follows that of its output envelope
+    late_off, late_on, _, _, reset_late = fit_path(time, -column(table, "i(vdd26)"), edges)
     return {
         "t_front": t_front,
         "tau_front": tau_front,
         "reset_front": reset_front,
+        "reset_late": reset_late,
         "i_off": bias_off + front_off + late_off,
         "i_bias": bias_on - bias_off,
         "i_front": front_on - front_off,
@@ -471,22 +497,42 @@ def envelope(table, start, stop):
     return starts + 0.5 / F13, np.array(level)
 
 
-def fit_late(table, vdd):
-    """Delay, lag and reset of buffer26 from its output envelope."""
-    first, fall, second = enable_train_edges(table, vdd)
-    record = column(table, "time")
+def enable_rise(table, vdd):
+    """The one rising edge of EN in a record where it stays high."""
+    time = column(table, "time")
+    enable = column(table, "v(en)")
+    rising = measure.crossings(time, enable, vdd / 2)
+    falling = measure.crossings(time, enable, vdd / 2, rising=False)
+    if len(rising) != 1 or falling:
+        raise MeasureError("EN does not rise once and stay high in the buffer26 record")
+    return rising[0]
 
-    # Each burst is read only over periods that end before its own EN edge
-    time, level = envelope(table, record[0], fall)
-    start, final, times = settling(time, level, first, time[-1])
+
+def late_span(table, vdd):
+    """Start of the tank drive and end of the buffer26 record, in ns, from buffer26's supply current in the wake record.
+
+    The drive starts well before the supply current reaches 10 %, and the
+    record ends well after it reaches 90 %.
+    """
+    time = column(table, "time")
+    first, fall, _ = enable_train_edges(table, vdd)
+    _, _, (t10, _, t90) = settling(time, -column(table, "i(vdd26)"), first, fall)
+    return max(1e9 * (first + t10) - DRIVE_LEAD_NS, 0.0), 1e9 * (first + t90) + LATE_TAIL_NS
+
+
+def fit_late(table, vdd, drive_ns):
+    """Delay and lag of buffer26 from its output envelope."""
+    first = enable_rise(table, vdd)
+    record = column(table, "time")
+    time, level = envelope(table, record[0], record[-1])
+    start, final, times = settling(time, level, first)
+
+    # A buffer that wakes before its drive starts would be fitted late
+    share = (level - start) / (final - start)
+    if np.max(np.abs(share[time <= drive_ns * 1e-9 + 0.5e-9]), initial=0.0) > 0.01:
+        raise MeasureError("buffer26 was waking before its tank drive started")
     delay, tau = delay_and_lag(times)
-    time, level = envelope(table, fall, record[-1])
-    (second_t50,) = rise_times(time, (level - start) / (final - start), second, time[-1], marks=(0.5,))
-    return {
-        "t_late": delay,
-        "tau_late": tau,
-        "reset_late": reset_time(delay, tau, fall - first, second - fall, second_t50),
-    }
+    return {"t_late": delay, "tau_late": tau}
 
 
 # ------------------------------------------------------------------------------
@@ -502,18 +548,23 @@ def model_card(parameters):
 MODEL_DUT = "Ndut " + " ".join(chain.TOP_NODES) + " lo_doubler_fit"
 
 
-def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns, disable_ns=None, emf=None, enable=chain.PULSE):
+def model_deck(name, root, header, netlist, parameters, code, stop_ns, enable_ns, disable_ns=None, emf=None, enable=chain.PULSE, step="0.5p", reltol=None):
     dut = model_card(parameters) + "\n" + MODEL_DUT
     probes = sorted({*OUTPUTS, "en"})
-    return chain.deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns, dut=dut, emf=emf, enable=enable)
+    return chain.deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_ns, dut=dut, emf=emf, enable=enable, step=step, reltol=reltol)
 
 
 def model_search(folder, root, header, netlist, parameters):
-    """The chain's trim search, run on the model."""
+    """The chain's trim search, run on the model, and the model's run at the code it picks."""
+    tables = {}
+
     def run(code):
         text = model_deck(f"model_search{code}", root, header, netlist, parameters, code, chain.SEARCH_NS, None)
-        return chain.mean_amplitude_mv(chain.simulate(folder, f"model_search{code}", text), chain.SEARCH_PERIODS)
-    return chain.binary_search(run)
+        tables[code] = chain.simulate(folder, f"model_search{code}", text)
+        return chain.mean_amplitude_mv(tables[code], chain.SEARCH_PERIODS)
+
+    code = chain.binary_search(run)
+    return code, tables[code]
 
 
 def fit(folder, root, header, netlist, vdd):
@@ -558,9 +609,10 @@ def fit(folder, root, header, netlist, vdd):
     wake = chain.simulate(folder, "wake", wake_deck(root, header, netlist, inductors))
     parameters.update(fit_wake(wake, vdd))
 
-    # buffer26's gain lags its supply current, so its delay comes from its output
-    late = chain.simulate(folder, "late", late_deck(root, header, netlist, inductors, 1.3 * tank7))
-    parameters.update(fit_late(late, vdd))
+    # buffer26's gain lags its supply current, so its delay and lag come from its output
+    span = late_span(wake, vdd)
+    late = chain.simulate(folder, "late", late_deck(root, header, netlist, inductors, 1.3 * tank7, span))
+    parameters.update(fit_late(late, vdd, span[0]))
     return parameters, figures
 
 
@@ -582,26 +634,30 @@ def main():
     root = Path.cwd()
 
     parameters, figures = fit(folder, root, header, netlist, vdd)
-    code = model_search(folder, root, header, netlist, parameters)
+    code, model_table = model_search(folder, root, header, netlist, parameters)
 
-    # Model and transistors at the same code
-    text = model_deck("model", root, header, netlist, parameters, code, chain.FINAL_NS, chain.ENABLE_NS, chain.DISABLE_NS)
-    model_table = chain.simulate(folder, "model", text)
+    # Model and transistors at the same code, in the same short run
     probes = sorted(OUTPUTS)
     text = chain.deck("transistors", root, header, netlist, code, chain.SEARCH_NS, None, probes)
     chain_table = chain.simulate(folder, "transistors", text)
-
-    t_enable, t_disable = chain.enable_edges(model_table, vdd)
-    burst = chain.burst(model_table, t_disable)
-    model_mv = chain.amplitudes_mv(burst)
+    model_mv = chain.amplitudes_mv(model_table, chain.SEARCH_PERIODS)
     chain_mv = chain.amplitudes_mv(chain_table, chain.SEARCH_PERIODS)
     print(f"trim_code = {code}")
     print(f"amplitude_error_db = {agreement(model_mv, chain_mv):.6g}")
     for out in OUTPUTS:
         print(f"model_{out}_mv = {model_mv[out]:.6g}")
         print(f"chain_{out}_mv = {chain_mv[out]:.6g}")
-    quadrature = chain.quadrature_figures(burst)
+    quadrature = chain.quadrature_figures(model_table, periods=chain.SEARCH_PERIODS)
     print(f"model_image_db = {quadrature['image_db'][0]:.6g}")
+
+    # Model wake-up with the chain's EN timing. Each window is compared with
+    # the run's own final value, so the looser tolerance of the buffer26 run
+    # serves here too.
+    text = model_deck("model", root, header, netlist, parameters, code, chain.FINAL_NS, chain.ENABLE_NS, chain.DISABLE_NS,
+                      step="2p", reltol=FAST_RELTOL)
+    wake_table = chain.simulate(folder, "model", text)
+    t_enable, t_disable = chain.enable_edges(wake_table, vdd)
+    burst = chain.burst(wake_table, t_disable)
     lo_i, lo_q = chain.differential(burst)
     print(f"model_wake_ns = {1e9 * measure.wake_time(column(burst, 'time'), lo_i, lo_q, t_enable):.6g}")
     for name, value in figures.items():

@@ -114,7 +114,7 @@ def main():
     root = Path.cwd()
 
     parameters, _ = model.fit(folder, root, header, netlist, vdd)
-    code = model.model_search(folder, root, header, netlist, parameters)
+    code, _ = model.model_search(folder, root, header, netlist, parameters)
     print(f"trim_code = {code}")
 
     code_rows = codes(folder, root, header, netlist, parameters)
