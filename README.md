@@ -61,7 +61,7 @@ The chain at typical runs and prints its figures with:
 make chain
 ```
 
-It takes about 9 minutes of one core. Its decks, waveforms and ngspice logs are written to `build/chain/spec/chain/typ/`, and the bench's own log, with the steps of the trim search, to `command.log` in the same folder.
+It takes about 9 minutes of one core (505 s at typ in a `signoff sim` run at commit de61a17, with the core extracted from its layout). Its decks, waveforms and ngspice logs are written to `build/chain/spec/chain/typ/`, and the bench's own log, with the steps of the trim search, to `command.log` in the same folder.
 
 The tests run with the command below, which CI calls. It netlists every schematic, draws the core, runs the measurement tests and runs `signoff run` on both configurations in `signoff/`.
 
