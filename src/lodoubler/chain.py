@@ -50,10 +50,10 @@ def deck(name, root, header, netlist, code, stop_ns, enable_ns, probes, disable_
     return "\n".join(lines) + "\n" + transient(name, stop_ns, step, saved)
 
 
-def transient(name, stop_ns, step, saved, max_step=None):
+def transient(name, stop_ns, step, saved):
     """Transient that writes the saved vectors to NAME.txt."""
     return f"""
-.tran {step} {stop_ns:g}n 0 {max_step or step}
+.tran {step} {stop_ns:g}n 0 {step}
 .save {saved}
 .control
 set wr_singlescale

@@ -283,7 +283,7 @@ def late_deck(root, header, netlist, inductors, emf, span):
 Vddb      VDDB     0        {{vdd}}
 Vdd26     VDD26    0        {{vdd}}
 """ + ENABLE_RISE + BIAS + tank_drive(emf, drive_ns) + TANKS + BUFFER26
-    return text + chain.transient("late", stop_ns, "2p", "v(EN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)", max_step="10p")
+    return text + chain.transient("late", stop_ns, "2p", "v(EN) v(LO_IP) v(LO_IN) v(LO_QP) v(LO_QN)")
 
 
 # ------------------------------------------------------------------------------
