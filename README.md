@@ -18,7 +18,7 @@ The leaves are xschem schematics in `xschem/` with the kit's devices only. The d
 
 ## 2 Results
 
-The figures in the following table come from `make signoff`, which runs `signoff run` on both configurations, at commit 57d70f2. Later commits change only documents, the pending reasons and the tests' expected values, so they hold for the present design. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
+The figures in the following table come from `make signoff`, which runs `signoff run` on both configurations, at commit 57d70f2. The commits up to 28b7c31 change only documents, the pending reasons and the tests' expected values. The chain and model benches were shortened after them, and the figures that moved are given at the end of this section. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
 
 | figure | typ | slow | fast | cold | limit | bench |
 |---|---|---|---|---|---|---|
@@ -52,6 +52,21 @@ The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (t
 | largest difference of the gate and signal nets' capacitance (fF) | 0.165 | 0.165 | 0.165 | 0.165 | at most 0.2 |
 
 The amplitude and the phase sigma are listed with their causes in `signoff/pending`, which CI prints.
+
+The chain bench's trim search now runs 2 ns from the operating point and reads the last 1 ns. Its final run lasts 16 ns with EN rising at 2 ns and falling at 14 ns, so the steady figures are taken 10 to 12 ns after EN rises, against 16 to 18 ns before. The model bench compares the model with the transistors in the same 2 ns run at the chosen code. The figures that moved are listed in the following table. They come from `signoff sim` runs of one bench at each corner with the core extracted from its layout, the chain at commit de61a17 and the model at commit 98daec7.
+
+| figure | typ | slow | fast | cold | limit | bench |
+|---|---|---|---|---|---|---|
+| LO amplitude, single-ended peak (mV) | 298.5 to 302.2 | 131.1 to 131.9 | 310.6 to 315.5 | 262.2 to 269.7 | 250 to 350 | chain |
+| image ratio (dB) | -46.7 | -56.5 | -44.3 | -37.7 | at most -32 | chain |
+| I/Q gain error (%) | 0.88 | -0.06 | 1.17 | 2.61 | | chain |
+| wake-up (ns) | 6.6 | 8.6 | 5.2 | 9.6 | at most 10 | chain |
+| wake overshoot (%) | 1.3 | 0.2 | 1.3 | 1.8 | | chain |
+| active power (mW) | 40.03 | 30.86 | 50.44 | 29.46 | at most 40 at typ | chain |
+| model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
+| wake-up of the model (ns) | 6.8 | 8.8 | 5.4 | 9.7 | at most 10 | model |
+
+The active power at typ misses its limit in the 16 ns run. It reads higher than in the longer run at typ, slow and fast and 1.0 mW lower at cold, so the supply current has not settled 12 ns after EN rises. The amplitude and gain error at cold also differ from the longer run. Because the reference window of the wake-up ends 12 ns after EN rises, a wake-up much longer than 10 ns reads close to 12 ns. The planted fault on buffer26's delay capacitor reads 11.96 ns at both slow and cold in the model bench, against 11.42 and 12.50 ns with the longer record in the datasheet's section 7.7, and is still caught at both corners.
 
 ## 3 Use
 
