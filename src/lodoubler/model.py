@@ -276,7 +276,7 @@ def late_deck(root, header, netlist, inductors, emf, span):
 
     # Only the timing of the normalised envelope is fitted from this run, so
     # the looser tolerance is used to take time steps twice as long. The
-    # amplitude reads low at this step.
+    # amplitude reads about a fifth low at this step.
     text += f"""
 .option reltol={FAST_RELTOL:g}
 
@@ -652,7 +652,7 @@ def main():
 
     # Model wake-up with the chain's EN timing. Each window is compared with
     # the run's own final value, so the looser tolerance of the buffer26 run
-    # serves here too.
+    # serves here too, although the amplitude reads about 2 % low.
     text = model_deck("model", root, header, netlist, parameters, code, chain.FINAL_NS, chain.ENABLE_NS, chain.DISABLE_NS,
                       step="2p", reltol=FAST_RELTOL)
     wake_table = chain.simulate(folder, "model", text)
