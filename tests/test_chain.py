@@ -130,7 +130,7 @@ def test_final_figures_take_the_burst_and_the_fall():
 def test_final_figures_fit_the_final_run():
     table = burst_table(enable_ns=chain.ENABLE_NS, disable_ns=chain.DISABLE_NS, stop_ns=chain.FINAL_NS)
     values = chain.final_figures(table, [("c1", "0")], 1.2)
-    assert (chain.ENABLE_NS, chain.DISABLE_NS, chain.FINAL_NS) == (2.0, 14.0, 16.0)
+    assert (chain.ENABLE_NS, chain.DISABLE_NS, chain.FINAL_NS) == (2.0, 20.0, 23.0)
     assert values["amplitude_mv"] == pytest.approx([300.0] * 4, rel=1e-3)
     assert values["vce_max_v"][0] == pytest.approx(1.6, abs=1e-3)
     assert values["power_mw"][0] == pytest.approx(24.0, rel=1e-3)

@@ -16,9 +16,9 @@ from .waves import column, read_table
 TARGET_MV = 300.0
 SEARCH_NS = 2.0
 SEARCH_PERIODS = 13
-FINAL_NS = 16.0
+FINAL_NS = 23.0
 ENABLE_NS = 2.0
-DISABLE_NS = 14.0
+DISABLE_NS = 20.0
 SETTLE_PERIODS = 26
 OUTPUTS = ("lo_ip", "lo_qp", "lo_in", "lo_qn")
 PORTS = ("ip", "in", "qp", "qn")
