@@ -176,3 +176,33 @@ The first cut met every chain row at typical, but its phase sigma was 9.2 deg an
      - blocks amplitude
      - l26 of 0.41 nH puts code 0 on the inductive side, which keeps the trim at 6.6 dB or more at the four corners and at the ff_wcs crossing with the heavier load. The chain's code 1 at fast is 309 mV and its code 7 at cold 267 mV, so the trim covers typ, cold and fast. Slow would need its code 7 about 5.7 dB higher. A bias that holds its current at slow was not built ("Gain line-up study", section 5).
      - Rows trim_range, trim_step and trim_monotonic at every corner; chain amplitude at every corner.
+   * - R28
+     - Every bias current raised by 26 % at slow moved code 7 from 128 to 149 mV, because the level is lost in the devices at 85 C and buffer26's output current is its current gain times the core's.
+     - blocks amplitude at slow
+     - A second buffer26 stage was studied in four forms and built in one. The driver has gain to spare at every corner but slow, where the interstage reads 35 to 61 mV at code 7 against 242 to 322 mV at fast. The built emitter-sink line-up read 83 mV at slow, below the one-stage buffer26's 131 mV, so the one-stage buffer26 stays.
+     - "buffer26 output stage study", sections 3 and 4; chain amplitude at every corner.
+   * - R29
+     - The driver's 0.32 mA into an interstage at the angle rule gives about 1.9 VT at slow, where a held stage is 3.4 dB under its limit.
+     - blocks amplitude at slow
+     - Confirmed on the study deck: the output stage's base sees 28 to 54 mV at slow and code 7, where its 26 GHz current is 0.4 to 0.75 of its mean current.
+     - Study runs os_v1, os_v4 and os_k4 at slow ("buffer26 output stage study", section 6).
+   * - R30
+     - An output stage without a cascode puts about 2.3 fF of drawn HBT capacitance on the LO pin and reaches 1.64 V of VCE at fast.
+     - blocks phase_sigma
+     - Every studied output stage keeps an sg13_lv cascode with its gate at VDD. The highest output HBT VCE at fast is 0.60 to 0.80 V.
+     - Study runs at fast; not built.
+   * - R31
+     - A servo on the LO load resistor cannot sense the mean current against an input pair's offset.
+     - blocks amplitude and image
+     - No loop was built. The mean current was held by a bypassed emitter resistor (75 mV, fits at cold, lets the mean rise from 0.78 to 1.50 mA at fast) and by an emitter sink (holds it at 1.19 to 1.20 mA, needs the base at 0.96 to 1.02 V at cold and leaves 0.14 to 0.16 V of VCE).
+     - "buffer26 output stage study", sections 3 and 6.
+   * - R32
+     - At 0.44 core-minutes per ns the plan's chain and model benches did not fit 20 minutes of CI.
+     - risks the CI budget
+     - The chain's search runs last 2 ns from the operating point and read their last 1 ns. The final run keeps 23 ns, because a 16 ns run read the power at typ as 40.03 mW against 39.67 mW, its supply current not yet settled. The model bench takes 221 to 264 s of one core a corner in place of about 930 s.
+     - Per-bench CPU times and the wall time of .ci/run on a clean clone, in the closing run.
+   * - R33
+     - The trim rows and the trim fault measure the steering segments that the new line-up drops.
+     - fails met project rows
+     - The line-up was not built, so the steering segments, the small-signal trim rows and the segment fault stay. The built attempt carried its rows to a large-signal deck of the whole chain at codes 0 to 7, which read a range of 5.1 dB at slow and a largest step of 1.67 dB at fast.
+     - Rows trim_range, trim_step and trim_monotonic on buffer26_trim; "buffer26 output stage study", section 4.

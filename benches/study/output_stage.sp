@@ -5,59 +5,69 @@ buffer26 driver and output stage on the real front end
 .include spice/testbench.spice
 .include benches/study/output_stage_cells.spice
 
-.param l13   = 0.52n
-.param ltank = 1.5n
-.param l26   = 0.41n
-.param lm    = 1n
-.param io7   = 1.2m
-.param io    = 1.2m
-.param nr    = 2
-.param nd    = 10
-.param wd    = 60u
-.param rm    = 5
-.param cpm   = 50f
-.param cmi   = 300f
-.param rbo   = 2k
-.param ibo   = 0
-.param no    = 2
-.param wo    = 20u
+* ------------------------------------------------------------------------------
+* Study settings, most of them set by --at
+* ------------------------------------------------------------------------------
+* inductors
+.param l13       = 0.52n
+.param ltank     = 1.5n
+.param l26       = 0.41n
+.param lm        = 1n
+
+* driver and interstage
+.param nd        = 10
+.param wd        = 60u
+.param rm        = 5
+.param cpm       = 50f
+.param cpad      = 1f
+.param idrv7     = 0
+.param idrv      = {idrv7}
+.param drvrange  = 1
+.param share     = 1
+.param share7    = 1
+.param share0    = 1
+
+* output stage and its hold
+.param no        = 2
+.param wo        = 20u
+.param cmi       = 300f
+.param rbo       = 2k
+.param ibo       = 0
+.param nr        = 2
+.param io7       = 1.2m
+.param io        = 1.2m
+.param ve        = 0.005
+.param re        = {ve/io}
+.param ce        = 2p
+.param rsw       = 1m
+.param sinkon    = 0
+.param area      = 1
+.param rl        = 0.58
+
+* trim: code 0 is io7/trimrange, or all codes by the ratios ra, rb and rc
 .param trimrange = 3.36
-.param area = 1
-.param rl = 0.58
-.param cpad = 1f
-.param sinkon = 0
-.param rsw = 1m
-.param idrv7 = 0
-.param idrv = {idrv7}
-.param drvrange = 1
-.param ra = 1.19
-.param rb = 1.41
-.param rc = 2
-.param trimo = 1
-.param trimd = 0
-.param allcodes = 0
-.csparam ra_h = {ra}
-.csparam rb_h = {rb}
-.csparam rc_h = {rc}
-.csparam trimo_h = {trimo}
-.csparam trimd_h = {trimd}
-.csparam all_h = {allcodes}
-.csparam io7v_h = {io7}
-.csparam idrv7_h = {idrv7}
+.param allcodes  = 0
+.param ra        = 1.19
+.param rb        = 1.41
+.param rc        = 2
+.param trimo     = 1
+.param trimd     = 0
+.param large     = 1
+
+.csparam ra_h       = {ra}
+.csparam rb_h       = {rb}
+.csparam rc_h       = {rc}
+.csparam trimo_h    = {trimo}
+.csparam trimd_h    = {trimd}
+.csparam all_h      = {allcodes}
+.csparam io7v_h     = {io7}
+.csparam idrv7_h    = {idrv7}
 .csparam drvrange_h = {drvrange}
-.param share = 1
-.param share7 = 1
-.param share0 = 1
-.csparam share7_h = {share7}
-.csparam share0_h = {share0}
-.param ve = 0
-.param refix = 0.01
-.param re = {ve > 0 ? ve/io : refix}
-.param ce = 2p
-.param large = 1
-.csparam large_h = {large}
-.csparam io7_h = {io7}
-.csparam range_h = {trimrange}
+.csparam share7_h   = {share7}
+.csparam share0_h   = {share0}
+.csparam large_h    = {large}
+.csparam io7_h      = {io7}
+.csparam range_h    = {trimrange}
 .csparam vdd_h = {vdd}
 
 * ------------------------------------------------------------------------------

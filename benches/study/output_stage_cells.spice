@@ -7,11 +7,13 @@
 * ------------------------------------------------------------------------------
 * Driver and output stage, one side
 * ------------------------------------------------------------------------------
-* MI and ML are the ends of the interstage inductor, LD the top of the LO
-* inductor; both inductors stay outside. IBO feeds the output base a fixed
-* current where the study holds the mean current that way.
+* MI and ML are the ends of the interstage inductor and LD the top of the LO
+* inductor, which stay outside. IBO feeds the output base a fixed current, and
+* ISINK with RSW opened stands in for an emitter current sink. XQO1 carries
+* the area of one output instance.
 .subckt b26two VDD VSS IN OUT LD MI ML VB26 VBO CF
-+ nd=10 wd=60u cin=600f rbd=800 rm=5 cpm=50f cmi=300f rbo=2k ibo=0 no=2 wo=20u area=1 re=0.01 ce=2p share=1 rl=0.58 rsw=1m isink=0 cpad=1f
++ nd=10 wd=60u cin=600f rbd=800 rm=5 cpm=50f cpad=1f share=1
++ cmi=300f rbo=2k ibo=0 no=2 wo=20u area=1 re=0.01 ce=2p rsw=1m isink=0 rl=0.58
 XCIN  IN   bd   cap_cmim w={sqrt(cin/1.5e-3)} l={sqrt(cin/1.5e-3)} m=1
 XCPAD IN   VSS  cap_cmim w={sqrt(cpad/1.5e-3)} l={sqrt(cpad/1.5e-3)} m=1
 XRBD  VB26 bd   VSS rppd w=1u l={rbd*1u/290} m=1 b=0

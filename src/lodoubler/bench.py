@@ -24,9 +24,11 @@ def environment():
     )
 
 
-def run_ngspice(path, log):
-    with open(log, "w") as stream:
-        return subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=stream, stderr=subprocess.STDOUT)
+def run_ngspice(path, log, errors):
+    # ngspice buffers its standard output but not its notes on standard error,
+    # so one file for both can split an echoed figure across lines.
+    with open(log, "w") as out, open(errors, "w") as err:
+        return subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, stdout=out, stderr=err)
 
 
 def check_log(name, done, output):
@@ -36,13 +38,13 @@ def check_log(name, done, output):
 
 
 def run_deck(folder, name, text):
-    """Write NAME.sp, run it into NAME.log, and return the log once it shows no failure."""
+    """Write NAME.sp, run it into NAME.log and NAME.err, and return the log once neither shows a failure."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    done = run_ngspice(path, log)
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    done = run_ngspice(path, log, errors)
     output = log.read_text(errors="replace")
-    check_log(name, done, output)
+    check_log(name, done, output + "\n" + errors.read_text(errors="replace"))
     return output
 
 

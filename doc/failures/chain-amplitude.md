@@ -20,4 +20,6 @@ Attempts 5 and 6 followed the gain line-up study ("Gain line-up study", sections
 
 Slow stays 5.7 dB short. Against cold, which shares its process, passives and supply, slow loses 6.3 dB, so the temperature does most of it: VT takes the transconductance of buffer13 (twice, through the core's product) and of buffer26, and the rail and replica currents fall by about 7 to 12 % at 85 C and 1.08 V.
 
-Open. A fix needs a bias current that rises with temperature without following the rppd corner, which needs a loop with its stability and start-up shown, or more current at slow than the 40 mW at typical leaves.
+A second buffer26 stage was then tried in three forms, recorded in their own notes and in "buffer26 output stage study". With the output base held at a voltage the study deck gave 197 mV at slow and code 7 and 1011 mV at fast and code 0. With the mean current held by an emitter resistor it gave at best 200 mV at slow and 438 mV at fast and code 0. With an emitter sink it gave 197 mV and 193 mV on the study deck, but the built cells, with the core node and the LO node set for the phase sigma, read 83 to 84 mV at slow and 191 to 195 mV at cold in the chain. The one-stage buffer26 of attempt 7 was kept.
+
+Open. Slow needs about 5.6 dB more than attempt 7 gives. A fix needs a bias current that rises with temperature without following the rppd corner, which needs a loop with its stability and start-up shown, or more current at slow than the 40 mW at typical leaves, or a hold of the output stage's mean current that fits the headroom at cold and leaves slow its drive.
