@@ -58,7 +58,7 @@ pending:
 CHAIN_OUT := build/chain
 
 chain: $(LOADED)
-	@echo "The chain bench at typ takes about 9 minutes of one core."
+	@echo "The chain bench at typ takes about 11 minutes of one core."
 	@echo "Its decks, waveforms and ngspice logs go to $(CHAIN_OUT)/spec/chain/typ/, and its own log to $(CHAIN_OUT)/spec/chain/typ/command.log."
 	signoff sim $(CONFIG) chain --corner typ --out $(CHAIN_OUT)
 

@@ -18,7 +18,7 @@ The leaves are xschem schematics in `xschem/` with the kit's devices only. The d
 
 ## 2 Results
 
-The figures in the following table come from `make signoff`, which runs `signoff run` on both configurations, at commit 57d70f2. The commits up to 28b7c31 change only documents, the pending reasons and the tests' expected values. The chain and model benches were shortened after them, and the figures that moved are given at the end of this section. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
+The figures in the following table come from `make check`, which runs `signoff run` on both configurations, in a clean clone of commit b11a254 with an empty HOME. The circuits are those of commit 57d70f2. The chain bench's search runs last 2 ns from the operating point and its final run 23 ns, and the model bench was shortened, so only the search runs' own amplitudes and the model's fitted timings moved. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The datasheet, `doc/datasheet.md`, gives the same figures with the trim, the wake-up, the model's parameters and the layout. The limits are the specification's, and the last two rows are the project's own.
 
 | figure | typ | slow | fast | cold | limit | bench |
 |---|---|---|---|---|---|---|
@@ -38,10 +38,10 @@ The figures in the following table come from `make signoff`, which runs `signoff
 | 13 GHz feedthrough (dBc) | -50.0 | -46.6 | -53.6 | -50.8 | at most -25 (stretch) | chain |
 | power-down current at 85 C, reference off (uA) | 0.387 | 0.096 | 1.533 | 0.096 | at most 2 | powerdown |
 | I/Q phase sigma, 30 mismatch samples (deg) | 0.611 | | | | at most 0.5 | mismatch |
-| model against transistors, largest amplitude error (dB) | 0.13 | 0.10 | 0.02 | 0.48 | at most 1 | model |
+| model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
 | wake-up of the model (ns) | 6.8 | 8.8 | 5.4 | 9.9 | at most 10 | model |
 
-The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The lowest VCE at cold lies below 0.4 V, where the npn13G2 card's fitted range begins. The amplitude misses 250 mV at slow, and the phase sigma misses its limit (0.586 deg over 200 samples with the earlier 0.42 nH LO inductor, `make mismatch200`). Every other row is met. The gain line-up study, `doc/lineup.md`, gives the analysis behind both misses.
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The lowest VCE at cold lies below 0.4 V, where the npn13G2 card's fitted range begins. The amplitude misses 250 mV at slow, and the phase sigma misses its limit (0.586 deg over 200 samples with the earlier 0.42 nH LO inductor, `make mismatch200`). Every other row is met. The gain line-up study, `doc/lineup.md`, and the output stage study, `doc/output_stage.md`, give the analysis behind both misses.
 
 The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same run), which ends SIGNOFF PASS. It simulates the extracted core inside the top level, with the real buffer13, buffer26 and upconverter gates, at code 4. Its figures are listed in the following table.
 
@@ -53,20 +53,7 @@ The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (t
 
 The amplitude and the phase sigma are listed with their causes in `signoff/pending`, which CI prints.
 
-The chain bench's trim search now runs 2 ns from the operating point and reads the last 1 ns. Its final run lasts 16 ns with EN rising at 2 ns and falling at 14 ns, so the steady figures are taken 10 to 12 ns after EN rises, against 16 to 18 ns before. The model bench compares the model with the transistors in the same 2 ns run at the chosen code. The figures that moved are listed in the following table. They come from `signoff sim` runs of one bench at each corner with the core extracted from its layout, the chain at commit de61a17 and the model at commit 98daec7.
-
-| figure | typ | slow | fast | cold | limit | bench |
-|---|---|---|---|---|---|---|
-| LO amplitude, single-ended peak (mV) | 298.5 to 302.2 | 131.1 to 131.9 | 310.6 to 315.5 | 262.2 to 269.7 | 250 to 350 | chain |
-| image ratio (dB) | -46.7 | -56.5 | -44.3 | -37.7 | at most -32 | chain |
-| I/Q gain error (%) | 0.88 | -0.06 | 1.17 | 2.61 | | chain |
-| wake-up (ns) | 6.6 | 8.6 | 5.2 | 9.6 | at most 10 | chain |
-| wake overshoot (%) | 1.3 | 0.2 | 1.3 | 1.8 | | chain |
-| active power (mW) | 40.03 | 30.86 | 50.44 | 29.46 | at most 40 at typ | chain |
-| model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
-| wake-up of the model (ns) | 6.8 | 8.8 | 5.4 | 9.7 | at most 10 | model |
-
-The active power at typ misses its limit in the 16 ns run. It reads higher than in the longer run at typ, slow and fast and 1.0 mW lower at cold, so the supply current has not settled 12 ns after EN rises. The amplitude and gain error at cold also differ from the longer run. Because the reference window of the wake-up ends 12 ns after EN rises, a wake-up much longer than 10 ns reads close to 12 ns. The planted fault on buffer26's delay capacitor reads 11.96 ns at both slow and cold in the model bench, against 11.42 and 12.50 ns with the longer record in the datasheet's section 7.7, and is still caught at both corners.
+A second buffer26 stage, a driver into an interstage and a small output stage under its own cascode, was studied in four forms and built in one, and it was not kept. The driver has gain to spare everywhere but slow, where its interstage reads 35 to 61 mV against 242 to 322 mV at fast, and no hold of the output stage's mean current that fits the headroom at cold keeps slow's drive. The built form read 83 mV at slow and 191 mV at cold.
 
 ## 3 Use
 
@@ -76,7 +63,7 @@ The chain at typical runs and prints its figures with:
 make chain
 ```
 
-It takes about 9 minutes of one core (505 s at typ in a `signoff sim` run at commit de61a17, with the core extracted from its layout). Its decks, waveforms and ngspice logs are written to `build/chain/spec/chain/typ/`, and the bench's own log, with the steps of the trim search, to `command.log` in the same folder.
+It takes about 11 minutes of one core (693 s at typ in the run of section 2, with the core extracted from its layout). Its decks, waveforms and ngspice logs are written to `build/chain/spec/chain/typ/`, and the bench's own log, with the steps of the trim search, to `command.log` in the same folder.
 
 The tests run with the command below, which CI calls. It netlists every schematic, draws the core, runs the measurement tests and runs `signoff run` on both configurations in `signoff/`.
 
@@ -102,10 +89,10 @@ The project's folders are listed in the following table.
 | model/ | Verilog-A model for OpenVAF |
 | layout/ | Magic script of the drawn core, EXTBlock post-step, layout picture script |
 | spice/ | top level, lumped inductor, bondwire and pad models, supply network, upconverter LO load, shared drive and load of the benches |
-| benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners, the gain line-up study decks |
+| benches/ | chain fixture, power-down, mismatch and extracted-core decks, block testbenches, crossing corners, the gain line-up and output stage study decks |
 | src/lodoubler/ | measurement code, chain bench with its trim search, core bench figures, model fit and agreement bench, model records |
 | tests/ | known-answer tests of the measurements, test cases, planted faults |
 | signoff/ | sign-off configurations, the equal copies of the locked limits, the pending list |
-| doc/ | datasheet and its plots with their script, design review table, gain line-up study, block notes, review runs, model records, design failures, layout picture |
+| doc/ | datasheet and its plots with their script, design review table, gain line-up and output stage studies, block notes, review runs, model records, design failures, layout picture |
 
 The IP holds no logic, because EN and TRIM act directly on the bias switches, so there is no logic bench or OpenROAD flow.

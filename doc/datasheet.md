@@ -60,7 +60,7 @@ The four sign-off corners are listed in the following table.
 
 ## 4 Electrical characteristics
 
-The figures in the following table come from `signoff run signoff/lo_doubler.toml` at commit 6a843d0 (`make signoff`). The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The limits are the specification's, and the last two rows are the project's own. The run ends SIGNOFF OPEN, because the amplitude and phase sigma rows are held open in `signoff/pending`, and every other check passes. Where a figure has one value per pin or port, the table gives the range of the four LO pins or the worst of them, as named in the row.
+The figures in the following table come from `signoff run signoff/lo_doubler.toml`, run by `make check` in a clean clone of commit b11a254 with an empty HOME. The circuits are those of commit 6a843d0. The chain bench and the other benches simulate the doubler core from its extracted layout and the other leaves from their schematic netlists, with estimated wire loads and the lumped inductors, at the trim code that the chain bench's search picks at each corner. The model rows compare the Verilog-A model with the same transistor chain. The limits are the specification's, and the last two rows are the project's own. The run ends SIGNOFF OPEN, because the amplitude and phase sigma rows are held open in `signoff/pending`, and every other check passes. Where a figure has one value per pin or port, the table gives the range of the four LO pins or the worst of them, as named in the row.
 
 | figure | typ | slow | fast | cold | limit | bench |
 |---|---|---|---|---|---|---|
@@ -80,8 +80,8 @@ The figures in the following table come from `signoff run signoff/lo_doubler.tom
 | 13 GHz feedthrough, highest pin (dBc) | -50.0 | -46.6 | -53.6 | -50.8 | at most -25 (stretch) | chain |
 | power-down current at 85 C, reference off (uA) | 0.387 | 0.096 | 1.533 | 0.096 | at most 2 | powerdown |
 | I/Q phase sigma, 30 mismatch samples (deg) | 0.611 | | | | at most 0.5 | mismatch |
-| model against transistors, largest amplitude error (dB) | 0.13 | 0.10 | 0.02 | 0.48 | at most 1 | model |
-| wake-up of the model (ns) | 6.85 | 8.85 | 5.38 | 9.88 | at most 10 | model |
+| model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
+| wake-up of the model (ns) | 6.85 | 8.85 | 5.42 | 9.88 | at most 10 | model |
 
 The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The four LO pins' DC levels agree within 0.3 mV at every corner. Two rows are unmet (section 10). The amplitude misses 250 mV at slow, where code 7 gives 129.4 to 130.2 mV, and the phase sigma misses its limit with 0.611 deg. Every other row is met, and typ, fast and cold lie inside 250 to 350 mV.
 
@@ -123,20 +123,20 @@ The project's rows on the same bench hold at every corner. They are listed in th
 | smallest step (dB) | 0.75 | 0.76 | 0.68 | 0.80 | at least 0 |
 | buffer26 input conductance, lower of codes 0 and 7 (mS) | 7.44 | 9.42 | 6.46 | 8.67 | at least 0 |
 
-The chain's own search runs in the run of section 4 gave the LO amplitudes (mean of the four pins) in the following table, in mV.
+The chain's own search runs in the run of section 4, each 2 ns from the operating point with EN high and read over its last 1 ns, gave the LO amplitudes (mean of the four pins) in the following table, in mV.
 
 | corner | codes run | amplitude (mV) |
 |---|---|---|
-| typ | 4, 6, 7 | 227.4, 274.0, 295.7 |
-| slow | 4, 6, 7 | 97.6, 118.8, 128.9 |
-| fast | 4, 2, 1 | 431.0, 352.7, 308.4 |
-| cold | 4, 6, 7 | 203.8, 248.0, 269.6 |
+| typ | 4, 6, 7 | 229.6, 276.7, 298.6 |
+| slow | 4, 6, 7 | 98.5, 119.8, 130.1 |
+| fast | 4, 2, 1 | 435.1, 356.2, 311.5 |
+| cold | 4, 6, 7 | 206.5, 251.3, 273.2 |
 
 The model's amplitude at every code is recorded in "Model records", section 2, from `make records` at commit d725db6. That run was made with l26 = 0.42 nH and was not repeated at 0.41 nH, and its runs at typ, slow and fast reached the bench's time-out, so signoff took no figures from them. In the plot below its lines are those 0.42 nH records, and the dots are the chain's search runs of section 4 at 0.41 nH.
 
 ![LO amplitude against trim code](amplitude_codes.png)
 
-The shaded band is the specification's 250 to 350 mV. The trim range of about 7.4 dB covers typ, fast and cold. The spread between slow and fast is 12.9 dB at code 4 in the chain's search runs, and slow stays about 5.7 dB under 250 mV at code 7 (section 10).
+The shaded band is the specification's 250 to 350 mV. The trim range of about 7.4 dB covers typ, fast and cold. The spread between slow and fast is 12.9 dB at code 4 in the chain's search runs, and slow stays about 5.7 dB under 250 mV at code 7 (section 10). A second buffer26 stage that would take the trim on its output current was studied and built, and it read 83 mV at slow ("buffer26 output stage study").
 
 ## 6 Wake-up
 
@@ -180,7 +180,7 @@ The model is `model/lo_doubler.va`. `make model` compiles it with OpenVAF into `
 Ndut VDD 0 IN_IP IN_IN IN_QP IN_QN LO_IP LO_IN LO_QP LO_QN EN TRIM2 TRIM1 TRIM0 IREF lo_doubler_typ
 ```
 
-The model is continuous in time. It uses only `ddt` and smooth functions, because OpenVAF's event functions compile and are wrong. It has been run in ngspice's transient analysis only. In the run of section 4, on a machine loaded by the parallel benches, the model's 23 ns run at typ took about 3 min of wall time and the transistor chain's 23 ns final run about 15 min.
+The model is continuous in time. It uses only `ddt` and smooth functions, because OpenVAF's event functions compile and are wrong. It has been run in ngspice's transient analysis only. In the run of section 4 the whole model bench, its block runs included, took 251 to 279 s of CPU time a corner, and the chain bench 625 to 693 s.
 
 ### 7.2 Equations
 
@@ -202,47 +202,47 @@ The model bench (`model` in `signoff/lo_doubler.toml`) fits every parameter at t
 |---|---|---|
 | buffer26, AC at each code | bias and both buffer26 cells with l26 and the upconverter's gates, driven behind 30 ohm on the real tanks | gain26, g26 and c26 of each code, lo_drop, the 13 GHz gain, and the gain at code 7 with the supply 50 mV lower (supply_gain) |
 | core impedance, AC | bias, buffer13 with l13, the extracted core and the tanks, inputs quiet | r_core and x_core |
-| front end, 4 ns transient | the same with the inputs driven at -5 dBm and buffer26's input admittance at code 4 as load | r_in, c_in, gain13, conversion, gain_error, phase_error and the 13 GHz left at the tank (feedthrough) |
-| buffer26, 4 ns transient at code 7 | the buffer26 run driven at the tank level that the chain will reach | a_sat |
-| wake-up, 36 ns transient | every block with the inputs quiet, EN high at 1 ns, low at 17 ns and high again at 20 ns | t_front, tau_front and reset_front, and the supply currents |
-| buffer26 wake-up, 36 ns transient at code 7 | the buffer26 run driven as for a_sat, with the same EN train | t_late, tau_late and reset_late, from the 26 GHz envelope of the LO pins |
+| front end, 3 ns transient | the same with the inputs driven at -5 dBm and buffer26's input admittance at code 4 as load | r_in, c_in, gain13, conversion, gain_error, phase_error and the 13 GHz left at the tank (feedthrough) |
+| buffer26, 2 ns transient at code 7 | the buffer26 run driven at the tank level that the chain will reach | a_sat |
+| wake-up, 30 ns transient at a 50 ps step | every block with the inputs quiet, EN high at 1 ns, low at 17 ns and high again at 20 ns | t_front, tau_front and reset_front, reset_late from buffer26's supply current, and the supply currents |
+| buffer26 wake-up at code 7, 2 ps step and reltol 1e-3 | the buffer26 run driven as for a_sat, EN rising once, from 1.5 ns before buffer26's supply current reaches 10 % in the wake-up run to 5 ns after it reaches 90 % | t_late and tau_late, from the 26 GHz envelope of the LO pins |
 
-The bench then runs the chain's trim search on the model, runs the model with EN rising at 2 ns and falling at 20 ns, and runs the transistor chain with the extracted core for 4 ns at the same code. The fitted values of the run of section 4 are listed in the following table. The per-code values of gain26, g26 and c26 are printed by the bench, and the gains of codes 0, 4 and 7 are shown here.
+The bench then runs the chain's trim search on the model, runs the model with EN rising at 2 ns and falling at 20 ns for its wake-up, and runs the transistor chain with the extracted core for 2 ns at the same code. The agreement compares the model's own 2 ns search run at that code with the transistor run, both read over their last 1 ns. The fitted values of the run of section 4 are listed in the following table. The per-code values of gain26, g26 and c26 are printed by the bench, and the gains of codes 0, 4 and 7 are shown here.
 
 | parameter | unit | typ | slow | fast | cold |
 |---|---|---|---|---|---|
 | r_in | ohm | 94.0 | 99.3 | 89.5 | 99.8 |
 | c_in | fF | 77.0 | 75.2 | 80.7 | 74.2 |
-| gain13 | V/V | 1.107 | 0.981 | 1.185 | 0.929 |
+| gain13 | V/V | 1.108 | 0.982 | 1.186 | 0.930 |
 | conversion | 1/V | 0.543 | 0.463 | 0.594 | 0.660 |
 | r_core, x_core | ohm | 37.7, -36.5 | 33.3, -44.0 | 38.4, -26.5 | 34.4, -30.8 |
 | gain26 at codes 0, 4, 7 | V/V | 15.5, 27.0, 36.4 | 10.2, 17.8, 24.0 | 23.2, 39.9, 52.7 | 15.6, 27.6, 37.7 |
 | g26, c26 at code 4 | mS, fF | 8.99, 123.9 | 10.73, 127.1 | 8.23, 125.3 | 10.02, 132.5 |
 | supply_gain | 1/V | 0.50 | 0.99 | 0.31 | 1.57 |
 | a_sat | V | 2.02 | 100 | 1.68 | 1.95 |
-| gain_error | | 0.0088 | -0.0011 | 0.0107 | 0.0265 |
-| phase_error | deg | 0.20 | 0.17 | 0.11 | -0.05 |
-| feedthrough | V/V | 0.0032 | 0.0022 | 0.0045 | 0.0031 |
+| gain_error | | 0.0090 | -0.0010 | 0.0109 | 0.0267 |
+| phase_error | deg | 0.20 | 0.17 | 0.11 | -0.06 |
+| feedthrough | V/V | 0.0031 | 0.0022 | 0.0045 | 0.0031 |
 | lo_drop | mV | 16.6 | 14.7 | 18.8 | 15.0 |
-| t_front, tau_front, reset_front | ns | 3.43, 0.41, 2.67 | 4.29, 0.53, 3.24 | 2.76, 0.31, 1.95 | 4.87, 0.61, 3.61 |
-| t_late, tau_late, reset_late | ns | 5.67, 0.49, 2.11 | 7.39, 0.60, 2.97 | 4.47, 0.39, 1.54 | 8.20, 0.70, 3.03 |
-| i_off | uA | 254 | 234 | 287 | 249 |
-| i_bias, i_front, i_late | mA | 2.28, 13.17, 17.11 | 2.07, 11.01, 15.05 | 2.54, 15.44, 19.32 | 2.03, 11.34, 15.28 |
+| t_front, tau_front, reset_front | ns | 3.43, 0.41, 2.67 | 4.29, 0.53, 3.24 | 2.76, 0.30, 1.95 | 4.87, 0.61, 3.61 |
+| t_late, tau_late, reset_late | ns | 5.63, 0.52, 2.16 | 7.37, 0.61, 3.04 | 4.44, 0.41, 1.56 | 8.18, 0.71, 3.07 |
+| i_off | uA | 253 | 234 | 282 | 250 |
+| i_bias, i_front, i_late | mA | 2.29, 13.17, 17.11 | 2.07, 11.01, 15.05 | 2.55, 15.44, 19.32 | 2.03, 11.34, 15.28 |
 
 v_logic is half the corner's supply, v_fit the corner's supply, v_edge 20 mV and r_iref 20.5 kohm. At slow the buffer26 run at code 7 showed no compression (a ratio of 1.0005 against the linear gain), so the bench sets a_sat to its ceiling of 100 V, which leaves the output uncompressed. The EN-low current i_off is taken with the reference on, as in the chain before EN rises, and not under the power-down row's conditions. The model's supply current at typ, 32.8 mA, gives 39.4 mW at 1.2 V against 39.67 mW from the chain.
 
 ### 7.4 Agreement with the transistors
 
-The model and the transistor chain with the extracted core are compared at the code that the model's own trim search picks, which is the chain's code at every corner. The amplitudes of the four LO pins are listed in the following table, from the run of section 4. The transistor figures come from the model bench's own 4 ns run and lie 1 to 4 mV under the chain bench's 23 ns run.
+The model and the transistor chain with the extracted core are compared at the code that the model's own trim search picks, which is the chain's code at every corner. The amplitudes of the four LO pins are listed in the following table, from the run of section 4. The transistor figures come from the model bench's own 2 ns run and lie within 0.7 mV of the chain bench's 23 ns run at typ, slow and fast and 2.5 to 2.8 mV above it at cold.
 
 | corner | code | model LO_IP, LO_QP, LO_IN, LO_QN (mV) | transistors (mV) | largest error (dB) |
 |---|---|---|---|---|
-| typ | 7 | 298.1, 300.7, 298.1, 300.7 | 294.8, 297.7, 294.0, 296.3 | 0.13 |
-| slow | 7 | 130.0, 129.9, 130.1, 129.9 | 129.1, 129.3, 128.9, 128.5 | 0.10 |
-| fast | 1 | 306.7, 310.0, 306.7, 310.0 | 307.2, 310.8, 306.2, 309.5 | 0.02 |
-| cold | 7 | 280.2, 287.6, 280.2, 287.6 | 266.5, 273.3, 266.3, 272.2 | 0.48 |
+| typ | 7 | 298.4, 301.1, 298.4, 301.1 | 297.6, 300.8, 296.8, 299.4 | 0.05 |
+| slow | 7 | 130.2, 130.1, 130.2, 130.1 | 130.2, 130.5, 130.0, 129.7 | 0.03 |
+| fast | 1 | 307.1, 310.4, 307.1, 310.4 | 310.2, 314.1, 309.1, 312.8 | 0.10 |
+| cold | 7 | 280.7, 288.1, 280.7, 288.1 | 270.0, 277.1, 269.8, 276.0 | 0.37 |
 
-At cold the model gives more than the transistors by 0.48 dB, in line with the 0.46 dB that the model bench gave at commit d725db6 ("Model records", section 3). The model's image ratio is -46.5, -55.9, -45.3 and -37.7 dB at typ, slow, fast and cold, against -46.4, -55.8, -44.2 and -38.5 dB from the chain. Its wake-up is 0.15 to 0.27 ns longer than the chain's at every corner (section 6).
+At cold the model gives more than the transistors by 0.37 dB, against 0.48 dB with the former 4 ns runs. The model's image ratio is -46.4, -56.1, -45.2 and -37.6 dB at typ, slow, fast and cold, against -46.4, -55.8, -44.2 and -38.5 dB from the chain. Its wake-up is 0.15 to 0.27 ns longer than the chain's at every corner (section 6).
 
 ### 7.5 Gain and phase error budget
 
@@ -271,16 +271,16 @@ The model follows the square law of the core, 2 dB of output per dB of input, wi
 
 ### 7.7 Planted fault
 
-`tests/faults/bias_delay_capacitor.patch` enters CDLY, the capacitor of buffer26's delayed enable in the bias cell, with m=2, a slip that doubles the filter's 400 fF. The trim search cannot hide it, because it moves no steady-state figure. The `[[fault]]` entry rebuilds the netlists and the model and reruns the project's model_wake row, whose bench refits the model on the faulty transistors. In the run of section 4 the fault was caught at slow and cold, where the model's wake-up passes 10 ns. The fitted delay and the model's wake-up are listed in the following table.
+`tests/faults/bias_delay_capacitor.patch` enters CDLY, the capacitor of buffer26's delayed enable in the bias cell, with m=2, a slip that doubles the filter's 400 fF. The trim search cannot hide it, because it moves no steady-state figure. The `[[fault]]` entry rebuilds the netlists and the model and reruns the project's model_wake row, whose bench refits the model on the faulty transistors. In the run of section 4 the faults stage stopped at fast on a figure that an ngspice note had split (failure note "model: an echoed figure split by an ngspice note"). After the fix, `signoff run signoff/lo_doubler.toml --only faults` at commit 613a2e0 caught the fault at slow and cold, where the model's wake-up passes 10 ns. The fitted delay and the model's wake-up are listed in the following table, without the fault from the run of section 4 and with it from that faults run.
 
 | corner | t_late, without and with the fault (ns) | model wake-up, without and with the fault (ns) |
 |---|---|---|
-| typ | 5.67, 7.54 | 6.85, 8.88 |
-| slow | 7.39, 9.75 | 8.85, 11.42 |
-| fast | 4.47, 5.95 | 5.38, 7.04 |
-| cold | 8.20, 10.69 | 9.88, 12.50 |
+| typ | 5.63, 7.51 | 6.85, 8.88 |
+| slow | 7.37, 9.74 | 8.85, 11.38 |
+| fast | 4.44, 5.93 | 5.42, 7.04 |
+| cold | 8.18, 10.68 | 9.88, 12.50 |
 
-The model's agreement with the transistors stayed within 0.48 dB with the fault. The transistor chain itself, run once at cold on a patched copy of the sources of commit a4bf660 (`signoff sim signoff/lo_doubler.toml chain --corner cold`), woke in 11.9 ns against 9.1 ns, so the specification's wake row fails with the fault too. That check was not repeated on the present design. The two earlier faults were caught in the same `make signoff`: a buffer26 trim segment drained to VDD by the trim_step row (3.92 to 4.36 dB against 1.5 dB), and floating dummy gates in the drawn core by LVS in the doubler_core run.
+The model's agreement with the transistors stayed within 0.37 dB with the fault. The transistor chain itself, run once at cold on a patched copy of the sources of commit a4bf660 (`signoff sim signoff/lo_doubler.toml chain --corner cold`), woke in 11.9 ns against 9.1 ns, so the specification's wake row fails with the fault too. That check was not repeated on the present design. The two earlier faults were caught as well: a buffer26 trim segment drained to VDD by the trim_step row (3.92 to 4.36 dB against 1.5 dB) in the same faults run, and floating dummy gates in the drawn core by LVS in the doubler_core run of section 4.
 
 ## 8 Mismatch
 
@@ -324,7 +324,8 @@ The checks that are unmet, and those that were not run, are listed in the follow
 | corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | block benches met, chain not run | `make crossings` at commit d668cb5 with l26 = 0.42 nH, and buffer26_trim again at the three crossings with 0.41 nH, where the trim range at ff_wcs keeps 0.58 dB of margin ("Design-review runs at typical", section 13); the whole chain was not run at the crossings |
 | lowest VCE inside the npn13G2 card's fitted range | 0.38, 0.28 and 0.23 V at typ, slow and cold | below the 0.4 V at which the card's fit begins, so those figures lie outside its fitted range; no limit is set on this row |
 | other line-ups of the gain line-up study | not run as chains | their amplitudes are scaled small-signal figures; the driver's interstage share of the phase sigma and its wake-up were not measured, and a second stage with its own trim or a bias loop with its stability and start-up runs was not studied ("Gain line-up study", section 6) |
+| second buffer26 stage | studied and built, not kept | a driver into an interstage at the angle rule and a small cascoded output stage, with its base held at a voltage, its mean current held by an emitter resistor or an emitter sink, or its base fed a fixed current; the built emitter-sink form read 83 to 84 mV at slow and 191 to 195 mV at cold in the chain ("buffer26 output stage study", sections 3 and 4) |
 | LO phase noise | not estimated | ngspice has no periodic noise analysis, and no `.noise` estimate was made |
 | antenna rules on the drawn core | not run | signoff runs no antenna deck on analog cells |
 | other leaves drawn | not drawn | only the doubler core is drawn; the other leaves carry estimated wire loads |
-| CPU time of CI | over the plan's 70 core-minutes | the chain bench alone used 932 to 1008 s of CPU time per corner in the run of section 4, before the model bench, the mismatch samples and the faults |
+| CPU time of CI | 22 min of wall time on 8 cores in the run of section 4 | made while other work loaded the machine: the chain bench used 625 to 693 s of CPU time per corner, the model bench 251 to 279 s, and each of the 30 mismatch samples about 45 s |
