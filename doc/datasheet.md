@@ -87,7 +87,7 @@ The power-down row is taken at 85 C with each corner's models and supply, so slo
 
 The lowest VCE over the settled window is 0.23 V at cold, which is below the 0.4 V at which the fit of the npn13G2 card begins, so that figure lies outside the card's fitted range. The same holds for the 0.28 V at slow and the 0.38 V at typ. No limit applies to this row.
 
-The drawn core alone is signed off by `signoff run signoff/doubler_core.toml`, run by the same `make signoff` at the same commit, which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
+The drawn core alone is signed off by `signoff run signoff/doubler_core.toml`, run by the same `make check`, which ends SIGNOFF PASS. It simulates the extracted core between buffer13 and the real buffer26 with its load at code 4. Its figures are listed in the following table.
 
 | figure | typ | slow | fast | cold | limit |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The chain's own search runs in the run of section 4, each 2 ns from the operatin
 | fast | 4, 2, 1 | 435.1, 356.2, 311.5 |
 | cold | 4, 6, 7 | 206.5, 251.3, 273.2 |
 
-The model's amplitude at every code is recorded in "Model records", section 2, from `make records` at commit d725db6. That run was made with l26 = 0.42 nH and was not repeated at 0.41 nH, and its runs at typ, slow and fast reached the bench's time-out, so signoff took no figures from them. In the plot below its lines are those 0.42 nH records, and the dots are the chain's search runs of section 4 at 0.41 nH.
+The model's amplitude at every code is recorded in "Model records", section 2, from `make records` at commit 533e3da, with the circuits of section 4. In the plot below its lines are those records, and the dots are the chain's search runs of section 4.
 
 ![LO amplitude against trim code](amplitude_codes.png)
 
@@ -155,17 +155,17 @@ The plot below shows the 26 GHz envelope of LO_IP over one 13 GHz period at typ,
 
 ![wake-up at typ](wake.png)
 
-The LO stays near zero for about 5.3 ns at typ, until buffer26's current rises, and then settles within 1 dB in about 1.3 ns. The chain overshoots by 2.1 % at typ, and the model's first-order lags show no overshoot. The cold wake-up of 9.65 ns leaves 0.35 ns to the limit.
+The LO stays near zero for about 5.3 ns at typ, until buffer26's current rises, and then settles within 1 dB in about 1.3 ns. The chain overshoots by 2.1 % at typ, and the model's first-order lags show no overshoot. The model's trace comes from its wake-up run in the model bench, at a 2 ps step and a reltol of 1e-3, which reads its level about 2 % low, and it shows a spike of about 45 mV at the edge of EN whose cause was not looked into. The wake-up figures take neither from this run's level. The cold wake-up of 9.65 ns leaves 0.35 ns to the limit.
 
-A shorter gap between bursts gives a shorter wake-up, in the model and in the transistors. The check train of `make records` at commit d725db6 (l26 = 0.42 nH) ran three bursts of 12 ns with gaps of 3 and 10 ns on both the model and the transistor chain. At typ, slow and fast the bench timed out later in the run, and these figures were read from the train's own waveforms with the bench's train function ("Model records", section 4). The wake-up times are listed in ns in the following table.
+A shorter gap between bursts gives a shorter wake-up, in the model and in the transistors. The check train of `make records` at commit 533e3da ran three bursts of 12 ns with gaps of 3 and 10 ns on both the model and the transistor chain ("Model records", section 4). The wake-up times are listed in ns in the following table.
 
 | burst | typ model | typ chain | slow model | slow chain | fast model | fast chain | cold model | cold chain |
 |---|---|---|---|---|---|---|---|---|
-| first | 6.85 | 6.62 | 8.81 | 8.62 | 5.38 | 5.23 | 9.73 | 9.58 |
-| after 3 ns off | 5.15 | 4.50 | 5.81 | 4.73 | 4.54 | 4.19 | 6.65 | 5.73 |
-| after 10 ns off | 6.77 | 6.54 | 8.54 | 8.23 | 5.38 | 5.23 | 9.42 | 9.15 |
+| first | 6.85 | 6.62 | 8.81 | 8.62 | 5.42 | 5.23 | 9.69 | 9.58 |
+| after 3 ns off | 5.12 | 4.50 | 5.73 | 4.73 | 4.58 | 4.23 | 6.62 | 5.69 |
+| after 10 ns off | 6.81 | 6.54 | 8.50 | 8.23 | 5.42 | 5.23 | 9.42 | 9.12 |
 
-The model is 0.15 to 1.08 ns longer than the chain in every case, so a system simulation with the model does not promise a wake-up that the transistors miss.
+The model is 0.11 to 1.00 ns longer than the chain in every case, so a system simulation with the model does not promise a wake-up that the transistors miss.
 
 ## 7 Behavioural model
 
@@ -259,15 +259,15 @@ A system simulation can set phase_error and gain_error to a line of this table t
 
 ### 7.6 Records
 
-Records too long for CI are run on the model by `make records`, which runs the `records` bench at the four corners. It fits the model as the model bench does, and then sweeps the trim code (section 5), the input level, and trains of EN bursts (section 6). At the ends of the input range and for one burst train it runs the transistor chain as well. The latest records were taken at commit d725db6 with l26 = 0.42 nH, before the move to 0.41 nH, and were not run again. The runs at typ, slow and fast reached the bench's 60 min time-out on the second burst train, so signoff took no figures from them, and their code and level records are the lines that the bench printed before it. The results, failures included, are kept in "Model records", and the input-level record is summarised in the following table (model, mV, at the corner's code).
+Records too long for CI are run on the model by `make records`, which runs the `records` bench at the four corners. It fits the model as the model bench does, and then sweeps the trim code (section 5), the input level, and trains of EN bursts (section 6). At the ends of the input range and for one burst train it runs the transistor chain as well. The latest records were taken at commit 533e3da with the circuits of section 4, and every corner ran to its end. The results, failures included, are kept in "Model records", and the input-level record is summarised in the following table (model, mV, at the corner's code).
 
 | input per port | typ | slow | fast | cold |
 |---|---|---|---|---|
-| -8 dBm | 151.9 (chain 149.2) | 67.8 (chain 68.1) | 165.1 (chain 162.7) | 148.5 (chain 145.0) |
-| -5 dBm | 299.7 | 134.8 | 324.4 | 296.3 |
-| -2 dBm | 572.8 (chain 542.3) | 265.3 (chain 249.7) | 611.9 (chain 572.1) | 591.2 (chain 503.4) |
+| -8 dBm | 151.5 (chain 149.8) | 65.2 (chain 66.1) | 156.7 (chain 155.9) | 143.7 (chain 141.6) |
+| -5 dBm | 299.7 | 130.2 | 308.7 | 284.4 |
+| -2 dBm | 579.3 (chain 544.8) | 259.7 (chain 243.1) | 587.3 (chain 558.9) | 550.6 (chain 488.7) |
 
-The model follows the square law of the core, 2 dB of output per dB of input, with the compression of buffer26 only. At -8 dBm it lies within 0.21 dB of the transistors. At -2 dBm the transistors compress more than the model, by 0.48 to 0.58 dB at typ, slow and fast and by 1.40 dB at cold, which are misses of the model at the top of the input range. Which block compresses was not isolated.
+The model follows the square law of the core, 2 dB of output per dB of input, with the compression of buffer26 only. At -8 dBm it lies within 0.12 dB of the transistors. At -2 dBm the transistors compress more than the model, by 0.43 to 0.57 dB at typ, slow and fast and by 1.04 dB at cold, which are misses of the model at the top of the input range. Which block compresses was not isolated.
 
 ### 7.7 Planted fault
 
@@ -320,7 +320,7 @@ The checks that are unmet, and those that were not run, are listed in the follow
 | LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); a bias that holds its current at slow was not built; seven attempts are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
 | I/Q phase sigma, 0.5 deg | unmet, 0.611 deg over 30 samples | the upconverter's gates on the LO node near resonance turn their mismatch into about 2.3 deg per fF (section 8); a node detuned to the line-up rule would meet the budget but costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare |
 | 200-sample mismatch run | run at l26 = 0.42 nH only | 0.586 deg at commit d668cb5 ("Design-review runs at typical", section 12), not run at 0.41 nH; the one-block split was not repeated with the per-finger gates |
-| model records | at l26 = 0.42 nH, three corners timed out | `make records` at commit d725db6 ("Model records"); typ, slow and fast reached the 60 min time-out on the second burst train, so signoff took no figures from them, and the gaps train ran at cold only; not run at 0.41 nH; at -2 dBm the model is 0.48 to 1.40 dB above the transistors |
+| model records | run to the end at every corner, with misses at -2 dBm | `make records` at commit 533e3da ("Model records"); at -2 dBm the model is 0.43 to 1.04 dB above the transistors |
 | corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | block benches met, chain not run | `make crossings` at commit d668cb5 with l26 = 0.42 nH, and buffer26_trim again at the three crossings with 0.41 nH, where the trim range at ff_wcs keeps 0.58 dB of margin ("Design-review runs at typical", section 13); the whole chain was not run at the crossings |
 | lowest VCE inside the npn13G2 card's fitted range | 0.38, 0.28 and 0.23 V at typ, slow and cold | below the 0.4 V at which the card's fit begins, so those figures lie outside its fitted range; no limit is set on this row |
 | other line-ups of the gain line-up study | not run as chains | their amplitudes are scaled small-signal figures; the driver's interstage share of the phase sigma and its wake-up were not measured, and a second stage with its own trim or a bias loop with its stability and start-up runs was not studied ("Gain line-up study", section 6) |
