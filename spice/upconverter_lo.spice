@@ -1,8 +1,8 @@
 * ==============================================================================
 * upconverter_lo.spice      LO port of the Gilbert upconverter
 * ==============================================================================
-* Two sg13_lv nMOS switch gates per phase. The bench feeds their drains and
-* sources (sd), as the upconverter's own quad would.
+* Two sg13_lv nMOS switch gates per phase. The bench holds their drains and
+* sources (sd) at 0.3 V.
 .subckt upconverter_lo lo sd vss
 
 * Each gate is drawn as ten one-finger instances, because extraction gives

@@ -41,7 +41,7 @@ The figures in the following table come from `make check`, which runs `signoff r
 | model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
 | wake-up of the model (ns) | 6.8 | 8.8 | 5.4 | 9.9 | at most 10 | model |
 
-The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The lowest VCE at cold lies below 0.4 V, where the npn13G2 card's fitted range begins. The amplitude misses 250 mV at slow, and the phase sigma misses its limit (0.586 deg over 200 samples with the earlier 0.42 nH LO inductor, `make mismatch200`). Every other row is met. The gain line-up study, `doc/lineup.md`, and the output stage study, `doc/output_stage.md`, give the analysis behind both misses.
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The lowest VCE at cold lies below 0.4 V, where the npn13G2 card's fitted range begins. The amplitude misses 250 mV at slow and, at code 7, at 85 C with typical transistors at 1.08 and 1.2 V, fast transistors at 1.08 V and slow transistors at 1.32 V. The phase sigma misses its limit (0.586 deg over 200 samples with the earlier 0.42 nH LO inductor, `make mismatch200`). At the four sign-off corners every other row is met. The gain line-up study, `doc/lineup.md`, and the output stage study, `doc/output_stage.md`, give the analysis behind both misses.
 
 The drawn core alone is signed off by `signoff run signoff/doubler_core.toml` (the same run), which ends SIGNOFF PASS. It simulates the extracted core inside the top level, with the real buffer13, buffer26 and upconverter gates, at code 4. Its figures are listed in the following table.
 

@@ -47,7 +47,9 @@ The conditions of every figure in this datasheet are listed in the following tab
 | input | -5 dBm per differential port from 50 ohm per side through a 0.5 nH bondwire (Q 20) and a 60 fF pad |
 | reference | 20 uA from the bench's own rail, 1 Mohm to VSS |
 | EN and TRIM drive | kit buffers (sg13g2_buf_1) on the bench's own rail |
-| load | per LO pin, the upconverter's two LO gates, each ten one-finger sg13_lv nMOS of 1 um by 0.13 um |
+| load | per LO pin, the upconverter's two LO gates, each ten one-finger sg13_lv nMOS of 1 um by 0.13 um, with their drains and sources held at 0.3 V |
+
+The LO level depends on the DC level of the gates' drains and sources, and at cold the amplitude falls under 250 mV at code 7 when they sit at half the supply.
 
 The four sign-off corners are listed in the following table.
 
@@ -83,7 +85,7 @@ The figures in the following table come from `signoff run signoff/lo_doubler.tom
 | model against transistors, largest amplitude error (dB) | 0.05 | 0.03 | 0.10 | 0.37 | at most 1 | model |
 | wake-up of the model (ns) | 6.85 | 8.85 | 5.42 | 9.88 | at most 10 | model |
 
-The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The four LO pins' DC levels agree within 0.3 mV at every corner. Two rows are unmet (section 10). The amplitude misses 250 mV at slow, where code 7 gives 129.4 to 130.2 mV, and the phase sigma misses its limit with 0.611 deg. Every other row is met, and typ, fast and cold lie inside 250 to 350 mV.
+The power-down row is taken at 85 C with each corner's models and supply, so slow and cold give the same figure. The four LO pins' DC levels agree within 0.3 mV at every corner. Two rows are unmet (section 10). The amplitude misses 250 mV at slow and, at code 7, at 85 C with typical transistors at 1.08 and 1.2 V, fast transistors at 1.08 V and slow transistors at 1.32 V. At slow, code 7 gives 129.4 to 130.2 mV. The phase sigma misses its limit with 0.611 deg. At the four sign-off corners every other row is met, and typ, fast and cold lie inside 250 to 350 mV.
 
 The lowest VCE over the settled window is 0.23 V at cold, which is below the 0.4 V at which the fit of the npn13G2 card begins, so that figure lies outside the card's fitted range. The same holds for the 0.28 V at slow and the 0.38 V at typ. No limit applies to this row.
 
@@ -317,11 +319,11 @@ The checks that are unmet, and those that were not run, are listed in the follow
 
 | check | status | reason |
 |---|---|---|
-| LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); a bias that holds its current at slow was not built; seven attempts are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
+| LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7, and at the 85 C crossings of section 4 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); the 85 C crossings miss for the same cause, the temperature, with the trim already at code 7; a bias that holds its current at slow was not built; seven attempts are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
 | I/Q phase sigma, 0.5 deg | unmet, 0.611 deg over 30 samples | the upconverter's gates on the LO node near resonance turn their mismatch into about 2.3 deg per fF (section 8); a node detuned to the line-up rule would meet the budget but costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare |
 | 200-sample mismatch run | run at l26 = 0.42 nH only | 0.586 deg at commit d668cb5 ("Design-review runs at typical", section 12), not run at 0.41 nH; the one-block split was not repeated with the per-finger gates |
 | model records | run to the end at every corner, with misses at -2 dBm | `make records` at commit 533e3da ("Model records"); at -2 dBm the model is 0.43 to 1.04 dB above the transistors |
-| corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | block benches met, chain not run | `make crossings` at commit d668cb5 with l26 = 0.42 nH, and buffer26_trim again at the three crossings with 0.41 nH, where the trim range at ff_wcs keeps 0.58 dB of margin ("Design-review runs at typical", section 13); the whole chain was not run at the crossings |
+| corner crossings (fast and hot at 1.08 V, fast transistors with wcs passives, slow transistors with bcs ones) | block benches met, and the whole chain misses the amplitude at the 85 C crossings of section 4 | `make crossings` at commit d668cb5 with l26 = 0.42 nH, and buffer26_trim again at the three crossings with 0.41 nH, where the trim range at ff_wcs keeps 0.58 dB of margin ("Design-review runs at typical", section 13) |
 | lowest VCE inside the npn13G2 card's fitted range | 0.38, 0.28 and 0.23 V at typ, slow and cold | below the 0.4 V at which the card's fit begins, so those figures lie outside its fitted range; no limit is set on this row |
 | other line-ups of the gain line-up study | not run as chains | their amplitudes are scaled small-signal figures; the driver's interstage share of the phase sigma and its wake-up were not measured, and a second stage with its own trim or a bias loop with its stability and start-up runs was not studied ("Gain line-up study", section 6) |
 | second buffer26 stage | studied and built, not kept | a driver into an interstage at the angle rule and a small cascoded output stage, with its base held at a voltage, its mean current held by an emitter resistor or an emitter sink, or its base fed a fixed current; the built emitter-sink form read 83 to 84 mV at slow and 191 to 195 mV at cold in the chain ("buffer26 output stage study", sections 3 and 4) |
