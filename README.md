@@ -75,7 +75,7 @@ The Verilog-A model is compiled with `make model`. The records that are too long
 
 ## 4 Sign-off
 
-The project needs `signoff`, the machine's sign-off command, which judges every locked row on the project's own benches at the four corners of the specification. `signoff/lo_doubler.toml` (kind models) holds the whole chain, with the core as extracted from its layout. `signoff/doubler_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, extraction, the image ratio at the core outputs and the balance of its drawn nets. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the machine's sign-off command, which judges every locked row on the project's own benches at the four corners of the specification. `signoff/lo_doubler.toml` (kind models) holds the whole chain, with the core as extracted from its layout. `signoff/doubler_core.toml` (kind analog) holds the drawn core alone: DRC, LVS, extraction, the image ratio at the core outputs and the balance of its drawn nets. The locked limits of the drawn buffer26 are kept in `signoff/` as well, but buffer26 is not drawn yet, so no configuration runs them and `signoff/pending` lists the drawn buffer26 as not built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The other tools that the project needs are ngspice 45 with the kit's OSDI models, OpenVAF, xschem, Magic, Netgen, KLayout with its Python module, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy, pytest and Matplotlib (for the plots only), and make. `.ci/run` installs the Python packages and any missing Debian package.
 

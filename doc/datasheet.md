@@ -319,7 +319,7 @@ The checks that are unmet, and those that were not run, are listed in the follow
 
 | check | status | reason |
 |---|---|---|
-| LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7, and at the 85 C crossings of section 4 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); the 85 C crossings miss for the same cause, the temperature, with the trim already at code 7; a bias that holds its current at slow was not built; seven attempts are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
+| LO amplitude, 250 to 350 mV | unmet at slow, 129.4 to 130.2 mV at code 7, and at the 85 C crossings of section 4 | slow is 5.7 dB short, and against cold, which shares its process, passives and supply, it loses 6.4 dB, mostly to temperature (VT in buffer13, twice through the core's product, and in buffer26, and rail and replica currents 7 to 12 % lower at 85 C and 1.08 V); the 85 C crossings miss for the same cause, the temperature, with the trim already at code 7; a bias that holds its current at slow was not built; seven attempts with one buffer26 stage and three forms of a second stage are recorded in the failure note "chain: LO amplitude under 250 mV at slow", and "Gain line-up study", section 5, gives the cause |
 | I/Q phase sigma, 0.5 deg | unmet, 0.611 deg over 30 samples | the upconverter's gates on the LO node near resonance turn their mismatch into about 2.3 deg per fF (section 8); a node detuned to the line-up rule would meet the budget but costs 2.4 dB at typ and 3.3 dB at cold, which the amplitude cannot spare |
 | 200-sample mismatch run | run at l26 = 0.42 nH only | 0.586 deg at commit d668cb5 ("Design-review runs at typical", section 12), not run at 0.41 nH; the one-block split was not repeated with the per-finger gates |
 | model records | run to the end at every corner, with misses at -2 dBm | `make records` at commit 533e3da ("Model records"); at -2 dBm the model is 0.43 to 1.04 dB above the transistors |
@@ -329,5 +329,6 @@ The checks that are unmet, and those that were not run, are listed in the follow
 | second buffer26 stage | studied and built, not kept | a driver into an interstage at the angle rule and a small cascoded output stage, with its base held at a voltage, its mean current held by an emitter resistor or an emitter sink, or its base fed a fixed current; the built emitter-sink form read 83 to 84 mV at slow and 191 to 195 mV at cold in the chain ("buffer26 output stage study", sections 3 and 4) |
 | LO phase noise | not estimated | ngspice has no periodic noise analysis, and no `.noise` estimate was made |
 | antenna rules on the drawn core | not run | signoff runs no antenna deck on analog cells |
+| drawn buffer26, and its locked row on the image at the extracted buffer26's outputs (at most -32 dB at code 4) | not drawn, not run | buffer26 is drawn after the rebalanced line-up of the sixth stage, which is not built; its locked limits are kept in `signoff/` and no configuration runs them yet |
 | other leaves drawn | not drawn | only the doubler core is drawn; the other leaves carry estimated wire loads |
 | CPU time of CI | 22 min of wall time on 8 cores in the run of section 4 | made while other work loaded the machine: the chain bench used 625 to 693 s of CPU time per corner, the model bench 251 to 279 s, and each of the 30 mismatch samples about 45 s |
